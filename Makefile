@@ -1,0 +1,48 @@
+# Abemux build, benches and checks. `make typ` runs every bench of the macro at the typical corner.
+
+JOBS ?= $(shell nproc)
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCHES := bandwidth sfdr ron isolation wakeup power powerdown macro
+SEQUENCER := build/rtl/abemux_sequencer.spice
+STRESS := build/stress/macro_save.spice
+BUILT := $(SEQUENCER) $(STRESS)
+
+.PHONY: all typ corners test unit logic signoff layout model sfdr-sweep clean
+
+all: $(BUILT)
+
+$(SEQUENCER): rtl/abemux_sequencer.sv synth/abemux_sequencer.ys synth/abemux_sequencer_netlist.py
+	TMPDIR=/tmp $(PYTHON) synth/abemux_sequencer_netlist.py
+
+# The series switches and replicas carry their constant Vgs by design, so they are not in the lv family.
+$(STRESS): benches/macro.spice benches/macro_fixture.spice $(wildcard spice/*.spice) $(SEQUENCER) scripts/stress.py
+	mkdir -p build/stress
+	$(PYTHON) scripts/stress.py benches/macro.spice $(STRESS) build/stress/macro_measure.spice \
+	  --exempt 'abemux_tswitch:xs[12]' --exempt 'abemux_tswitch:xrep*'
+
+typ: $(BUILT)
+	signoff sim signoff/abemux.toml $(BENCHES) --corner tt -j $(JOBS) --out build/typ
+
+corners: $(BUILT)
+	signoff sim signoff/abemux.toml $(BENCHES) -j $(JOBS) --out build/corners
+
+test: unit logic signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+logic: $(SEQUENCER)
+	mkdir -p build/logic
+	iverilog -g2012 -o build/logic/sequencer_tb rtl/abemux_sequencer.sv tests/sequencer_tb.sv
+	vvp -n build/logic/sequencer_tb
+
+signoff: $(BUILT)
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config -j $(JOBS) || exit 1; done
+
+# The drawn core, the model and its sweep are not built yet; signoff/pending lists them.
+layout model sfdr-sweep:
+	@echo "make $@: not built yet, see signoff/pending" && exit 1
+
+clean:
+	rm -rf build

@@ -1,0 +1,62 @@
+abemux_gate_driver edges into the estimated switch loads
+.include ../../spice/abemux_gate_driver.spice
+
+Vvdd vdd 0 {vdd}
+
+* Inputs from clamp cells, as in the power gate
+Vsrc src_drive 0 PULSE(0 {vdd} 2n 100p 100p 9.9n 20n)
+Vsink sink_drive 0 PULSE(0 {vdd} 4n 100p 100p 9.9n 20n)
+Vshunt shunt_drive 0 PULSE(0 {vdd} 6n 100p 100p 9.9n 20n)
+Xsrc src_en src_drive vdd vdd 0 sg13g2_and2_1
+Xsink sink_en sink_drive vdd vdd 0 sg13g2_and2_1
+Xshunt shunt_en shunt_drive vdd vdd 0 sg13g2_and2_1
+
+Xdut src_en sink_en shunt_en discharge sink shunt vdd 0 abemux_gate_driver
+
+* Switch cell gates and wire, until the switch cell is drawn
+Cdischarge discharge 0 300f
+Csink sink 0 300f
+Cshunt shunt 0 300f
+
+.save v(vdd) v(src_en) v(sink_en) v(shunt_en) v(discharge) v(sink) v(shunt) i(vvdd)
+.tran 5p 24n
+
+.control
+run
+let supply = v(vdd)[0]
+let low_10 = 0.1 * supply
+let high_90 = 0.9 * supply
+let half_supply = 0.5 * supply
+
+* 10 to 90 % edges on each line
+meas tran discharge_fall trig v(discharge) val=$&high_90 fall=1 targ v(discharge) val=$&low_10 fall=1
+meas tran discharge_rise trig v(discharge) val=$&low_10 rise=1 targ v(discharge) val=$&high_90 rise=1
+meas tran sink_rise trig v(sink) val=$&low_10 rise=1 targ v(sink) val=$&high_90 rise=1
+meas tran sink_fall trig v(sink) val=$&high_90 fall=1 targ v(sink) val=$&low_10 fall=1
+meas tran shunt_rise trig v(shunt) val=$&low_10 rise=1 targ v(shunt) val=$&high_90 rise=1
+meas tran shunt_fall trig v(shunt) val=$&high_90 fall=1 targ v(shunt) val=$&low_10 fall=1
+
+* Delays from each input's mid-level
+meas tran discharge_delay trig v(src_en) val=$&half_supply rise=1 targ v(discharge) val=$&half_supply fall=1
+meas tran sink_delay trig v(sink_en) val=$&half_supply rise=1 targ v(sink) val=$&half_supply rise=1
+meas tran shunt_delay trig v(shunt_en) val=$&half_supply rise=1 targ v(shunt) val=$&half_supply rise=1
+
+* Levels, each line's polarity
+meas tran discharge_high_v find v(discharge) at=1.9n
+meas tran discharge_low_v find v(discharge) at=11.9n
+meas tran sink_high_v find v(sink) at=13.9n
+meas tran shunt_high_v find v(shunt) at=15.9n
+
+let discharge_fall_ns = discharge_fall * 1e9
+let discharge_rise_ns = discharge_rise * 1e9
+let sink_rise_ns = sink_rise * 1e9
+let sink_fall_ns = sink_fall * 1e9
+let shunt_rise_ns = shunt_rise * 1e9
+let shunt_fall_ns = shunt_fall * 1e9
+let discharge_delay_ns = discharge_delay * 1e9
+let sink_delay_ns = sink_delay * 1e9
+let shunt_delay_ns = shunt_delay * 1e9
+print discharge_fall_ns discharge_rise_ns sink_rise_ns sink_fall_ns shunt_rise_ns shunt_fall_ns
+print discharge_delay_ns sink_delay_ns shunt_delay_ns
+.endc
+.end

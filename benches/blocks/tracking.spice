@@ -1,0 +1,34 @@
+Abemux stack gate tracking at 100 MHz
+
+* Bench reference: 20 uA mirrored by hv PMOS from its own 3.3 V supply
+vref_supply ref_supply 0 3.3
+iref ref_diode 0 20u
+xref_d ref_diode ref_diode ref_supply ref_supply sg13_hv_pmos w=8u l=2u ng=2
+xref_m ibias ref_diode ref_supply ref_supply sg13_hv_pmos w=8u l=2u ng=2
+
+* Supplies and controls, side on
+vvdd vdd 0 {vdd}
+vavdd avdd 0 {avdd}
+vsrc_off src_off 0 1.9
+vsink sink_en 0 {vdd}
+vshunt shunt 0 0
+vdis discharge 0 0
+ven en 0 {vdd}
+ven_h en_h 0 {avdd}
+
+xbias ibias en en_h vbp vbpc vbn avdd vdd 0 abemux_bias
+xdut in out src_off sink_en shunt discharge vbp vbpc vbn avdd 0 abemux_tswitch
+
+* Input at mid-range through 50 ohm, 1 pF load
+vin source 0 dc 0.45 ac 1
+rsource source in 50
+cload out 0 1p
+
+.control
+save v(in) v(xdut.gate1)
+ac lin 3 50meg 150meg 
+let ripple = 100 * abs(v(xdut.gate1) - v(in)) / abs(v(in))
+meas ac ripple_pct find ripple at=100meg
+echo "ripple_pct = $&ripple_pct"
+.endc
+.end

@@ -1,0 +1,40 @@
+Abemux whole macro at work: wake with sel high, select A, select B, a tone on B, power down
+.include ../spice/abemux.spice
+.include macro_fixture.spice
+
+vdd vdd 0 {vdd}
+vavdd avdd 0 {avdd}
+vbench bench 0 {vdd}
+
+* A rests at +0.3 V differential, B at -0.1 V until its 0.8 Vpp tone starts at 650 ns.
+vap src_ap 0 0.6
+van src_an 0 0.3
+vbp src_bp 0 sin(0.4 0.2 100meg 650n)
+vbn src_bn 0 sin(0.5 -0.2 100meg 650n)
+
+* pd is released just after the clock edge at 105 ns. sel changes off the clock, after 10 idle cycles on A.
+vclk clk_source 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
+vsel sel_source 0 pwl(0 {vdd} 303.3n {vdd} 303.4n 0 503.7n 0 503.8n {vdd})
+vpd pd_source 0 pwl(0 {vdd} 105.05n {vdd} 105.15n 0 905.05n 0 905.15n {vdd})
+xmacro src_ap src_an src_bp src_bn outp outn clk_source sel_source pd_source ready vdd avdd bench macro_fixture
+
+.control
+save outp outn ready src_ap src_an src_bp src_bn xmacro.sel xmacro.pd xmacro.inp_a xmacro.inn_a xmacro.inp_b xmacro.inn_b
++ xmacro.xdut.xanalog.xcore.xa_p.gate1 xmacro.xdut.xanalog.xcore.xb_p.gate1
+* Node list and measurement of the largest voltage per device family, made by scripts/stress.py
+.include ../build/stress/macro_save.spice
+tran 20p 1000n
+.include ../build/stress/macro_measure.spice
+set wr_singlescale
+set wr_vecnames
+let sel = v(xmacro.sel)
+let pd = v(xmacro.pd)
+let in_ap = (v(src_ap) - v(xmacro.inp_a)) / 50
+let in_an = (v(src_an) - v(xmacro.inn_a)) / 50
+let in_bp = (v(src_bp) - v(xmacro.inp_b)) / 50
+let in_bn = (v(src_bn) - v(xmacro.inn_b)) / 50
+let on_a = v(xmacro.xdut.xanalog.xcore.xa_p.gate1) - v(xmacro.inp_a)
+let on_b = v(xmacro.xdut.xanalog.xcore.xb_p.gate1) - v(xmacro.inp_b)
+wrdata macro.txt sel pd ready outp outn src_ap src_an src_bp src_bn in_ap in_an in_bp in_bn on_a on_b
+.endc
+.end

@@ -1,0 +1,95 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reading and hand calculation, and a second review of the plan
+followed later. Each finding below is a case that fails the plan as first written. The last column names the
+bench or test that now covers it, or says why nothing does yet.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A kit flip-flop leaks about 117 nA at fast_hot, so a sequencer of a dozen flip-flops alone breaks the
+       2 uA power-down limit.
+     - high
+     - The sequencer's rail comes from an sg13_hv PMOS header that is off under pd, and always-on kit-cell
+       clamps hold every control line in its off state.
+     - powerdown row at fast_hot, which also prints the sequencer rail's voltage
+   * - R2
+     - A sequencer that gated its own clock when idle never sampled a later change of sel, nor the release of pd.
+     - high
+     - No clock gating. Both synchronisers run on the free clock.
+     - macro bench (B after 10 idle cycles on A), tests/sequencer_tb.sv
+   * - R3
+     - With sel held high through power-down, the reset value of the synchronised sel made a false change to B
+       in the middle of the wake-up.
+     - high
+     - The path is chosen from the synchronised sel only at the end of the wake count, and a change is handled
+       only once a path is on.
+     - macro bench (wakes with sel high), tests/sequencer_tb.sv
+   * - R4
+     - Nothing drove the sinks or the shunts, so the unselected path's sinks drew current from its sensors, and
+       a shunt hung on the 3.3 V driver put avdd on a thin-oxide gate.
+     - medium
+     - Per-path sink and shunt lines at 1.2 V from the sequencer. Each sink turns on one clock after its source.
+     - macro bench checkpoint on the current into each unselected input
+   * - R5
+     - The Ron bench forced no current through the switches, so it measured stack mismatch, and a single test
+       current is off by the stack current.
+     - medium
+     - Two DC solutions with +100 and -100 uA forced at the outputs, Ron from their difference.
+     - tests/test_ron.py, a known 40 ohm resistor with 2 uA injected at its midpoint reads within 1%
+   * - R6
+     - The SFDR spur search counted DC, and a 5% stack mismatch gives enough differential DC to read as -60 dBc.
+     - medium
+     - Spurs from twice the bin spacing to 1.6 GHz, DC excluded, on a record that starts once the output has
+       settled to 0.05 mV.
+     - tests/test_spectrum.py
+   * - R7
+     - A stacked-diode cascode leaves the PMOS source in triode above a 1.8 V gate at slow_cold, so Ron follows
+       the signal.
+     - medium
+     - Low-voltage cascode bias, about 0.6 V of drop.
+     - ron row at slow_cold
+   * - R8
+     - At avdd 3.6 V rail-to-rail sg13_hv devices in the shifters and drivers see 3.6 V, above the 3.3 V of the
+       process specification.
+     - medium
+     - Shifter outputs have a clamped low level, and discharge devices take their gate drive from vdd.
+     - device_stress rows over the macro bench, at every corner
+   * - R9
+     - With avdd up before vdd and pd high, a shifter latch settles by mismatch and can turn both paths on.
+     - medium
+     - Each shifter rests in its off state and is held there while vdd is low.
+     - supply_ramp bench, avdd first and vdd first
+   * - R10
+     - At slow_cold the 20 uA reference alone charges the sink bias line in 27 to 42 ns, and the wake budget
+       counted one synchroniser cycle too few.
+     - medium
+     - pd releases the bias at once, without the clock, and a timed boost speeds the bias lines.
+     - wakeup row at every corner
+   * - R11
+     - With 40 uA and 25 fF on the gate, the overdrive ripple at 100 MHz is 5.2%, and single-ended HD2 reaches
+       -57 dBc at slow_hot.
+     - medium
+     - 50 uA through 6 kohm, and 20 fF or less of gate parasitic.
+     - gate_tracking row, and the sfdr bench prints single-ended HD2
+   * - R12
+     - The SFDR row on the whole macro would have taken 11 to 24 minutes of CI.
+     - medium
+     - The sfdr bench runs abemux_analog with its controls held by kit buffers.
+     - CI wall time in the README
+   * - R13
+     - At 500 MHz, 23 fF from an unselected input to an output gives only 42 to 44 dB of isolation.
+     - low
+     - Coupling from an unselected input to an output is held to 5 fF in the layout.
+     - isolation row on the extracted core, not built yet (see signoff/pending)

@@ -1,0 +1,94 @@
+// Power-up and path sequencing of the Abemux switch paths.
+// After the synchronised release of rst, a wake count lets the bias settle, and then the path named by the
+// synchronised sel turns on: shunt off with sources on, sinks one clock later, ready one clock after that.
+// A later change of sel turns the old path off for one clock before the new one starts, so the two paths are
+// never on together, and ready is masked straight from the sel pin so it never stands for the wrong path.
+
+module abemux_sequencer #(
+    // Clocks from the synchronised release of rst to sources on. Three keep the sources off for 40 ns after
+    // rst falls, whatever its phase against clk, so the bias lines have settled.
+    parameter int WAKE_CYCLES = 3
+) (
+    input  logic clk,
+    input  logic rst,
+    input  logic sel,
+    output logic src_en_a,
+    output logic sink_en_a,
+    output logic shunt_a,
+    output logic src_en_b,
+    output logic sink_en_b,
+    output logic shunt_b,
+    output logic ready
+);
+
+    localparam int COUNT_WIDTH = (WAKE_CYCLES > 2) ? $clog2(WAKE_CYCLES) : 1;
+    localparam logic [COUNT_WIDTH-1:0] COUNT_LAST = COUNT_WIDTH'(WAKE_CYCLES - 1);
+
+    logic                   release_meta, released;
+    logic                   sel_meta, sel_sync;
+    logic [COUNT_WIDTH-1:0] count;
+    logic                   ready_q;
+
+    logic on_a, on_b, change, idle, wake_done;
+
+    // Reset release synchroniser
+    always_ff @(posedge clk or posedge rst) begin
+        if (rst) begin
+            release_meta <= 1'b0;
+            released     <= 1'b0;
+        end else begin
+            release_meta <= 1'b1;
+            released     <= release_meta;
+        end
+    end
+
+    // sel synchroniser
+    always_ff @(posedge clk or posedge rst) begin
+        if (rst) begin
+            sel_meta <= 1'b0;
+            sel_sync <= 1'b0;
+        end else begin
+            sel_meta <= sel;
+            sel_sync <= sel_meta;
+        end
+    end
+
+    assign on_a      = src_en_a & sink_en_a;
+    assign on_b      = src_en_b & sink_en_b;
+    assign change    = (on_a & sel_sync) | (on_b & ~sel_sync);
+    assign idle      = ~src_en_a & ~src_en_b;
+    assign wake_done = released & (count == COUNT_LAST);
+
+    // Wake count
+    // The count saturates, so a changeover, which passes one clock with both paths off, restarts at once.
+    always_ff @(posedge clk or posedge rst) begin
+        if (rst)
+            count <= '0;
+        else if (released && idle && count != COUNT_LAST)
+            count <= count + 1'b1;
+    end
+
+    // Path enables and ready
+    always_ff @(posedge clk or posedge rst) begin
+        if (rst) begin
+            src_en_a  <= 1'b0;
+            src_en_b  <= 1'b0;
+            sink_en_a <= 1'b0;
+            sink_en_b <= 1'b0;
+            ready_q   <= 1'b0;
+        end else begin
+            src_en_a  <= (idle & wake_done & ~sel_sync) | (src_en_a & ~change);
+            src_en_b  <= (idle & wake_done & sel_sync) | (src_en_b & ~change);
+            sink_en_a <= src_en_a & ~change;
+            sink_en_b <= src_en_b & ~change;
+            ready_q   <= (on_a | on_b) & ~change;
+        end
+    end
+
+    assign shunt_a = ~src_en_a;
+    assign shunt_b = ~src_en_b;
+
+    // The sel pin reaches the path only through its synchroniser, so ready is masked by the pin itself.
+    assign ready = ready_q & (sel ? src_en_b : src_en_a);
+
+endmodule

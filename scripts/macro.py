@@ -1,0 +1,147 @@
+"""Checkpoints of the whole-macro bench, from its wrdata table.
+
+The table holds the pins sel, pd and ready, the outputs outp and outn, the sources behind the 50 ohm
+resistors (src_ap, src_an, src_bp, src_bn), the currents into the input pins (in_ap, in_an, in_bp, in_bn)
+and the gate overdrive of one series switch of each path (on_a, on_b). Events are found from the pins
+themselves, so the deck's timeline is stated once.
+"""
+
+import argparse
+import sys
+
+import numpy as np
+
+from wave import WaveError, read, scale
+
+COLUMNS = ["sel", "pd", "ready", "outp", "outn", "src_ap", "src_an", "src_bp", "src_bn",
+           "in_ap", "in_an", "in_bp", "in_bn", "on_a", "on_b"]
+
+
+def edges(time, values, level, rising):
+    """Times at which values cross level, rising or falling."""
+    above = values > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    index = index[above[index + 1] == rising]
+    share = (level - values[index]) / (values[index + 1] - values[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def at(time, values, moment):
+    return float(np.interp(moment, time, values))
+
+
+def window(time, start, stop):
+    chosen = (time >= start) & (time <= stop)
+    if not np.any(chosen):
+        raise WaveError(f"no sample between {start:g} and {stop:g} s")
+    return chosen
+
+
+class Checks:
+    def __init__(self):
+        self.results = []
+
+    def add(self, name, value, passed, unit):
+        self.results.append((name, value, passed, unit))
+
+    def report(self):
+        for name, value, passed, unit in self.results:
+            print(f"{name}_{unit} = {value:.4f}")
+            if not passed:
+                print(f"missed: {name} ({value:.4f} {unit})")
+        failures = sum(not passed for _, _, passed, _ in self.results)
+        print(f"failures = {failures}")
+        return failures
+
+
+def check(columns, args):
+    time, vdd = scale(columns), args.vdd
+    sel, pd, ready = columns["sel"], columns["pd"], columns["ready"]
+    half = vdd / 2
+    checks = Checks()
+
+    wake = edges(time, pd, half, False)
+    sleep = edges(time, pd, half, True)
+    sel_falls, sel_rises = edges(time, sel, half, False), edges(time, sel, half, True)
+    if len(wake) != 1 or len(sleep) != 1 or len(sel_falls) != 1 or len(sel_rises) != 1:
+        raise WaveError("the bench should release pd once, lower and raise sel once each, and set pd once")
+    wake, sleep, select_a, select_b = wake[0], sleep[0], sel_falls[0], sel_rises[0]
+    if not wake < select_a < select_b < sleep or at(time, sel, wake) < half:
+        raise WaveError("the events are out of order: wake with sel high, select A, select B, power down")
+    ready_rises, ready_falls = edges(time, ready, half, True), edges(time, ready, half, False)
+
+    def first_after(moments, start):
+        later = moments[moments > start]
+        return later[0] if len(later) else np.inf
+
+    def tracking(start, path):
+        """Largest difference of either output from its source, at start."""
+        return max(abs(at(time, columns[f"out{side}"], start) - at(time, columns[f"src_{path}{side}"], start)) for side in "pn")
+
+    # Wake with sel high: B comes up, and A's sensor sees no stack current.
+    for name, start, path in (("wake", wake, "b"), ("select_a", select_a, "a"), ("select_b", select_b, "b")):
+        rise = first_after(ready_rises, start)
+        checks.add(f"{name}_ready", (min(rise, time[-1]) - start) * 1e9, rise - start <= args.ready_within, "ns")
+        # Without ready, the output is compared where it should have settled.
+        moment = min(rise, start + args.ready_within) + args.settle
+        checks.add(f"{name}_output", tracking(moment, path) * 1e3, tracking(moment, path) <= args.band, "mv")
+
+    # ready falls as soon as the sel pin asks for the other path.
+    for name, start in (("select_a", select_a), ("select_b", select_b), ("sleep", sleep)):
+        fall = first_after(ready_falls, start)
+        checks.add(f"{name}_ready_fall", (min(fall, time[-1]) - start) * 1e9, fall - start <= args.ready_falls_within, "ns")
+
+    # Tone on B.
+    tone = window(time, args.tone_from, args.tone_to)
+    ratio = np.ptp((columns["outp"] - columns["outn"])[tone]) / np.ptp((columns["src_bp"] - columns["src_bn"])[tone])
+    checks.add("tone_gain", ratio, args.gain_low <= ratio <= 1.0, "ratio")
+
+    # Unselected inputs, while a path is settled.
+    worst = 0.0
+    for start, stop, other in ((first_after(ready_rises, wake), select_a, "a"), (first_after(ready_rises, select_a), select_b, "b"),
+                               (first_after(ready_rises, select_b), sleep, "a")):
+        if np.isfinite(start):
+            chosen = window(time, start, stop)
+            worst = max(worst, *(np.max(np.abs(columns[f"in_{other}{side}"][chosen])) for side in "pn"))
+    checks.add("unselected_current", worst * 1e6, worst <= args.unselected, "ua")
+
+    # The paths never overlap, and ready never stands for the path that is off.
+    on_a, on_b = columns["on_a"] > args.overdrive, columns["on_b"] > args.overdrive
+    steps = np.diff(time)
+    both = np.sum(steps[(on_a & on_b)[:-1]])
+    checks.add("overlap", both * 1e9, both == 0, "ns")
+    wrong = (ready > half) & np.where(sel > half, ~on_b, ~on_a)
+    checks.add("wrong_ready", np.sum(steps[wrong[:-1]]) * 1e9, np.sum(steps[wrong[:-1]]) <= args.ready_falls_within, "ns")
+
+    # Power-down turns both paths off.
+    off = window(time, sleep + args.off_within, time[-1])
+    gate = max(np.max(columns["on_a"][off]), np.max(columns["on_b"][off]))
+    checks.add("sleep_gates", gate, gate < 0, "v")
+    return checks.report()
+
+
+def main(argv):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("table")
+    parser.add_argument("--vdd", type=float, required=True)
+    parser.add_argument("--tone-from", type=float, required=True)
+    parser.add_argument("--tone-to", type=float, required=True)
+    parser.add_argument("--ready-within", type=float, default=100e-9)
+    parser.add_argument("--ready-falls-within", type=float, default=1e-9)
+    parser.add_argument("--settle", type=float, default=10e-9, help="wait after ready before the output is compared")
+    parser.add_argument("--band", type=float, default=1e-3)
+    parser.add_argument("--gain-low", type=float, default=0.95)
+    parser.add_argument("--unselected", type=float, default=2e-6)
+    parser.add_argument("--overdrive", type=float, default=0.3, help="gate-source voltage above which a path counts as on")
+    parser.add_argument("--off-within", type=float, default=20e-9)
+    args = parser.parse_args(argv)
+    try:
+        check(read(args.table, COLUMNS), args)
+    except WaveError as error:
+        print(f"error: {error}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

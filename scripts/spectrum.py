@@ -1,0 +1,89 @@
+"""SFDR of a differential tone from a transient record, and the single-ended HD2 of its first side."""
+
+import argparse
+import sys
+
+import numpy as np
+
+from wave import WaveError, read, scale
+
+
+def record(time, values, start, period, periods):
+    """Samples of whole periods from start, on the file's own uniform grid."""
+    step = np.median(np.diff(time))
+    count = int(round(periods * period / step))
+    if abs(count * step - periods * period) > 1e-3 * step:
+        raise WaveError(f"the sample step {step:g} s does not divide {periods} periods")
+    first = int(np.searchsorted(time, start - step / 2))
+    if first + count > len(time):
+        raise WaveError(f"the run ends before {periods} periods from {start:g} s")
+    if np.max(np.abs(np.diff(time[first:first + count + 1]) - step)) > 1e-3 * step:
+        raise WaveError("the samples are not evenly spaced; linearize the run first")
+    return values[first:first + count], step
+
+
+def tones(samples):
+    """One-sided amplitude of each bin."""
+    spectrum = np.abs(np.fft.rfft(samples)) / len(samples)
+    spectrum[1:] *= 2
+    return spectrum
+
+
+def sfdr(samples, step, frequency, top):
+    """Fundamental over the largest spur from twice the bin spacing up to top, DC excluded. Returns dBc."""
+    spectrum = tones(samples)
+    spacing = 1 / (len(samples) * step)
+    fundamental = int(round(frequency / spacing))
+    if abs(fundamental * spacing - frequency) > 1e-6 * frequency:
+        raise WaveError("the record holds no whole number of periods of the tone")
+    last = min(int(top / spacing), len(spectrum) - 1)
+    spurs = [bin for bin in range(2, last + 1) if bin != fundamental]
+    worst = max(spectrum[spurs])
+    return 20 * np.log10(spectrum[fundamental] / max(worst, 1e-30))
+
+
+def harmonic(samples, step, frequency, order):
+    """The order-th harmonic below the fundamental, dBc."""
+    spectrum = tones(samples)
+    fundamental = int(round(frequency * len(samples) * step))
+    return 20 * np.log10(spectrum[fundamental] / max(spectrum[order * fundamental], 1e-30))
+
+
+def settling(samples, periods):
+    """Largest change between the record's first and last period."""
+    length = len(samples) // periods
+    return np.max(np.abs(samples[:length] - samples[-length:]))
+
+
+def main(argv):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("table")
+    parser.add_argument("--positive", default="outp")
+    parser.add_argument("--negative", default="outn")
+    parser.add_argument("--frequency", type=float, default=100e6)
+    parser.add_argument("--start", type=float, required=True)
+    parser.add_argument("--periods", type=int, required=True)
+    parser.add_argument("--top", type=float, default=1.6e9)
+    parser.add_argument("--settled", type=float, default=5e-5, help="largest change between the first and last period, volts")
+    args = parser.parse_args(argv)
+    try:
+        columns = read(args.table, [args.positive, args.negative])
+        time = scale(columns)
+        period = 1 / args.frequency
+        positive, step = record(time, columns[args.positive.lower()], args.start, period, args.periods)
+        negative, _ = record(time, columns[args.negative.lower()], args.start, period, args.periods)
+        difference = positive - negative
+        drift = settling(difference, args.periods)
+        print(f"drift_mv = {drift * 1e3:.4f}")
+        if drift > args.settled:
+            raise WaveError(f"the output still moves by {drift * 1e3:.3f} mV from the first period to the last; start later")
+        print(f"sfdr_dbc = {sfdr(difference, step, args.frequency, args.top):.3f}")
+        print(f"hd2_single_dbc = {harmonic(positive, step, args.frequency, 2):.3f}")
+    except WaveError as error:
+        print(f"error: {error}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

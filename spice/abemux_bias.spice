@@ -1,0 +1,76 @@
+* Abemux bias: cascode mirrors for the stack sources and the matched sinks
+.subckt abemux_bias ibias en en_h vbp vbpc vbn avdd vdd vss
+
+* Enable inverter
+XIN1 en_b en vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XIP1 en_b en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+
+* Reference input, opened under power-down
+* The hv device takes its gate from en_h, so with the pin open near 3.3 V it holds
+* the node below it under 1.3 V for the thin-oxide switch.
+XOPC ref_c en_h ibias vss sg13_hv_nmos w=4u l=0.45u ng=1 ; 3 V of gate drive when on
+XOPN vna en ref_c vss sg13_lv_nmos w=20u l=0.13u ng=4 ; 0.6 V of gate drive at slow_cold, keeps the pin low
+XAT vna vna ref_s vss sg13_lv_nmos w=8u l=0.5u ng=2 ; two sink units at 20 uA
+XAB ref_s vna ref_e vss sg13_lv_nmos w=4u l=1u ng=2 ; two sink units at 20 uA
+XAE ref_e vdd vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ; copies the sink enable drop
+XAC vna en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; clamps the reference off
+
+* Source branch: vbp from a wide-swing cascode, vbpc from the resistor below it
+XENB b_top ven avdd avdd sg13_hv_pmos w=40u l=0.45u ng=4 ; 4/5 of the stack enable
+XPB b_cas vbp b_top avdd sg13_hv_pmos w=16u l=1u ng=4 ; 4/5 of the stack source
+XPCB vbp vbpc b_cas avdd sg13_hv_pmos w=8u l=0.5u ng=4 ; 4/5 of the stack cascode
+XRC vbp vbpc vss rppd w=0.5u l=20u ; 10.5 kohm, 0.42 V keeps the source 0.35 V out of triode
+XBC vbpc vdd b_n vss sg13_hv_nmos w=100u l=0.45u ng=10 ; gate at vdd, wide so the mirror below keeps 0.35 V at slow_cold
+XBT b_n vna b_s vss sg13_lv_nmos w=16u l=0.5u ng=4 ; 40 uA, four sink units
+XBB b_s vna b_e vss sg13_lv_nmos w=8u l=1u ng=4 ; 40 uA, four sink units
+XBE b_e vdd vss vss sg13_lv_nmos w=8u l=0.13u ng=4 ; copies the sink enable drop
+
+* Enable level replica
+* The stack enables sit at the shifter's clamped low level, near vdd + |Vtp|, so the
+* replicas of the enable in the two branches get the same gate level from this clamp.
+* The feed is degenerated so that it stays under 20 uA with vbp at vss. Undegenerated,
+* it lifted ven until the enable replica starved, and vbp at vss became a stable state.
+XRS avdd mis_s vss rppd w=0.5u l=96u ; 50 kohm
+XMIS ven vbp mis_s avdd sg13_hv_pmos w=8u l=1u ng=2 ; about 6 uA, lifts ven within the wake-up boost
+XMIM vss vdd ven ven sg13_hv_pmos w=20u l=0.45u ng=2 ; wide, so ven stays near vdd + |Vtp| at any feed current
+
+* Sink branch: a source copy into two sink units gives vbn
+XEND d_top ven avdd avdd sg13_hv_pmos w=20u l=0.45u ng=2 ; 2/5 of the stack enable
+XPD d_cas vbp d_top avdd sg13_hv_pmos w=8u l=1u ng=2 ; 2/5 of the stack source
+XPCD d_prot vbpc d_cas avdd sg13_hv_pmos w=4u l=0.5u ng=2 ; 2/5 of the stack cascode
+XPRD vbn vss d_prot avdd sg13_hv_pmos w=4u l=0.45u ng=2 ; guards the cascode when vbn is clamped
+XDT vbn vbn d_s vss sg13_lv_nmos w=8u l=0.5u ng=2 ; two sink units at 20 uA
+XDB d_s vbn d_e vss sg13_lv_nmos w=4u l=1u ng=2 ; two sink units at 20 uA
+XDE d_e vdd vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ; copies the sink enable drop
+
+* Power-down clamps
+XCN vbn en_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; vbn to vss
+XCP vbp en_h avdd avdd sg13_hv_pmos w=2u l=0.45u ng=1 ; vbp to avdd
+XCPC vbpc en_h avdd avdd sg13_hv_pmos w=2u l=0.45u ng=1 ; vbpc to avdd
+
+* Wake-up boost
+* The boost lasts until a 10 uA copy of the reference has emptied a 150 fF
+* capacitor, about 10 ns, so it scales with the reference and needs no clock.
+XTP timer en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; precharges the timer under power-down
+XTN timer en t_s vss sg13_lv_nmos w=1u l=0.13u ng=1
+XTT t_s vna t_b vss sg13_lv_nmos w=4u l=0.5u ng=1 ; one sink unit, 10 uA
+XTB t_b vna vss vss sg13_lv_nmos w=2u l=1u ng=1 ; one sink unit, 10 uA
+XTC vss timer vss vss sg13_lv_nmos w=10u l=1u ng=2 ; 150 fF timing capacitor
+XGN1 boost_b en g_s vss sg13_lv_nmos w=1u l=0.13u ng=1
+XGN2 g_s timer vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XGP1 boost_b en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XGP2 boost_b timer vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XBIN boost boost_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XBIP boost boost_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XKC vbp vdd k_n vss sg13_hv_nmos w=40u l=0.45u ng=4 ; gate at vdd, guards the switch below
+XKS k_n boost k_s vss sg13_lv_nmos w=4u l=0.13u ng=1
+XKT k_s vna k_b vss sg13_lv_nmos w=24u l=0.5u ng=6 ; six sink units, 60 uA more on vbp
+XKB k_b vna vss vss sg13_lv_nmos w=12u l=1u ng=6 ; six sink units
+XKN vbn boost_b vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 ; pushes about 80 uA into vbn
+
+C1 vbp vss 20f ; wire estimate
+C2 vbpc vss 20f ; wire estimate
+C3 vbn vss 20f ; wire estimate
+C4 vna vss 5f ; wire estimate
+C5 timer vss 2f ; wire estimate
+.ends

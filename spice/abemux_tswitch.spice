@@ -1,0 +1,40 @@
+* Abemux T-switch, one side of one path, with two constant-VGST stacks
+.subckt abemux_tswitch in out src_off sink_en shunt discharge vbp vbpc vbn avdd vss
+
+* Series switches and midpoint shunt
+XS1 mid gate1 in vss sg13_lv_nmos w=64u l=0.13u ng=16 ; Ron near 20 ohm at 0.4 V overdrive, 40 ohm for S1 and S2 at tt
+XS2 out gate2 mid vss sg13_lv_nmos w=64u l=0.13u ng=16 ; Ron near 20 ohm at 0.4 V overdrive, 40 ohm for S1 and S2 at tt
+XSH mid shunt vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ; 150 ohm to vss, 10 fF on the midpoint
+
+* Stack of S1
+XEN1 top1 src_off avdd avdd sg13_hv_pmos w=50u l=0.45u ng=5 ; 12 to 25 mV drop with its gate at 1.9 V
+XSRC1 cas1 vbp top1 avdd sg13_hv_pmos w=20u l=1u ng=5 ; 50 uA, 1 mV offset, 100 fF on vbp
+XCAS1 prot1 vbpc cas1 avdd sg13_hv_pmos w=10u l=0.5u ng=5 ; lifts the output resistance over 1 Mohm
+* The protection device keeps its source a threshold above vss while the gate is
+* discharged, so the cascode never sees avdd from gate to drain under power-down.
+XPROT1 gate1 vss prot1 avdd sg13_hv_pmos w=2u l=0.45u ng=1 ; small, its channel is 5 fF to AC ground
+XR1 gate1 rep1 vss rppd w=0.5u l=11.4u ; 6 kohm, 0.3 V at 50 uA
+XREP1 rep1 rep1 in vss sg13_lv_nmos w=4u l=0.13u ng=2 ; 0.1 V overdrive at 50 uA
+XSKT1 in vbn sink1 vss sg13_lv_nmos w=20u l=0.5u ng=5 ; self-cascode top, saturated at 0.2 V input
+XSKB1 sink1 vbn sinken1 vss sg13_lv_nmos w=10u l=1u ng=5 ; self-cascode bottom, sets the matched current
+XSKE1 sinken1 sink_en vss vss sg13_lv_nmos w=10u l=0.13u ng=5 ; 3 mV drop, same as in the bias
+XDIS1 gate1 discharge vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ; empties 200 fF of gate in 2 ns
+
+* Stack of S2
+XEN2 top2 src_off avdd avdd sg13_hv_pmos w=50u l=0.45u ng=5 ; 12 to 25 mV drop with its gate at 1.9 V
+XSRC2 cas2 vbp top2 avdd sg13_hv_pmos w=20u l=1u ng=5 ; 50 uA, 1 mV offset, 100 fF on vbp
+XCAS2 prot2 vbpc cas2 avdd sg13_hv_pmos w=10u l=0.5u ng=5 ; lifts the output resistance over 1 Mohm
+XPROT2 gate2 vss prot2 avdd sg13_hv_pmos w=2u l=0.45u ng=1 ; small, its channel is 5 fF to AC ground
+XR2 gate2 rep2 vss rppd w=0.5u l=11.4u ; 6 kohm, 0.3 V at 50 uA
+XREP2 rep2 rep2 mid vss sg13_lv_nmos w=4u l=0.13u ng=2 ; 0.1 V overdrive at 50 uA
+XSKT2 mid vbn sink2 vss sg13_lv_nmos w=20u l=0.5u ng=5 ; self-cascode top, saturated at 0.2 V input
+XSKB2 sink2 vbn sinken2 vss sg13_lv_nmos w=10u l=1u ng=5 ; self-cascode bottom, sets the matched current
+XSKE2 sinken2 sink_en vss vss sg13_lv_nmos w=10u l=0.13u ng=5 ; 3 mV drop, same as in the bias
+XDIS2 gate2 discharge vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ; empties 200 fF of gate in 2 ns
+
+C1 gate1 vss 3f ; wire estimate
+C2 gate2 vss 3f ; wire estimate
+C3 mid vss 5f ; wire estimate
+C4 in vss 10f ; wire estimate
+C5 out vss 10f ; wire estimate
+.ends

@@ -1,0 +1,285 @@
+// Self-checking testbench of abemux_sequencer
+`timescale 1ns / 1ps
+
+module sequencer_tb;
+
+    localparam real PERIOD = 10.0;
+    localparam real TOLERANCE = 0.1;
+
+    logic clk = 1'b0;
+    logic rst = 1'b0;
+    logic sel = 1'b0;
+    logic src_en_a, sink_en_a, shunt_a, src_en_b, sink_en_b, shunt_b, ready;
+
+    int failures = 0;
+    int unknown_outputs = 0;
+    bit reset_seen = 1'b0;
+
+    abemux_sequencer dut (
+        .clk(clk), .rst(rst), .sel(sel),
+        .src_en_a(src_en_a), .sink_en_a(sink_en_a), .shunt_a(shunt_a),
+        .src_en_b(src_en_b), .sink_en_b(sink_en_b), .shunt_b(shunt_b),
+        .ready(ready)
+    );
+
+    always #(PERIOD / 2) clk = ~clk;
+
+    task automatic fail(input string message);
+        failures++;
+        $display("FAIL at %0.3f ns: %s", $realtime, message);
+    endtask
+
+    // Output edge times
+    realtime rst_fall = -1.0e9;
+    realtime src_a_rise = -1.0e9, src_a_fall = -1.0e9, src_b_rise = -1.0e9, src_b_fall = -1.0e9;
+    realtime sink_a_rise = -1.0e9, sink_b_rise = -1.0e9;
+    realtime ready_rise = -1.0e9, ready_fall = -1.0e9;
+    int output_events = 0;
+
+    always @(negedge rst) rst_fall = $realtime;
+    always @(posedge rst) reset_seen = 1'b1;
+    always @(posedge ready) ready_rise = $realtime;
+    always @(negedge ready) ready_fall = $realtime;
+    always @(src_en_a, sink_en_a, shunt_a, src_en_b, sink_en_b, shunt_b, ready) output_events++;
+
+    // Source turn-on: the other path off for a whole clock, and the bias given 40 ns after rst falls
+    task automatic check_source_rise(input string name, input realtime other_fall, input logic other_src);
+        if (other_src !== 1'b0)
+            fail($sformatf("%s rose while the other path's source is on", name));
+        else if ($realtime - other_fall < PERIOD - TOLERANCE)
+            fail($sformatf("%s rose %0.3f ns after the other path's source fell, less than a clock",
+                           name, $realtime - other_fall));
+        if ($realtime - rst_fall < 40.0)
+            fail($sformatf("%s rose %0.3f ns after rst fell, before the bias settles",
+                           name, $realtime - rst_fall));
+    endtask
+
+    always @(posedge src_en_a) begin
+        src_a_rise = $realtime;
+        if (reset_seen) check_source_rise("src_en_a", src_b_fall, src_en_b);
+    end
+    always @(posedge src_en_b) begin
+        src_b_rise = $realtime;
+        if (reset_seen) check_source_rise("src_en_b", src_a_fall, src_en_a);
+    end
+    // Source turn-off only once its path is wholly on, or by rst
+    always @(negedge src_en_a) begin
+        src_a_fall = $realtime;
+        if (reset_seen && !rst && sink_a_rise < src_a_rise)
+            fail("src_en_a fell before its sink turned on");
+    end
+    always @(negedge src_en_b) begin
+        src_b_fall = $realtime;
+        if (reset_seen && !rst && sink_b_rise < src_b_rise)
+            fail("src_en_b fell before its sink turned on");
+    end
+
+    // Sink turn-on exactly one clock after its source
+    always @(posedge sink_en_a) begin
+        sink_a_rise = $realtime;
+        if (reset_seen && ($realtime - src_a_rise > PERIOD + TOLERANCE || $realtime - src_a_rise < PERIOD - TOLERANCE))
+            fail($sformatf("sink_en_a rose %0.3f ns after src_en_a", $realtime - src_a_rise));
+    end
+    always @(posedge sink_en_b) begin
+        sink_b_rise = $realtime;
+        if (reset_seen && ($realtime - src_b_rise > PERIOD + TOLERANCE || $realtime - src_b_rise < PERIOD - TOLERANCE))
+            fail($sformatf("sink_en_b rose %0.3f ns after src_en_b", $realtime - src_b_rise));
+    end
+
+    // Invariants
+    task automatic check_invariants;
+        logic [6:0] outputs;
+        outputs = {src_en_a, sink_en_a, shunt_a, src_en_b, sink_en_b, shunt_b, ready};
+        if (!reset_seen) return;
+        if ($isunknown(outputs)) begin
+            unknown_outputs++;
+            fail($sformatf("unknown output %b", outputs));
+            return;
+        end
+        if (src_en_a && src_en_b) fail("both sources on");
+        if (sink_en_a && !src_en_a) fail("sink_en_a on without src_en_a");
+        if (sink_en_b && !src_en_b) fail("sink_en_b on without src_en_b");
+        if (shunt_a === src_en_a) fail("shunt_a not the complement of src_en_a");
+        if (shunt_b === src_en_b) fail("shunt_b not the complement of src_en_b");
+        if (ready && !(sel ? (src_en_b && sink_en_b) : (src_en_a && sink_en_a)))
+            fail($sformatf("ready high with sel %b and path a %b%b, b %b%b",
+                           sel, src_en_a, sink_en_a, src_en_b, sink_en_b));
+        if (rst && (src_en_a || sink_en_a || src_en_b || sink_en_b || ready || !shunt_a || !shunt_b))
+            fail("outputs not in their reset state while rst is high");
+    endtask
+
+    // Each change is checked once the zero-delay logic has settled, and each cycle at the falling clock.
+    always @(sel, rst, src_en_a, sink_en_a, shunt_a, src_en_b, sink_en_b, shunt_b, ready) begin
+        #0.001;
+        check_invariants();
+    end
+    always @(negedge clk) begin
+        #0.001;
+        check_invariants();
+    end
+
+    // Case helpers
+    task automatic expect_on(input string name, input logic path_b);
+        logic [6:0] expected, outputs;
+        expected = path_b ? 7'b0011_101 : 7'b1100_011;
+        outputs = {src_en_a, sink_en_a, shunt_a, src_en_b, sink_en_b, shunt_b, ready};
+        if (outputs !== expected)
+            fail($sformatf("%s: outputs a %b b %b ready %b, expected path %s on and ready",
+                           name, outputs[6:4], outputs[3:1], outputs[0], path_b ? "b" : "a"));
+    endtask
+
+    task automatic expect_off(input string name);
+        if ({src_en_a, sink_en_a, shunt_a, src_en_b, sink_en_b, shunt_b, ready} !== 7'b0010_010)
+            fail($sformatf("%s: outputs not in their reset state", name));
+    endtask
+
+    task automatic expect_between(input string name, input realtime value, input realtime low, input realtime high);
+        if (value < low - TOLERANCE || value > high + TOLERANCE)
+            fail($sformatf("%s: %0.3f ns, expected %0.1f to %0.1f ns", name, value, low, high));
+        else
+            $display("  %s: %0.3f ns", name, value);
+    endtask
+
+    // Wait for the next rising clock edge, then an offset into the cycle
+    task automatic at_phase(input realtime offset);
+        @(posedge clk);
+        #(offset);
+    endtask
+
+    task automatic wake(input string name, input logic sel_level, input realtime phase);
+        realtime released;
+        at_phase(phase);
+        rst = 1'b0;
+        released = $realtime;
+        #(100.0);
+        expect_between({name, ": rst fall to source on"},
+                       sel_level ? src_b_rise - released : src_a_rise - released, 40.0, 50.0);
+        expect_between({name, ": rst fall to ready"}, ready_rise - released, 60.0, 70.0);
+        if (sel_level && src_a_rise > released) fail({name, ": path a turned on during wake-up"});
+        if (!sel_level && src_b_rise > released) fail({name, ": path b turned on during wake-up"});
+        expect_on(name, sel_level);
+    endtask
+
+    task automatic changeover(input string name, input logic to_b, input realtime phase);
+        realtime changed, old_fall, new_rise, new_sink_rise;
+        at_phase(phase);
+        sel = to_b;
+        changed = $realtime;
+        #0.001;
+        if (ready !== 1'b0) fail({name, ": ready not masked at once by the sel pin"});
+        #(100.0);
+        old_fall = to_b ? src_a_fall : src_b_fall;
+        new_rise = to_b ? src_b_rise : src_a_rise;
+        new_sink_rise = to_b ? sink_b_rise : sink_a_rise;
+        expect_between({name, ": sel to old source off"}, old_fall - changed, 20.0, 30.0);
+        expect_between({name, ": old source off to new source on"}, new_rise - old_fall, PERIOD, PERIOD);
+        expect_between({name, ": new sink on to ready"}, ready_rise - new_sink_rise, PERIOD, PERIOD);
+        expect_on(name, to_b);
+    endtask
+
+    task automatic pulse(input string name, input realtime width, input realtime phase);
+        logic level;
+        level = sel;
+        at_phase(phase);
+        sel = ~level;
+        #(width);
+        sel = level;
+        #(150.0);
+        expect_on(name, level);
+    endtask
+
+    // Cases
+    int events_before;
+
+    initial begin
+        $display("case: reset with sel high");
+        sel = 1'b1;
+        #1.0;
+        rst = 1'b1;
+        #1.0;
+        expect_off("reset");
+        #(50.0);
+        expect_off("reset held");
+
+        $display("case: wake with sel high");
+        wake("wake with sel high", 1'b1, 0.3);
+
+        $display("case: select a");
+        changeover("select a", 1'b0, 2.7);
+
+        $display("case: ten idle cycles, then b");
+        #(0.1);
+        events_before = output_events;
+        repeat (10) @(posedge clk);
+        if (output_events != events_before) fail("outputs moved during idle cycles");
+        expect_on("idle", 1'b0);
+        changeover("b after idle", 1'b1, 9.6);
+
+        $display("case: sel 0-1-0 during a changeover from b to a");
+        at_phase(4.0);
+        sel = 1'b0;
+        @(negedge src_en_b);
+        #(3.0);
+        sel = 1'b1;
+        #(PERIOD);
+        sel = 1'b0;
+        #(200.0);
+        expect_on("sel 0-1-0 from b", 1'b0);
+
+        $display("case: sel 1-0-1 during a changeover from a to b");
+        at_phase(6.0);
+        sel = 1'b1;
+        @(posedge src_en_b);
+        #(2.0);
+        sel = 1'b0;
+        #(1.5 * PERIOD);
+        sel = 1'b1;
+        #(200.0);
+        expect_on("sel 1-0-1 from a", 1'b1);
+
+        $display("case: sel pulses of one and two clocks");
+        pulse("one-clock pulse on b", PERIOD, 1.0);
+        pulse("two-clock pulse on b", 2.0 * PERIOD, 8.0);
+        changeover("select a for pulses", 1'b0, 5.0);
+        pulse("one-clock pulse on a", PERIOD, 9.0);
+        pulse("two-clock pulse on a", 2.0 * PERIOD, 0.5);
+        pulse("short pulse on a", 0.4 * PERIOD, 4.5);
+
+        $display("case: pd during the off clock of a changeover");
+        at_phase(3.0);
+        sel = 1'b1;
+        @(negedge src_en_a);
+        #(4.0);
+        rst = 1'b1;
+        #0.001;
+        expect_off("rst in the off clock");
+        #(40.0);
+        expect_off("rst held after the off clock");
+        wake("wake after the off clock", 1'b1, 9.8);
+
+        $display("case: pd while the new path turns on");
+        at_phase(3.0);
+        sel = 1'b0;
+        @(posedge src_en_a);
+        #(2.0);
+        rst = 1'b1;
+        #0.001;
+        expect_off("rst while a turns on");
+        #(40.0);
+        wake("wake after a turn-on", 1'b0, 5.0);
+
+        $display("case: sel high through power-down, wake on b");
+        at_phase(1.0);
+        rst = 1'b1;
+        sel = 1'b1;
+        #(60.0);
+        wake("wake on b after power-down on a", 1'b1, 0.1);
+
+        #(50.0);
+        $display("failures = %0d", failures);
+        $display("unknown_outputs = %0d", unknown_outputs);
+        if (failures != 0) $fatal(1, "sequencer_tb: %0d failures", failures);
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,91 @@
+import numpy as np
+import pytest
+
+from conftest import write_table
+import macro
+
+TIME = np.arange(0, 1000e-9, 0.05e-9)
+NS = 1e-9
+
+
+def between(start, stop):
+    return (TIME >= start * NS) & (TIME < stop * NS)
+
+
+def ideal(**changes):
+    """An ideal macro: B after wake, A after sel falls, B after sel rises, a tone on B, then power-down."""
+    plan = dict(b_on=[(155, 303.3), (513.8, 905.2)], a_on=[(313.4, 503.8)],
+                ready=[(175, 303.2), (335, 503.8), (535, 905.2)], unselected=0.0, offset=0.0) | changes
+    vdd = 1.2
+    columns = {"sel": np.where(between(303.1, 503.7), 0.0, vdd), "pd": np.where(between(105.1, 905.1), 0.0, vdd)}
+    ramp = np.clip((TIME - 650 * NS) / 1e-12, 0, 1)
+    tone = 0.2 * np.sin(2 * np.pi * 100e6 * (TIME - 650 * NS)) * ramp
+    columns |= {"src_ap": 0.6 + 0 * TIME, "src_an": 0.3 + 0 * TIME, "src_bp": 0.4 + tone, "src_bn": 0.5 - tone}
+    a_on = np.any([between(*span) for span in plan["a_on"]], axis=0)
+    b_on = np.any([between(*span) for span in plan["b_on"]], axis=0)
+    columns["ready"] = np.where(np.any([between(*span) for span in plan["ready"]], axis=0), vdd, 0.0)
+    columns["on_a"] = np.where(a_on, 0.45, -0.4)
+    columns["on_b"] = np.where(b_on, 0.45, -0.4)
+    for side in "pn":
+        columns[f"out{side}"] = np.where(a_on, columns[f"src_a{side}"], np.where(b_on, columns[f"src_b{side}"], 0.1)) + plan["offset"]
+        columns[f"in_a{side}"] = np.where(b_on, plan["unselected"], 0.0)
+        columns[f"in_b{side}"] = np.zeros_like(TIME)
+    return columns
+
+
+def run(tmp_path, capsys, columns, names=None):
+    names = names or list(columns)
+    path = write_table(tmp_path / "macro.txt", ["time", *names], [TIME, *(columns[name] for name in names)])
+    code = macro.main([path, "--vdd", "1.2", "--tone-from", "700e-9", "--tone-to", "780e-9"])
+    printed = capsys.readouterr().out
+    return code, printed, {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in printed.splitlines() if " = " in line}
+
+
+def test_ideal_macro_passes(tmp_path, capsys):
+    code, printed, values = run(tmp_path, capsys, ideal())
+    assert code == 0, printed
+    assert values["failures"] == 0, printed
+    assert values["wake_ready_ns"] == pytest.approx(175 - 105.1, abs=0.1)
+    assert values["tone_gain_ratio"] == pytest.approx(1, abs=1e-3)
+
+
+@pytest.mark.parametrize("changes, missed", [
+    (dict(b_on=[(155, 315), (513.8, 905.2)]), {"overlap"}),
+    (dict(ready=[(175, 306), (335, 503.8), (535, 905.2)]), {"select_a_ready_fall", "wrong_ready"}),
+    (dict(unselected=3e-6), {"unselected_current"}),
+    (dict(offset=2e-3), {"wake_output", "select_a_output", "select_b_output"}),
+    (dict(ready=[(175, 303.2), (335, 503.8)]), {"select_b_ready", "sleep_ready_fall"}),
+    (dict(ready=[(175, 303.2), (335, 503.8)], b_on=[(155, 303.3)]), {"select_b_ready", "select_b_output", "sleep_ready_fall", "tone_gain"}),
+    (dict(b_on=[(155, 303.3), (513.8, 1000)]), {"sleep_gates"}),
+])
+def test_each_fault_misses_its_checkpoints(tmp_path, capsys, changes, missed):
+    code, printed, values = run(tmp_path, capsys, ideal(**changes))
+    assert code == 0, printed
+    found = {line.split()[1] for line in printed.splitlines() if line.startswith("missed:")}
+    assert found == missed, printed
+    assert values["failures"] == len(missed)
+
+
+def test_late_ready_misses(tmp_path, capsys):
+    _, printed, values = run(tmp_path, capsys, ideal(ready=[(215, 303.2), (335, 503.8), (535, 905.2)]))
+    assert values["wake_ready_ns"] == pytest.approx(215 - 105.1, abs=0.1)
+    assert "missed: wake_ready" in printed
+
+
+def test_missing_column_fails(tmp_path, capsys):
+    columns = ideal()
+    code, printed, _ = run(tmp_path, capsys, columns, [name for name in columns if name != "on_b"])
+    assert code != 0
+    assert "no column on_b" in printed
+
+
+def test_events_out_of_order_fail(tmp_path, capsys):
+    columns = ideal()
+    columns["sel"] = np.where(between(50, 503.7), 0.0, 1.2)
+    code, printed, _ = run(tmp_path, capsys, columns)
+    assert code != 0
+    assert "error:" in printed
+
+
+def test_garbled_table_fails(capsys):
+    assert macro.main(["tests/cases/garbled_table.txt", "--vdd", "1.2", "--tone-from", "0", "--tone-to", "1"]) != 0
