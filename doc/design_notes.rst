@@ -22,11 +22,12 @@ widened to 20 um because 4 um still held the reference to 17 uA.
 Second stable state of the source bias
 --------------------------------------
 
-The bias copies the level shifter's clamped low level for the enable replicas in its branches. That node was fed
-from vbp, so when vbp fell the copy rose, shut the replica off, and vbp stayed at vss. A DC sweep landed there at
-tt and at slow_cold, with 1.8 to 1.96 V on the switch gates and 150 to 500 uA into the input. A 50 kohm rppd in
-the feed now holds it under 20 uA. An operating point started from vbp at vss reaches the right state at tt,
-slow_cold and fast_hot, which is evidence and not proof, so the bias needs a start-up row.
+The first bias copied the level shifter's clamped low level for the enable replicas in its branches, from a node
+fed by vbp. When vbp fell the copy rose, shut the replica off, and vbp stayed at vss. A DC sweep landed there at
+tt and at slow_cold, with 1.8 to 1.96 V on the switch gates and 150 to 500 uA into the input. The copy also
+assumed a 1.9 V enable level where the shifter gives 0.5 to 1.2 V. It is gone: the replica enables in the bias
+now have their gates at vdd, and the stack's series enable is wide enough that its drop hardly depends on its
+gate level.
 
 Bias settling
 -------------
@@ -42,3 +43,89 @@ Sink output resistance
 A single sg13_lv NMOS sink lost 10% of its current between 0.45 V and 0.2 V at the input, even at 2 um length, and
 pushed that current into the sensor. The sink is now a self-cascode, which cut the loss to about 5% at the low
 end.
+
+Level shifter that could not flip
+---------------------------------
+
+A single cross-coupled stage failed at tt: the pull-down could not overcome a latch PMOS whose gate sat at the
+clamped low level, and it drew 921 uA without flipping. The shifter is now a small latch that drives a separate
+output stage, so the output pull-downs never fight a cross-coupled device.
+
+Clamped low level starved the pull-ups
+--------------------------------------
+
+A PMOS cascode with its gate at vdd stops a falling node near vdd + |Vtp|, about 2.0 V at slow_cold, which left
+the avdd pull-ups about 0.1 V of overdrive. on_h reached only 1.75 V with 205 uA flowing. For a short window after
+each edge the cascode gate on the falling side now goes to vss, so the node drops to 0.7 to 0.9 V. The first
+window, from delay inverters with 2 um channels, lasted 7 ns. With 1 um channels it lasts 2 to 4 ns.
+
+Shifter latch ratios
+--------------------
+
+With the lower low level, the latch PMOS at slow_cold had 2.2 V of overdrive against about 1 V on the hv NMOS
+and stalled. The latch PMOS are now 2 um and 1 um against 32 um of NMOS. With avdd ramping first at fast_hot
+the latch came up on until avdd reached 2.5 V, because the off side carried twice the branch capacitance. The
+branches are now matched and only the off-side latch PMOS is twice as wide.
+
+Low nodes not lifted with vdd first
+-----------------------------------
+
+A clamped node that starts at 0 V is never lifted by its cascode, which put 3.07 V across the load (3.37 V at
+avdd 3.6 V). hv NMOS followers with their gates at vdd now hold every low node above vdd - Vtn.
+
+Power-down leakage of always-on cells
+-------------------------------------
+
+Eight kit delay cells in the reset hold leaked 46 nA each at fast_hot, and a MOS delay capacitor with vdd on its
+gate leaked about 100 nA through the thin oxide. The reset hold now uses an rppd and a MIM capacitor. A 60 um
+header leaked 6.8 nA at fast_hot, so it is 40 um.
+
+Reset released before the rail was up
+-------------------------------------
+
+The decoupling capacitor on the sequencer's rail slowed its rise, so the first reset hold released rst at 74% of
+vdd. The hold after the rail sensor is now about 10 ns, and rst releases with the rail above 99% of vdd.
+
+Shared reset inverter
+---------------------
+
+Yosys's dfflibmap gave every flip-flop its own reset inverter, 46 cells in all. An opt_merge before abc shares
+one inverter, for 36 cells. That inverter drives 11 reset pins and takes about 0.87 ns at the slow corners, which
+the always-on clamps cover, since they hold the control lines off at once.
+
+Shifter nodes with no DC level
+------------------------------
+
+After the clamp-release window closed, the shifter's low output and latch node had nothing pulling on them, so
+their level was set by leakage alone, and the operating point of every bench converged only through ngspice's
+fallbacks. Four weak cross-coupled sg13_hv NMOS keepers (0.3 um by 4 um) now tie each low node to vdd, gated by
+its complement. They carry no current at rest.
+
+Thin-oxide stress in the shifter's window logic
+-----------------------------------------------
+
+The macro bench measured 1.67 V across an sg13_lv device at tt, against the 1.5 V of design review R8. A rising
+output kicked the clamp's gate line through the channel of the large hv PMOS clamp, so the line overshot to
+vdd + 0.34 V and undershot to -0.21 V. The eight devices that drive those lines are now sg13_hv, and each line has
+0.15 pF of MIM capacitance to vss. Without the capacitors the lines swung from -0.69 V to 2.07 V and put 3.35 V on
+a latch PMOS at fast_hot.
+
+Sink current moving with the input
+----------------------------------
+
+The ron bench measured 10 uA of net stack current into the selected input at tt. The sources were flat within
+0.02 uA over the input range, but the self-cascode sink went from 47.2 to 52.4 uA between 0.2 and 0.7 V, because
+its middle node sat near 0.1 V and left the top device in triode at a 0.2 V input. The top device is now 80 um by
+0.5 um and the bottom one 10 um by 0.5 um, with the bias's sink diode matched. A single long device was worse,
+because of DIBL. The wider sinks put about 4 pF of gate on vbn, so the wake-up push into vbn went from about 80 to
+about 110 uA. At 160 uA vbn overshot and took 53 ns to settle at fast_hot.
+
+Floating stack nodes kicked below ground
+----------------------------------------
+
+The macro bench measured 3.9 V across an sg13_hv stack source at tt, against the 3.3 V of design review R8.
+While a path is off, the nodes between the series enable, the source and the cascode had no DC path. The
+operating point put them near 0 V and the falling src_off edge kicked them to -0.28 V, so the source saw vbp,
+clamped to avdd, against a negative node. A nanoamp diode-connected PMOS from avdd now holds the enable-source
+node near avdd - |Vtp| while the path is off, and a diode-connected hv NMOS from the discharge line holds the
+protection node near vdd - Vtn. Neither touches the switch gate.

@@ -16,7 +16,7 @@ XAE ref_e vdd vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ; copies the sink enable dr
 XAC vna en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; clamps the reference off
 
 * Source branch: vbp from a wide-swing cascode, vbpc from the resistor below it
-XENB b_top ven avdd avdd sg13_hv_pmos w=40u l=0.45u ng=4 ; 4/5 of the stack enable
+XENB b_top vdd avdd avdd sg13_hv_pmos w=40u l=0.45u ng=4 ; 4/5 of the stack enable, gate at vdd
 XPB b_cas vbp b_top avdd sg13_hv_pmos w=16u l=1u ng=4 ; 4/5 of the stack source
 XPCB vbp vbpc b_cas avdd sg13_hv_pmos w=8u l=0.5u ng=4 ; 4/5 of the stack cascode
 XRC vbp vbpc vss rppd w=0.5u l=20u ; 10.5 kohm, 0.42 V keeps the source 0.35 V out of triode
@@ -25,22 +25,13 @@ XBT b_n vna b_s vss sg13_lv_nmos w=16u l=0.5u ng=4 ; 40 uA, four sink units
 XBB b_s vna b_e vss sg13_lv_nmos w=8u l=1u ng=4 ; 40 uA, four sink units
 XBE b_e vdd vss vss sg13_lv_nmos w=8u l=0.13u ng=4 ; copies the sink enable drop
 
-* Enable level replica
-* The stack enables sit at the shifter's clamped low level, near vdd + |Vtp|, so the
-* replicas of the enable in the two branches get the same gate level from this clamp.
-* The feed is degenerated so that it stays under 20 uA with vbp at vss. Undegenerated,
-* it lifted ven until the enable replica starved, and vbp at vss became a stable state.
-XRS avdd mis_s vss rppd w=0.5u l=96u ; 50 kohm
-XMIS ven vbp mis_s avdd sg13_hv_pmos w=8u l=1u ng=2 ; about 6 uA, lifts ven within the wake-up boost
-XMIM vss vdd ven ven sg13_hv_pmos w=20u l=0.45u ng=2 ; wide, so ven stays near vdd + |Vtp| at any feed current
-
 * Sink branch: a source copy into two sink units gives vbn
-XEND d_top ven avdd avdd sg13_hv_pmos w=20u l=0.45u ng=2 ; 2/5 of the stack enable
+XEND d_top vdd avdd avdd sg13_hv_pmos w=20u l=0.45u ng=2 ; 2/5 of the stack enable, gate at vdd
 XPD d_cas vbp d_top avdd sg13_hv_pmos w=8u l=1u ng=2 ; 2/5 of the stack source
 XPCD d_prot vbpc d_cas avdd sg13_hv_pmos w=4u l=0.5u ng=2 ; 2/5 of the stack cascode
 XPRD vbn vss d_prot avdd sg13_hv_pmos w=4u l=0.45u ng=2 ; guards the cascode when vbn is clamped
-XDT vbn vbn d_s vss sg13_lv_nmos w=8u l=0.5u ng=2 ; two sink units at 20 uA
-XDB d_s vbn d_e vss sg13_lv_nmos w=4u l=1u ng=2 ; two sink units at 20 uA
+XDT vbn vbn d_s vss sg13_lv_nmos w=32u l=0.5u ng=2 ; two sink units at 20 uA
+XDB d_s vbn d_e vss sg13_lv_nmos w=4u l=0.5u ng=2 ; two sink units at 20 uA
 XDE d_e vdd vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ; copies the sink enable drop
 
 * Power-down clamps
@@ -66,7 +57,7 @@ XKC vbp vdd k_n vss sg13_hv_nmos w=40u l=0.45u ng=4 ; gate at vdd, guards the sw
 XKS k_n boost k_s vss sg13_lv_nmos w=4u l=0.13u ng=1
 XKT k_s vna k_b vss sg13_lv_nmos w=24u l=0.5u ng=6 ; six sink units, 60 uA more on vbp
 XKB k_b vna vss vss sg13_lv_nmos w=12u l=1u ng=6 ; six sink units
-XKN vbn boost_b vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 ; pushes about 80 uA into vbn
+XKN vbn boost_b vdd vdd sg13_lv_pmos w=1.4u l=0.5u ng=1 ; pushes about 110 uA into 4 pF of sink gates
 
 C1 vbp vss 20f ; wire estimate
 C2 vbpc vss 20f ; wire estimate

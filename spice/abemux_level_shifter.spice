@@ -13,8 +13,8 @@ XMP2 in_b in_n vdd vdd sg13_lv_pmos w=2u l=0.3u ng=1 ; holds the idle sources at
 * A PMOS cascode with its gate at vdd stops a falling node near vdd + |Vtp|, which
 * leaves the avdd pull-ups about 0.1 V of overdrive at slow_cold. For a short window
 * after each edge the falling side's cascode gates go to vss, so the node drops to
-* about |Vtp|, 0.7 to 0.9 V. The window opens once the node is below avdd - 0.3 V.
-* After it the node floats, leaks back up toward vdd and is held by the floors below.
+* about |Vtp|, 0.45 to 0.9 V. The window opens once the node is below avdd - 0.3 V.
+* After it the keepers below take the node to vdd.
 * A window ends early on the opposite edge, so the gates are back at vdd before
 * their node rises.
 XMD1N d1_n in vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 ; opens the window 0.2 ns after the edge
@@ -35,14 +35,19 @@ XMS5N d2 d2_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; complement for the on s
 XMS5P d2 d2_n vdd vdd sg13_lv_pmos w=0.6u l=0.3u ng=1 ; complement for the on side
 
 * Cascode gates: g_off = not (d1 and not d2), g_on = not (not d1 and d2)
-XMGO1 g_off d1 vdd vdd sg13_lv_pmos w=3u l=0.3u ng=1 ; 130 fF of cascode gates
-XMGO2 g_off d2_n vdd vdd sg13_lv_pmos w=3u l=0.3u ng=1 ; 130 fF of cascode gates
-XMGO3 g_off d1 g_off_s vss sg13_lv_nmos w=3u l=0.13u ng=1 ; 130 fF of cascode gates
-XMGO4 g_off_s d2_n vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ; 130 fF of cascode gates
-XMGN1 g_on d1_b vdd vdd sg13_lv_pmos w=3u l=0.3u ng=1 ; 130 fF of cascode gates
-XMGN2 g_on d2 vdd vdd sg13_lv_pmos w=3u l=0.3u ng=1 ; 130 fF of cascode gates
-XMGN3 g_on d1_b g_on_s vss sg13_lv_nmos w=3u l=0.13u ng=1 ; 130 fF of cascode gates
-XMGN4 g_on_s d2 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ; 130 fF of cascode gates
+* These gates are sg13_hv, and each line has a MIM capacitor to vss. A rising output
+* kicks its clamp's gate line through the clamp's channel by up to 0.7 V beyond
+* either rail, which put 1.67 V across the sg13_lv gates that drove it before.
+XMGO1 g_off d1 vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1 ; back to vdd within 0.3 ns of the opposite edge
+XMGO2 g_off d2_n vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1 ; back to vdd within 0.3 ns of the opposite edge
+XMGO3 g_off d1 g_off_s vss sg13_hv_nmos w=4u l=0.45u ng=1 ; opens the window in 0.5 ns at slow_cold
+XMGO4 g_off_s d2_n vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ; opens the window in 0.5 ns at slow_cold
+XMGN1 g_on d1_b vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1 ; matches XMGO1
+XMGN2 g_on d2 vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1 ; matches XMGO2
+XMGN3 g_on d1_b g_on_s vss sg13_hv_nmos w=4u l=0.45u ng=1 ; matches XMGO3
+XMGN4 g_on_s d2 vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ; matches XMGO4
+XCG1 g_off vss cap_cmim w=10u l=10u ; 0.15 pF, holds the kick under 0.3 V
+XCG2 g_on vss cap_cmim w=10u l=10u ; 0.15 pF, holds the kick under 0.3 V
 
 * Latch
 * A small latch drives the output pull-ups, so the output pull-downs never fight
@@ -61,6 +66,15 @@ XMNO1 x_off vdd in_n vss sg13_hv_nmos w=40u l=0.45u ng=8 ; 190 fF load within 1 
 XMNO2 x_on vdd in_b vss sg13_hv_nmos w=40u l=0.45u ng=8 ; 190 fF load within 1 ns at slow_cold
 XMPCO1 x_off g_off off_h off_h sg13_hv_pmos w=40u l=0.4u ng=8 ; clamps off_h
 XMPCO2 x_on g_on on_h on_h sg13_hv_pmos w=40u l=0.4u ng=8 ; clamps on_h
+
+* Keepers
+* Each low node is tied to vdd by its complement, so it has a DC level and the
+* operating point needs no leakage balance. They are weak, since they fight the
+* clamps during the window.
+XMKL1 off_l on_l vdd vss sg13_hv_nmos w=0.3u l=4u ng=1 ; 2 uA against the window, settles in 20 ns
+XMKL2 on_l off_l vdd vss sg13_hv_nmos w=0.3u l=4u ng=1 ; matches XMKL1
+XMKO1 off_h on_h vdd vss sg13_hv_nmos w=0.3u l=4u ng=1 ; matches XMKL1
+XMKO2 on_h off_h vdd vss sg13_hv_nmos w=0.3u l=4u ng=1 ; matches XMKL1
 
 * Floors
 * A clamped node that starts at 0 V, as at power-up with vdd first, is never lifted

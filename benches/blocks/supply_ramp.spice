@@ -50,6 +50,8 @@ meas tran vdd_first_low_end_v find v(off_low_v) at=3.99u
 meas tran vdd_first_on_low_end_v find v(on_low_v) at=3.99u
 meas tran avdd_first_on_low_end_v find v(on_low_a) at=3.99u
 
-print avdd_first_low_margin_v vdd_first_low_margin_v
+* Worst of the two orders
+let off_margin_v = 0.5 * (avdd_first_low_margin_v + vdd_first_low_margin_v - abs(avdd_first_low_margin_v - vdd_first_low_margin_v))
+print avdd_first_low_margin_v vdd_first_low_margin_v off_margin_v
 .endc
 .end

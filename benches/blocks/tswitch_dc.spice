@@ -9,7 +9,7 @@ xref_m ibias ref_diode ref_supply ref_supply sg13_hv_pmos w=8u l=2u ng=2
 * Supplies and controls, side on
 vvdd vdd 0 {vdd}
 vavdd avdd 0 {avdd}
-vsrc_off src_off 0 1.9
+vsrc_off src_off 0 1.2 ; highest low level of the shifter, the weakest enable drive
 vsink sink_en 0 {vdd}
 vshunt shunt 0 0
 vdis discharge 0 0
