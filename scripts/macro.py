@@ -11,7 +11,7 @@ import sys
 
 import numpy as np
 
-from wave import WaveError, read, scale
+from wave import WaveError, read, run, scale
 
 COLUMNS = ["sel", "pd", "ready", "outp", "outn", "src_ap", "src_an", "src_bp", "src_bn",
            "in_ap", "in_an", "in_bp", "in_bn", "on_a", "on_b"]
@@ -135,12 +135,7 @@ def main(argv):
     parser.add_argument("--overdrive", type=float, default=0.3, help="gate-source voltage above which a path counts as on")
     parser.add_argument("--off-within", type=float, default=20e-9)
     args = parser.parse_args(argv)
-    try:
-        check(read(args.table, COLUMNS), args)
-    except WaveError as error:
-        print(f"error: {error}")
-        return 1
-    return 0
+    return run(lambda: check(read(args.table, COLUMNS), args))
 
 
 if __name__ == "__main__":

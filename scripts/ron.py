@@ -9,7 +9,7 @@ import sys
 
 import numpy as np
 
-from wave import WaveError, read, scale
+from wave import WaveError, read, run, scale
 
 
 def sides(columns):
@@ -46,32 +46,30 @@ def main(argv):
     parser.add_argument("minus", help="table with the current drawn from the output")
     parser.add_argument("--current", type=float, default=100e-6)
     parser.add_argument("--centre", type=float, default=0.45)
-    args = parser.parse_args(argv)
-    try:
-        plus, minus = read(args.plus), read(args.minus)
-        sweep = scale(plus)
-        if len(sweep) != len(scale(minus)) or np.any(np.abs(sweep - scale(minus)) > 1e-9):
-            raise WaveError("the two tables are not swept over the same points")
-        if list(plus) != list(minus):
-            raise WaveError("the two tables have different columns")
-        worst, stack, gate = 0.0, 0.0, -np.inf
-        for side in sides(plus):
-            percent, reference = flatness(sweep, resistance(plus, minus, side, args.current), args.centre)
-            print(f"ron_{side}_ohm = {reference:.4f}")
-            worst = max(worst, percent)
-            # The forced currents cancel in the mean, which leaves the stacks' own current into the sensor.
-            stack = max(stack, np.max(np.abs(plus[f"src_{side}"] + minus[f"src_{side}"]) / 2))
-            for name in (name for name in plus if name.startswith("vgs") and name.endswith(f"_{side}")):
-                gate = max(gate, np.max(plus[name]), np.max(minus[name]))
-        if gate == -np.inf:
-            raise WaveError("no column vgs*_X gives a switch's gate-source voltage")
-        print(f"flatness_pct = {worst:.4f}")
-        print(f"vgs_max_v = {gate:.4f}")
-        print(f"input_current_ua = {stack * 1e6:.4f}")
-    except WaveError as error:
-        print(f"error: {error}")
-        return 1
-    return 0
+    return run(measure, parser.parse_args(argv))
+
+
+def measure(args):
+    plus, minus = read(args.plus), read(args.minus)
+    sweep = scale(plus)
+    if len(sweep) != len(scale(minus)) or np.any(np.abs(sweep - scale(minus)) > 1e-9):
+        raise WaveError("the two tables are not swept over the same points")
+    if list(plus) != list(minus):
+        raise WaveError("the two tables have different columns")
+    worst, stack, gate = 0.0, 0.0, -np.inf
+    for side in sides(plus):
+        percent, reference = flatness(sweep, resistance(plus, minus, side, args.current), args.centre)
+        print(f"ron_{side}_ohm = {reference:.4f}")
+        worst = max(worst, percent)
+        # The forced currents cancel in the mean, which leaves the stacks' own current into the sensor.
+        stack = max(stack, np.max(np.abs(plus[f"src_{side}"] + minus[f"src_{side}"]) / 2))
+        for name in (name for name in plus if name.startswith("vgs") and name.endswith(f"_{side}")):
+            gate = max(gate, np.max(plus[name]), np.max(minus[name]))
+    if gate == -np.inf:
+        raise WaveError("no column vgs*_X gives a switch's gate-source voltage")
+    print(f"flatness_pct = {worst:.4f}")
+    print(f"vgs_max_v = {gate:.4f}")
+    print(f"input_current_ua = {stack * 1e6:.4f}")
 
 
 if __name__ == "__main__":

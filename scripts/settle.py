@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from wave import WaveError, read, scale
+from wave import WaveError, read, run, scale
 
 
 def last_exit(time, values, start, band):
@@ -30,27 +30,25 @@ def main(argv):
     parser.add_argument("--start", type=float, required=True)
     parser.add_argument("--band", type=float, default=1e-3)
     parser.add_argument("--signal", action="append", required=True, help="NAME or NAME=EXPECTED volts")
-    args = parser.parse_args(argv)
-    try:
-        signals = dict(item.split("=", 1) if "=" in item else (item, None) for item in args.signal)
-        columns = read(args.table, list(signals))
-        time = scale(columns)
-        if not time[0] <= args.start < time[-1]:
-            raise WaveError(f"the start {args.start:g} s is outside the run")
-        latest, offset = args.start, 0.0
-        for name, expected in signals.items():
-            moment, final = last_exit(time, columns[name.lower()], args.start, args.band)
-            latest = max(latest, moment)
-            print(f"{name}_final_v = {final:.6f}")
-            if expected is not None:
-                offset = max(offset, abs(final - float(expected)))
-        print(f"settle_ns = {(latest - args.start) * 1e9:.4f}")
-        if any(expected is not None for expected in signals.values()):
-            print(f"offset_mv = {offset * 1e3:.4f}")
-    except (WaveError, ValueError) as error:
-        print(f"error: {error}")
-        return 1
-    return 0
+    return run(measure, parser.parse_args(argv))
+
+
+def measure(args):
+    signals = dict(item.split("=", 1) if "=" in item else (item, None) for item in args.signal)
+    columns = read(args.table, list(signals))
+    time = scale(columns)
+    if not time[0] <= args.start < time[-1]:
+        raise WaveError(f"the start {args.start:g} s is outside the run")
+    latest, offset = args.start, 0.0
+    for name, expected in signals.items():
+        moment, final = last_exit(time, columns[name.lower()], args.start, args.band)
+        latest = max(latest, moment)
+        print(f"{name}_final_v = {final:.6f}")
+        if expected is not None:
+            offset = max(offset, abs(final - float(expected)))
+    print(f"settle_ns = {(latest - args.start) * 1e9:.4f}")
+    if any(expected is not None for expected in signals.values()):
+        print(f"offset_mv = {offset * 1e3:.4f}")
 
 
 if __name__ == "__main__":

@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from wave import WaveError, read, scale
+from wave import WaveError, read, run, scale
 
 
 def record(time, values, start, period, periods):
@@ -65,24 +65,22 @@ def main(argv):
     parser.add_argument("--periods", type=int, required=True)
     parser.add_argument("--top", type=float, default=1.6e9)
     parser.add_argument("--settled", type=float, default=5e-5, help="largest change between the first and last period, volts")
-    args = parser.parse_args(argv)
-    try:
-        columns = read(args.table, [args.positive, args.negative])
-        time = scale(columns)
-        period = 1 / args.frequency
-        positive, step = record(time, columns[args.positive.lower()], args.start, period, args.periods)
-        negative, _ = record(time, columns[args.negative.lower()], args.start, period, args.periods)
-        difference = positive - negative
-        drift = settling(difference, args.periods)
-        print(f"drift_mv = {drift * 1e3:.4f}")
-        if drift > args.settled:
-            raise WaveError(f"the output still moves by {drift * 1e3:.3f} mV from the first period to the last; start later")
-        print(f"sfdr_dbc = {sfdr(difference, step, args.frequency, args.top):.3f}")
-        print(f"hd2_single_dbc = {harmonic(positive, step, args.frequency, 2):.3f}")
-    except WaveError as error:
-        print(f"error: {error}")
-        return 1
-    return 0
+    return run(measure, parser.parse_args(argv))
+
+
+def measure(args):
+    columns = read(args.table, [args.positive, args.negative])
+    time = scale(columns)
+    period = 1 / args.frequency
+    positive, step = record(time, columns[args.positive.lower()], args.start, period, args.periods)
+    negative, _ = record(time, columns[args.negative.lower()], args.start, period, args.periods)
+    difference = positive - negative
+    drift = settling(difference, args.periods)
+    print(f"drift_mv = {drift * 1e3:.4f}")
+    if drift > args.settled:
+        raise WaveError(f"the output still moves by {drift * 1e3:.3f} mV from the first period to the last; start later")
+    print(f"sfdr_dbc = {sfdr(difference, step, args.frequency, args.top):.3f}")
+    print(f"hd2_single_dbc = {harmonic(positive, step, args.frequency, 2):.3f}")
 
 
 if __name__ == "__main__":

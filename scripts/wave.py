@@ -42,3 +42,13 @@ def read(path, names=()):
 
 def scale(columns):
     return next(iter(columns.values()))
+
+
+def run(measure, *args):
+    """Exit status of a measurement: 1, with an error line that sign-off reads, when its input is unusable."""
+    try:
+        measure(*args)
+    except (WaveError, ValueError) as error:
+        print(f"error: {error}")
+        return 1
+    return 0
