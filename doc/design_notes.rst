@@ -129,3 +129,13 @@ operating point put them near 0 V and the falling src_off edge kicked them to -0
 clamped to avdd, against a negative node. A nanoamp diode-connected PMOS from avdd now holds the enable-source
 node near avdd - |Vtp| while the path is off, and a diode-connected hv NMOS from the discharge line holds the
 protection node near vdd - Vtn. Neither touches the switch gate.
+
+Operating point that ngspice could not find
+-------------------------------------------
+
+With the first level shifters, every transient bench reached its operating point only through ngspice's
+transient fallback, and three of eight mismatch samples of the sfdr bench at slow_cold failed it altogether. The
+same deck with ideal shifters converged at once, so the shifters' latches are the cause. Keepers on every low node
+of the shifter gave each node a DC level but did not make Newton converge. The configuration now sets the
+transient operating point's step to 10 ns (ngspice's optran) and adds 10 pA/V from every node to ground, and with
+that every sample tried converges. A shifter whose operating point converges directly is still to be designed.

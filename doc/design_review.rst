@@ -93,3 +93,49 @@ First review
      - low
      - Coupling from an unselected input to an output is held to 5 fF in the layout.
      - isolation row on the extracted core, not built yet (see signoff/pending)
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - With pd high the sequencer's rail has decayed. If the fall of pd both turned the header on and ended the
+       reset, the rail would rise with the reset inactive, and any flip-flop, the wake counter and reset
+       synchroniser included, could settle to either value, both paths on among them. Identical cells in
+       ngspice start the same way every time, so a bench could pass by luck.
+     - high
+     - The power gate holds rst from always-on cells until a kit cell senses the rail up, plus about 10 ns. The
+       hold is part of the wake-up time.
+     - sequencer_reset_release row (rail above 90% of vdd when rst falls). A start with every flip-flop forced
+       to the opposite state was run once outside CI, on the sequencer bench, and came up reset. No bench
+       of the whole macro forces the flip-flops yet.
+   * - S2
+     - No row saw the stack current that enters the selected sensor. Ron cancels it, wake-up compared each output
+       with its own final value, and SFDR drops DC. A sink falling into triode at a 0.2 V input pushes tens of
+       uA into the source.
+     - medium
+     - A row on the net DC current from both stacks of a side into its sensor over 0.2 to 0.7 V, with
+       mismatch, and a wake-up row on the settled output against the source voltage. The sink was widened.
+     - selected_input_current and wakeup_offset rows
+   * - S3
+     - After sel changes, sel is still in its synchroniser for two or three clocks, so ready stays high with the
+       old sensor connected. A 0-1-0 pulse of sel during a changeover could also raise ready for the wrong path.
+     - medium
+     - ready is forced low whenever the sel pin differs from the path that is on.
+     - macro bench checkpoints (ready falls within 1 ns of sel, and is never high with the wrong path on),
+       tests/sequencer_tb.sv with short sel pulses
+   * - S4
+     - Bandwidth and isolation are limits on the extracted core, but the plan ran them on the schematic only,
+       where a 20 fF layout coupling that breaks isolation cannot appear.
+     - medium
+     - A configuration of kind analog for abemux_core carries both rows at their locked limits, with benches
+       that place the extracted core, net-to-net capacitance included, inside abemux_analog.
+     - not built yet, listed in signoff/pending with the drawn core
