@@ -130,6 +130,13 @@ clamped to avdd, against a negative node. A nanoamp diode-connected PMOS from av
 node near avdd - |Vtp| while the path is off, and a diode-connected hv NMOS from the discharge line holds the
 protection node near vdd - Vtn. Neither touches the switch gate.
 
+The macro bench still measured 3.93 V at tt after that. Under power-down vbp and vbpc are clamped to avdd, so the
+node between the source and its cascode had no DC path either, and ngspice's 10 pA/V shunt put it at 0 V. The
+same held for the matching nodes of the bias's own source branches, and for the node between the ibias pin's two
+switches, which sat near 0 V with the pin open at 3.3 V. Each now has a nanoamp pull-up (a diode-connected
+sg13_hv PMOS from avdd, and a thin-oxide PMOS to vdd for the pin switch node), which brought the worst sg13_hv
+voltage at tt to 3.55 V and at fast_hot to 3.28 V before the bias's own nodes had theirs.
+
 Operating point that ngspice could not find
 -------------------------------------------
 

@@ -10,6 +10,7 @@ XIP1 en_b en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 * the node below it under 1.3 V for the thin-oxide switch.
 XOPC ref_c en_h ibias vss sg13_hv_nmos w=4u l=0.45u ng=1 ; 3 V of gate drive when on
 XOPN vna en ref_c vss sg13_lv_nmos w=20u l=0.13u ng=4 ; 0.6 V of gate drive at slow_cold, keeps the pin low
+XOPU ref_c en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; holds the node at vdd while the pin is open
 XAT vna vna ref_s vss sg13_lv_nmos w=8u l=0.5u ng=2 ; two sink units at 20 uA
 XAB ref_s vna ref_e vss sg13_lv_nmos w=4u l=1u ng=2 ; two sink units at 20 uA
 XAE ref_e vdd vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ; copies the sink enable drop
@@ -19,6 +20,7 @@ XAC vna en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; clamps the reference off
 XENB b_top vdd avdd avdd sg13_hv_pmos w=40u l=0.45u ng=4 ; 4/5 of the stack enable, gate at vdd
 XPB b_cas vbp b_top avdd sg13_hv_pmos w=16u l=1u ng=4 ; 4/5 of the stack source
 XPCB vbp vbpc b_cas avdd sg13_hv_pmos w=8u l=0.5u ng=4 ; 4/5 of the stack cascode
+XPUB b_cas b_cas avdd avdd sg13_hv_pmos w=0.3u l=2u ng=1 ; nA pull-up, holds the node while the bias is off
 XRC vbp vbpc vss rppd w=0.5u l=20u ; 10.5 kohm, 0.42 V keeps the source 0.35 V out of triode
 XBC vbpc vdd b_n vss sg13_hv_nmos w=100u l=0.45u ng=10 ; gate at vdd, wide so the mirror below keeps 0.35 V at slow_cold
 XBT b_n vna b_s vss sg13_lv_nmos w=16u l=0.5u ng=4 ; 40 uA, four sink units
@@ -29,6 +31,7 @@ XBE b_e vdd vss vss sg13_lv_nmos w=8u l=0.13u ng=4 ; copies the sink enable drop
 XEND d_top vdd avdd avdd sg13_hv_pmos w=20u l=0.45u ng=2 ; 2/5 of the stack enable, gate at vdd
 XPD d_cas vbp d_top avdd sg13_hv_pmos w=8u l=1u ng=2 ; 2/5 of the stack source
 XPCD d_prot vbpc d_cas avdd sg13_hv_pmos w=4u l=0.5u ng=2 ; 2/5 of the stack cascode
+XPUD d_cas d_cas avdd avdd sg13_hv_pmos w=0.3u l=2u ng=1 ; nA pull-up, holds the node while the bias is off
 XPRD vbn vss d_prot avdd sg13_hv_pmos w=4u l=0.45u ng=2 ; guards the cascode when vbn is clamped
 XDT vbn vbn d_s vss sg13_lv_nmos w=32u l=0.5u ng=2 ; two sink units at 20 uA
 XDB d_s vbn d_e vss sg13_lv_nmos w=4u l=0.5u ng=2 ; two sink units at 20 uA

@@ -19,6 +19,7 @@ XCAS1 prot1 vbpc cas1 avdd sg13_hv_pmos w=10u l=0.5u ng=5 ; lifts the output res
 XPROT1 gate1 vss prot1 avdd sg13_hv_pmos w=2u l=0.45u ng=1 ; small, its channel is 5 fF to AC ground
 XFLR1 discharge discharge prot1 vss sg13_hv_nmos w=0.3u l=1u ng=1 ; floor near vdd - Vtn while off
 XPU1 top1 top1 avdd avdd sg13_hv_pmos w=0.3u l=2u ng=1 ; nA pull-up, off once the enable conducts
+XPC1 cas1 cas1 avdd avdd sg13_hv_pmos w=0.3u l=2u ng=1 ; nA pull-up, holds the node while the cascode is off
 XR1 gate1 rep1 vss rppd w=0.5u l=11.4u ; 6 kohm, 0.3 V at 50 uA
 XREP1 rep1 rep1 in vss sg13_lv_nmos w=4u l=0.13u ng=2 ; 0.1 V overdrive at 50 uA
 XSKT1 in vbn sink1 vss sg13_lv_nmos w=80u l=0.5u ng=5 ; self-cascode top, wide so it stays saturated at 0.2 V input
@@ -33,6 +34,7 @@ XCAS2 prot2 vbpc cas2 avdd sg13_hv_pmos w=10u l=0.5u ng=5 ; lifts the output res
 XPROT2 gate2 vss prot2 avdd sg13_hv_pmos w=2u l=0.45u ng=1 ; small, its channel is 5 fF to AC ground
 XFLR2 discharge discharge prot2 vss sg13_hv_nmos w=0.3u l=1u ng=1 ; floor near vdd - Vtn while off
 XPU2 top2 top2 avdd avdd sg13_hv_pmos w=0.3u l=2u ng=1 ; nA pull-up, off once the enable conducts
+XPC2 cas2 cas2 avdd avdd sg13_hv_pmos w=0.3u l=2u ng=1 ; nA pull-up, holds the node while the cascode is off
 XR2 gate2 rep2 vss rppd w=0.5u l=11.4u ; 6 kohm, 0.3 V at 50 uA
 XREP2 rep2 rep2 mid vss sg13_lv_nmos w=4u l=0.13u ng=2 ; 0.1 V overdrive at 50 uA
 XSKT2 mid vbn sink2 vss sg13_lv_nmos w=80u l=0.5u ng=5 ; self-cascode top, wide so it stays saturated at 0.2 V input
