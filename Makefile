@@ -25,7 +25,7 @@ typ: $(BUILT)
 	signoff sim signoff/abemux.toml $(BENCHES) --corner tt -j $(JOBS) --out build/typ
 
 corners: $(BUILT)
-	signoff sim signoff/abemux.toml $(BENCHES) -j $(JOBS) --out build/corners
+	signoff sim signoff/abemux.toml $(BENCHES) --corner tt,slow_cold,slow_hot,fast_hot -j $(JOBS) --out build/corners
 
 test: unit logic signoff
 
