@@ -93,6 +93,8 @@ make typ     # every bench of the macro at the typical corner, with its results 
 make test    # the project's own tests, then signoff run on each configuration in signoff/
 ```
 
+`make typ` takes about 13 minutes on 8 cores. It prints every figure and says so when a row is missed, which
+it is while signoff/pending holds a row at tt, and it still exits 0, since `make test` is the gate.
 `make corners` runs the same benches over every corner, with mismatch where a row asks for it. CI runs
 `.ci/run`, which installs what it uses and calls `make test`.
 
