@@ -11,8 +11,8 @@ XIP1 en_b en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XOPC ref_c en_h ibias vss sg13_hv_nmos w=4u l=0.45u ng=1 ; 3 V of gate drive when on
 XOPN vna en ref_c vss sg13_lv_nmos w=20u l=0.13u ng=4 ; 0.6 V of gate drive at slow_cold, keeps the pin low
 XOPU ref_c en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; holds the node at vdd while the pin is open
-XAT vna vna ref_s vss sg13_lv_nmos w=8u l=0.5u ng=2 ; two sink units at 20 uA
-XAB ref_s vna ref_e vss sg13_lv_nmos w=4u l=1u ng=2 ; two sink units at 20 uA
+XAT vna vna ref_s vss sg13_lv_nmos w=8u l=0.5u ng=2 ; two reference units at 20 uA
+XAB ref_s vna ref_e vss sg13_lv_nmos w=4u l=1u ng=2 ; two reference units at 20 uA
 XAE ref_e vdd vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ; copies the sink enable drop
 XAC vna en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; clamps the reference off
 
@@ -23,8 +23,8 @@ XPCB vbp vbpc b_cas avdd sg13_hv_pmos w=8u l=0.5u ng=4 ; 4/5 of the stack cascod
 XPUB b_cas b_cas avdd avdd sg13_hv_pmos w=0.3u l=2u ng=1 ; nA pull-up, holds the node while the bias is off
 XRC vbp vbpc vss rppd w=0.5u l=20u ; 10.5 kohm, 0.42 V keeps the source 0.35 V out of triode
 XBC vbpc vdd b_n vss sg13_hv_nmos w=100u l=0.45u ng=10 ; gate at vdd, wide so the mirror below keeps 0.35 V at slow_cold
-XBT b_n vna b_s vss sg13_lv_nmos w=16u l=0.5u ng=4 ; 40 uA, four sink units
-XBB b_s vna b_e vss sg13_lv_nmos w=8u l=1u ng=4 ; 40 uA, four sink units
+XBT b_n vna b_s vss sg13_lv_nmos w=16u l=0.5u ng=4 ; 40 uA, four reference units
+XBB b_s vna b_e vss sg13_lv_nmos w=8u l=1u ng=4 ; 40 uA, four reference units
 XBE b_e vdd vss vss sg13_lv_nmos w=8u l=0.13u ng=4 ; copies the sink enable drop
 
 * Sink branch: a source copy into two sink units gives vbn
@@ -47,8 +47,8 @@ XCPC vbpc en_h avdd avdd sg13_hv_pmos w=2u l=0.45u ng=1 ; vbpc to avdd
 * capacitor, about 10 ns, so it scales with the reference and needs no clock.
 XTP timer en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; precharges the timer under power-down
 XTN timer en t_s vss sg13_lv_nmos w=1u l=0.13u ng=1
-XTT t_s vna t_b vss sg13_lv_nmos w=4u l=0.5u ng=1 ; one sink unit, 10 uA
-XTB t_b vna vss vss sg13_lv_nmos w=2u l=1u ng=1 ; one sink unit, 10 uA
+XTT t_s vna t_b vss sg13_lv_nmos w=4u l=0.5u ng=1 ; one reference unit, 10 uA
+XTB t_b vna vss vss sg13_lv_nmos w=2u l=1u ng=1 ; one reference unit, 10 uA
 XTC vss timer vss vss sg13_lv_nmos w=10u l=1u ng=2 ; 150 fF timing capacitor
 XGN1 boost_b en g_s vss sg13_lv_nmos w=1u l=0.13u ng=1
 XGN2 g_s timer vss vss sg13_lv_nmos w=1u l=0.13u ng=1
@@ -58,8 +58,8 @@ XBIN boost boost_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XBIP boost boost_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XKC vbp vdd k_n vss sg13_hv_nmos w=40u l=0.45u ng=4 ; gate at vdd, guards the switch below
 XKS k_n boost k_s vss sg13_lv_nmos w=4u l=0.13u ng=1
-XKT k_s vna k_b vss sg13_lv_nmos w=24u l=0.5u ng=6 ; six sink units, 60 uA more on vbp
-XKB k_b vna vss vss sg13_lv_nmos w=12u l=1u ng=6 ; six sink units
+XKT k_s vna k_b vss sg13_lv_nmos w=24u l=0.5u ng=6 ; six reference units, 60 uA more on vbp
+XKB k_b vna vss vss sg13_lv_nmos w=12u l=1u ng=6 ; six reference units
 XKN vbn boost_b vdd vdd sg13_lv_pmos w=1.4u l=0.5u ng=1 ; pushes about 110 uA into 4 pF of sink gates
 
 C1 vbp vss 20f ; wire estimate

@@ -1,10 +1,8 @@
 Abemux stack device stress while one path turns on, off, powers down and wakes
 
-* Bench reference: 20 uA mirrored by hv PMOS from its own 3.3 V supply
-vref_supply ref_supply 0 3.3
-iref ref_diode 0 20u
-xref_d ref_diode ref_diode ref_supply ref_supply sg13_hv_pmos w=8u l=2u ng=2
-xref_m ibias ref_diode ref_supply ref_supply sg13_hv_pmos w=8u l=2u ng=2
+* Bench reference
+.include ../reference.spice
+xreference ibias bench_reference
 
 * Supplies and control edges of 100 ps
 * The source enables go to 0.5 V, the lowest level of the shifter, where the enable
