@@ -11,7 +11,7 @@
 
 * Switch core
 xcore inp_a inn_a inp_b inn_b outp outn src_off_a sink_drive_a shunt_drive_a discharge_a
-+ src_off_b sink_drive_b shunt_drive_b discharge_b vbp vbpc vbn avdd vss abemux_core
++ src_off_b sink_drive_b shunt_drive_b discharge_b vbp vbpc vbn vbn avdd vss abemux_core
 
 * Bias, started straight from pd
 xbias ibias bias_en bias_on_h vbp vbpc vbn avdd vdd vss abemux_bias

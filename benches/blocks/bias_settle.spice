@@ -21,7 +21,7 @@ vdis discharge 0 {vdd}
 vinp inp 0 0.45
 vinn inn 0 0.45
 xcore inp inn inp inn outp outn src_off sink shunt discharge src_off sink shunt discharge
-+ vbp vbpc vbn avdd 0 abemux_core
++ vbp vbpc vbn vbn avdd 0 abemux_core
 cload_p outp 0 1p
 cload_n outn 0 1p
 
