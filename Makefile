@@ -6,7 +6,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := bandwidth sfdr ron isolation wakeup power powerdown macro
 SEQUENCER := build/rtl/abemux_sequencer.spice
 STRESS := build/stress/macro_save.spice
-BUILT := $(SEQUENCER) $(STRESS)
+CORE_GDS := build/gds/abemux_core.gds
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+BUILT := $(SEQUENCER) $(STRESS) $(CORE_GDS)
 
 .PHONY: all typ corners test unit logic signoff layout model sfdr-sweep clean
 
@@ -20,6 +22,9 @@ $(STRESS): benches/macro.spice benches/macro_fixture.spice $(wildcard spice/*.sp
 	mkdir -p build/stress
 	$(PYTHON) scripts/stress.py benches/macro.spice $(STRESS) build/stress/macro_measure.spice \
 	  --exempt 'abemux_tswitch:xs[12]' --exempt 'abemux_tswitch:xrep*'
+
+$(CORE_GDS): layout/abemux_core.py spice/abemux_core.spice spice/abemux_tswitch.spice
+	$(KLAYOUT_PYTHON) layout/abemux_core.py --gds $@ --png ""
 
 # signoff sim exits 1 whenever a row at tt is missed, open rows included, so typ says so and exits 0.
 # make test is the gate.
@@ -43,8 +48,14 @@ logic: $(SEQUENCER)
 signoff: $(BUILT)
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config -j $(JOBS) || exit 1; done
 
-# The drawn core, the model and its sweep are not built yet; signoff/pending lists them.
-layout model sfdr-sweep:
+# The core drawn afresh with its picture, then its DRC, LVS and extraction
+layout:
+	$(KLAYOUT_PYTHON) layout/abemux_core.py --gds $(CORE_GDS) --png doc/abemux_core_layout.png
+	signoff run signoff/abemux_core.toml --only drc,lvs,pex -j $(JOBS)
+	signoff extract signoff/abemux_core.toml
+
+# The model and its sweep are not built yet; signoff/pending lists them.
+model sfdr-sweep:
 	@echo "make $@: not built yet, see signoff/pending" && exit 1
 
 clean:

@@ -10,15 +10,4 @@ xa_n inn_a outn src_off_a sink_a shunt_a discharge_a vbp vbpc vbn_a avdd vss abe
 xb_p inp_b outp src_off_b sink_b shunt_b discharge_b vbp vbpc vbn_b avdd vss abemux_tswitch
 xb_n inn_b outn src_off_b sink_b shunt_b discharge_b vbp vbpc vbn_b avdd vss abemux_tswitch
 
-* Wire estimates
-C1 outp vss 15f ; output rail between the rows
-C2 outn vss 15f ; output rail between the rows
-C3 vbp vss 40f ; bias lines across the core
-C4 vbpc vss 40f ; bias lines across the core
-C5 vbn_a vss 20f ; sink gate line of a row
-C10 vbn_b vss 20f ; sink gate line of a row
-C6 src_off_a vss 20f ; control lines along a row
-C7 src_off_b vss 20f ; control lines along a row
-C8 discharge_a vss 20f ; control lines along a row
-C9 discharge_b vss 20f ; control lines along a row
 .ends

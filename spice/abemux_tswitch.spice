@@ -41,10 +41,4 @@ XSKT2 mid vbn sink2 vss sg13_lv_nmos w=80u l=0.5u ng=5 ; self-cascode top, wide 
 XSKB2 sink2 vbn sinken2 vss sg13_lv_nmos w=10u l=0.5u ng=5 ; self-cascode bottom, 1 uA lost from 0.45 to 0.2 V at tt
 XSKE2 sinken2 sink_en vss vss sg13_lv_nmos w=10u l=0.13u ng=5 ; 3 mV drop, same as in the bias
 XDIS2 gate2 discharge vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ; empties 200 fF of gate in 2 ns
-
-C1 gate1 vss 3f ; wire estimate
-C2 gate2 vss 3f ; wire estimate
-C3 mid vss 5f ; wire estimate
-C4 in vss 10f ; wire estimate
-C5 out vss 10f ; wire estimate
 .ends

@@ -1,0 +1,508 @@
+"""Draws abemux_core from spice/abemux_core.spice and spice/abemux_tswitch.spice with the kit's PCells."""
+
+import argparse
+import os
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+KLAYOUT_PYTHON = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/python"
+sys.path += [str(KLAYOUT_PYTHON), str(KLAYOUT_PYTHON / "pycell4klayout-api/source/python")]
+sys.modules["pya"] = db
+import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+
+ROOT = Path(__file__).resolve().parent.parent
+
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "metal1": (8, 0), "psd": (14, 0), "via1": (19, 0),
+    "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0), "via3": (49, 0), "metal4": (50, 0),
+    "nwell": (31, 0), "substrate": (40, 0), "tgo": (44, 0), "metal3_label": (30, 25),
+}
+PCELLS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV", "rppd": "rppd"}
+
+# Devices of the signal path, split into halves for the common centroid, in their order along the slot.
+# Each replica stands next to its own switch.
+SPLIT_ORDER = ["xrep1", "xs1", "xsh", "xs2", "xrep2"]
+
+# Grouping of the stack devices along a slot
+GROUPS = ["sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_pmos", "sg13_hv_nmos", "rppd"]
+
+VIA = 0.19
+STRAP = 0.24
+DEVICE_GAP = 2.0
+GROUP_GAP = 4.0
+RING = 0.5
+RING_MARGIN = 1.0
+SLOT_GAP = 1.0
+TRACK_SPACE = 1.0
+TRACK_WIDTH = {"avdd": 1.0, "vss": 1.0}
+SIGNAL_TRACK = 0.5
+RAIL = 0.6
+RISER = 0.4
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def micron(text):
+    scale = {"u": 1.0, "n": 1e-3, "m": 1e3}
+    match = re.fullmatch(r"([\d.eE+-]+)([unm]?)", text)
+    if not match:
+        raise ValueError(f"size {text!r} is not in um")
+    return float(match[1]) * scale.get(match[2], 1e6)
+
+
+# Netlists
+
+def read_subckt(path, name):
+    lines, inside, ports, elements = [], False, None, []
+    for raw in path.read_text().splitlines():
+        raw = raw.split(";")[0].strip()
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        elif raw and not raw.startswith("*"):
+            lines.append(raw)
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == ".subckt" and words[1] == name:
+            inside, ports = True, words[2:]
+        elif inside and words[0].lower() == ".ends":
+            return ports, elements
+        elif inside:
+            if words[0][0].lower() != "x":
+                raise ValueError(f"{path}: {words[0]} is no device the layout draws")
+            nodes = [word for word in words[1:] if "=" not in word]
+            params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+            elements.append((words[0].lower(), nodes[:-1], nodes[-1], params))
+    raise ValueError(f"{path} has no .subckt {name}")
+
+
+@dataclass
+class Device:
+    name: str
+    model: str
+    nets: list
+    w: float
+    l: float
+    ng: int = 1
+
+
+def switch_devices(path):
+    ports, elements = read_subckt(path, "abemux_tswitch")
+    devices = []
+    for name, nodes, model, params in elements:
+        if model not in PCELLS:
+            raise ValueError(f"{name}: model {model} has no PCell here")
+        if model == "rppd":
+            devices.append(Device(name, model, nodes[:2], micron(params["w"]), micron(params["l"])))
+            continue
+        bulk = "avdd" if model.endswith("pmos") else "vss"
+        if nodes[3] != bulk:
+            raise ValueError(f"{name}: bulk {nodes[3]}, the layout ties it to {bulk}")
+        devices.append(Device(name, model, nodes[:3], micron(params["w"]), micron(params["l"]), int(params.get("ng", 1))))
+    return ports, devices
+
+
+def halves(device):
+    first = (device.ng + 1) // 2
+    if device.ng == 1:
+        return [Device(device.name, device.model, device.nets, device.w / 2, device.l) for _ in range(2)]
+    return [Device(device.name, device.model, device.nets, device.w * part / device.ng, device.l, part)
+            for part in (first, device.ng - first)]
+
+
+def slot_contents(devices):
+    """The devices of the two halves of one switch cell: its stack, then its half of the signal path."""
+    slots = [[], []]
+    for model in GROUPS:
+        for device in devices:
+            if device.model == model and device.name not in SPLIT_ORDER:
+                slots[1 if device.name.endswith("2") else 0].append(device)
+    split = sorted((d for d in devices if d.name in SPLIT_ORDER), key=lambda d: SPLIT_ORDER.index(d.name))
+    for device in split:
+        for slot, half in zip(slots, halves(device)):
+            slot.append(half)
+    return slots
+
+
+# Drawing
+
+class Canvas:
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell("abemux_core")
+        self.index = {name: self.layout.layer(*number) for name, number in LAYERS.items()}
+        self.variants = {}
+
+    def pcell(self, name, params):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.variants:
+            cell = self.layout.create_cell(name, "SG13_dev", params)
+            if cell is None:
+                raise RuntimeError(f"the kit has no PCell {name}")
+            self.variants[key] = cell
+        return self.variants[key]
+
+    def boxes(self, cell, layer, trans):
+        region = db.Region(cell.begin_shapes_rec(self.index[layer])).merged()
+        return sorted((polygon.bbox().transformed(trans) for polygon in region.each()), key=lambda box: (box.left, box.bottom))
+
+
+@dataclass
+class Placed:
+    """Shapes of a slot in its own coordinates, in um: boxes by layer, PCells and the straps to the tracks."""
+
+    boxes: list = field(default_factory=list)
+    cells: list = field(default_factory=list)
+    straps: list = field(default_factory=list)  # (net, x, y0, y1): pad from y0 to y1 on Metal1
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.boxes.append((layer, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+
+def via_column(placed, layer, x, y0, y1):
+    count = max(1, int((y1 - y0 - 0.1 + 0.22) // (VIA + 0.22)))
+    start = (y0 + y1) / 2 - (count * VIA + (count - 1) * 0.22) / 2
+    for step in range(count):
+        y = start + step * (VIA + 0.22)
+        placed.box(layer, x - VIA / 2, y, x + VIA / 2, y + VIA)
+
+
+def draw_mos(canvas, placed, device, x0, down):
+    """A MOS with its active's lower left corner at (x0, 0). Returns its right edge.
+
+    Every other column is joined by a bar above the device and the rest by a bar below it, so each
+    terminal leaves on one strap. A terminal that runs down to an output rail takes the lower bar.
+    """
+    cell = canvas.pcell(PCELLS[device.model], {"w": f"{device.w:g}u", "l": f"{device.l:g}u", "ng": str(device.ng)})
+    itrans = db.Trans(round(x0 * 1000), 0)
+    placed.cells.append((cell, db.DTrans(x0, 0)))
+    to_um = lambda box: (box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000)
+    columns = [to_um(box) for box in canvas.boxes(cell, "metal1", itrans)]
+    fingers = [to_um(box) for box in canvas.boxes(cell, "poly", itrans)]
+    drain, gate, source = device.nets
+    if gate in down:
+        raise ValueError(f"{device.name}: its gate is an output")
+    upper, lower = (drain, source) if source in down else (source, drain)
+
+    # Source and drain columns
+    bottom = columns[0][1]
+    top = max(columns[0][3], bottom + 0.45)
+    centres = [(left + right) / 2 for left, _, right, _ in columns]
+    for number, centre in enumerate(centres):
+        # One via at the end that faces the column's bar keeps the two nets' metal apart along the fingers
+        end = bottom if number % 2 else top - 0.29
+        if top - bottom < 0.6:
+            placed.box("metal1", centre - 0.16, bottom, centre + 0.16, top)
+        else:
+            placed.box("metal1", centre - 0.105, end, centre + 0.105, end + 0.29)
+        placed.box("via1", centre - VIA / 2, end + 0.05, centre + VIA / 2, end + 0.05 + VIA)
+        if number % 2:
+            placed.box("metal2", centre - STRAP / 2, bottom - 0.95, centre + STRAP / 2, end + 0.29)
+        else:
+            placed.box("metal2", centre - STRAP / 2, end, centre + STRAP / 2, top + 0.65)
+    evens, odds = centres[0::2], centres[1::2]
+    placed.box("metal2", evens[0] - STRAP / 2, top + 0.35, evens[-1] + STRAP / 2, top + 0.65)
+    placed.straps.append((upper, (evens[0] + evens[-1]) / 2, top + 0.35, top + 0.65))
+    riser = centres[-1] + 0.6
+    if lower in down:
+        placed.box("metal2", odds[0] - STRAP / 2, bottom - 0.95, odds[-1] + STRAP / 2, bottom - 0.65)
+        placed.straps.append((lower, (odds[0] + odds[-1]) / 2, bottom - 0.95, bottom - 0.65))
+    else:
+        placed.box("metal2", odds[0] - STRAP / 2, bottom - 0.95, riser + STRAP / 2, bottom - 0.65)
+        placed.straps.append((lower, riser, bottom - 0.95, bottom - 0.65))
+
+    # Gate bar under the fingers
+    edge = fingers[0][1]
+    bar_left, bar_right = fingers[0][0], fingers[-1][2]
+    if bar_right - bar_left < 0.3:
+        bar_left, bar_right = (bar_left + bar_right) / 2 - 0.15, (bar_left + bar_right) / 2 + 0.15
+    placed.box("poly", bar_left, edge - 0.32, bar_right, edge)
+    count = max(1, int((bar_right - bar_left - 0.14 + 0.18) // 0.34))
+    start = (bar_left + bar_right) / 2 - (count * 0.34 - 0.18) / 2
+    for step in range(count):
+        placed.box("cont", start + step * 0.34, edge - 0.24, start + step * 0.34 + 0.16, edge - 0.08)
+    gate_x = x0 - 0.6
+    placed.box("metal1", gate_x - 0.15, edge - 0.29, start + count * 0.34 - 0.13, edge - 0.03)
+    placed.box("via1", gate_x - VIA / 2, edge - 0.16 - VIA / 2, gate_x + VIA / 2, edge - 0.16 + VIA / 2)
+    placed.straps.append((gate, gate_x, edge - 0.305, edge - 0.015))
+    if device.model.endswith("pmos"):
+        psd = to_um(canvas.boxes(cell, "psd", itrans)[0])
+        placed.box("psd", psd[0], edge - 0.42, psd[2], psd[3])
+    return riser + STRAP / 2
+
+
+def draw_resistor(canvas, placed, device, x0):
+    """An rppd lying along the slot, its first terminal on the left."""
+    cell = canvas.pcell("rppd", {"w": f"{device.w:g}u", "l": f"{device.l:g}u"})
+    pad = 0.43
+    trans = db.DTrans(db.DTrans.R270, db.DVector(x0 + pad, device.w))
+    placed.cells.append((cell, trans))
+    pads = [(b.left / 1000, b.bottom / 1000, b.right / 1000, b.top / 1000)
+            for b in canvas.boxes(cell, "metal1", db.Trans(db.Trans.R270, db.Vector(round((x0 + pad) * 1000), round(device.w * 1000))))]
+    for net, (left, bottom, right, top) in zip(device.nets, pads):
+        centre = (left + right) / 2
+        via_column(placed, "via1", centre, bottom, top)
+        placed.straps.append((net, centre, bottom, top))
+    return pads[-1][2]
+
+
+def draw_ntap(canvas, placed, x0, x1, y0):
+    """An ntap1 strip along a run of PMOS, strapped to avdd at its left end."""
+    length = snap(x1 - x0)
+    cell = canvas.pcell("ntap1", {"w": "1u", "l": f"{length:g}u"})
+    placed.cells.append((cell, db.DTrans(db.DTrans.R90, db.DVector(x1, y0))))
+    via_column(placed, "via1", x0 + 0.4, y0 + 0.08, y0 + 0.92)
+    placed.straps.append(("avdd", x0 + 0.4, y0 + 0.08, y0 + 0.92))
+
+
+def draw_slot(canvas, devices, down):
+    """One half of a switch cell in a line, ring excluded. Returns the shapes and the extent of the line."""
+    placed, x, model = Placed(), RING + RING_MARGIN + 1.2, None
+    runs = {}
+    for device in devices:
+        if model is not None:
+            x += GROUP_GAP if device.model != model else DEVICE_GAP
+        model, start, count = device.model, x, len(placed.straps)
+        if model == "rppd":
+            x = snap(draw_resistor(canvas, placed, device, snap(x)))
+        else:
+            x = snap(draw_mos(canvas, placed, device, snap(x), down))
+        top = max(pad_top for _, _, _, pad_top in placed.straps[count:])
+        run = runs.setdefault(model, [start, x, top])
+        run[1:] = [x, max(run[2], top)]
+
+    # Wells over each run of PMOS, one oxide over all thick-oxide runs
+    thick = []
+    for model, (start, end, top) in runs.items():
+        if model.endswith("pmos"):
+            draw_ntap(canvas, placed, start - 1.6, end + 0.4, top + 1.0)
+            placed.box("nwell", start - 2.4, -0.7, end + 1.1, top + 2.7)
+            thick.append((start - 3.0, end + 1.7, top + 3.3))
+        elif model.startswith("sg13_hv"):
+            thick.append((start - 1.2, end + 1.2, top + 1.0))
+    if thick:
+        placed.box("tgo", min(t[0] for t in thick), -1.2, max(t[1] for t in thick), max(t[2] for t in thick))
+    return placed, snap(max(box[3] for box in placed.boxes) + RING_MARGIN + RING + 0.5)
+
+
+def draw_ring(placed, x0, y0, x1, y1):
+    """Substrate ring of a slot, tied to vss at both upper corners."""
+    sides = [(x0, y0, x1, y0 + RING), (x0, y1 - RING, x1, y1), (x0, y0, x0 + RING, y1), (x1 - RING, y0, x1, y1)]
+    for left, bottom, right, top in sides:
+        for layer in ("activ", "substrate", "metal1"):
+            placed.box(layer, left, bottom, right, top)
+        placed.box("psd", left - 0.1, bottom - 0.1, right + 0.1, top + 0.1)
+    for left, bottom, right, top in sides:
+        horizontal = right - left > top - bottom
+        length = (right - left if horizontal else top - bottom) - 2 * RING - 0.4
+        count = int((length + 0.18) // 0.36)
+        for step in range(count):
+            offset = (right - left if horizontal else top - bottom) / 2 - (count * 0.36 - 0.2) / 2 + step * 0.36
+            if horizontal:
+                placed.box("cont", left + offset, bottom + 0.17, left + offset + 0.16, bottom + 0.33)
+            else:
+                placed.box("cont", left + 0.17, bottom + offset, left + 0.33, bottom + offset + 0.16)
+    for x in (x0 + RING / 2, x1 - RING / 2):
+        placed.box("via1", x - VIA / 2, y1 - RING / 2 - VIA / 2, x + VIA / 2, y1 - RING / 2 + VIA / 2)
+        placed.straps.append(("vss", x, y1 - RING, y1))
+
+
+# Core
+
+def core_rows(core_path, switch_ports):
+    """Each path's two cells, p first, with their nets named at the core's level."""
+    ports, instances = read_subckt(core_path, "abemux_core")
+    outputs = [net for name, nodes, model, _ in instances for net in [nodes[switch_ports.index("out")]]]
+    first_output = next(port for port in ports if port in outputs)
+    rows = {}
+    for name, nodes, model, _ in instances:
+        if model != "abemux_tswitch":
+            raise ValueError(f"{core_path}: {name} is no abemux_tswitch")
+        binding = dict(zip(switch_ports, nodes))
+        rows.setdefault(binding["src_off"], []).append((name, binding))
+    for cells in rows.values():
+        cells.sort(key=lambda cell: cell[1]["out"] != first_output)
+    return ports, list(rows.values())
+
+
+def net_namer(name, binding):
+    return lambda net: binding.get(net, f"{name}.{net}")
+
+
+class Row:
+    """One path in row-local coordinates: devices from y = 0 upward, tracks above them, the outputs below."""
+
+    def __init__(self, canvas, cells, devices, shared, down):
+        self.boxes, self.cells, self.straps, self.edges = [], [], [], []
+        slots = []
+        for name, binding in cells:
+            rename = net_namer(name, binding)
+            for half in slot_contents(devices):
+                named = [Device(d.name, d.model, [rename(n) for n in d.nets], d.w, d.l, d.ng) for d in half]
+                slots.append(draw_slot(canvas, named, down))
+        p_a, p_b, n_a, n_b = slots
+        widths = [max(p_a[1], p_b[1]), max(n_a[1], n_b[1])]
+        order = [(p_a, widths[0], False), (n_a, widths[1], False), (n_b, widths[1], True), (p_b, widths[0], True)]
+        bottom = min(min(b[2] for b in s[0].boxes) for s in slots) - RING_MARGIN - RING
+        top = max(max(b[4] for b in s[0].boxes) for s in slots) + RING_MARGIN + RING
+        x = 0.0
+        for (placed, _), width, mirrored in order:
+            draw_ring(placed, 0, bottom, width, top)
+            flip = (lambda u, w=width, o=x: o + w - u) if mirrored else (lambda u, o=x: o + u)
+            for layer, x0, y0, x1, y1 in placed.boxes:
+                self.boxes.append((layer, min(flip(x0), flip(x1)), y0, max(flip(x0), flip(x1)), y1))
+            for cell, trans in placed.cells:
+                mirror = db.DTrans(db.DTrans.M90, db.DVector(x + width, 0)) if mirrored else db.DTrans(db.DVector(x, 0))
+                self.cells.append((cell, mirror * trans))
+            self.straps += [(net, flip(cx), y0, y1) for net, cx, y0, y1 in placed.straps]
+            x += width + SLOT_GAP
+            self.edges.append(x - SLOT_GAP / 2)
+        self.width, self.bottom, self.ring_top = x - SLOT_GAP, bottom, top
+        self.names = [name for name, _ in cells]
+        self.shared = shared
+
+    def assign_tracks(self, inputs, outputs, row_ports, signal_order, shield):
+        """Levels of tracks above the devices, from the devices out.
+
+        Nets inside one half share levels where they do not overlap. The nets that join a cell's halves
+        follow, in the order of the signal path, each cell's group between vss shields. Then come the
+        row's own ports, the nets shared by both rows and the inputs.
+        """
+        spans = {}
+        for net, x, _, _ in self.straps:
+            if net not in outputs:
+                low, high = spans.get(net, (x, x))
+                spans[net] = (min(low, x), max(high, x))
+        # A net that joins the two halves of a cell runs the whole row, so the p and n cells see the same wire
+        joining = [net for net, (low, high) in spans.items() if any(low < edge < high for edge in self.edges)]
+        for net in joining + [net for net in inputs if net in spans]:
+            spans[net] = (0.0, self.width)
+        local = sorted((net for net in spans if net not in {*inputs, *row_ports, *self.shared, *joining}),
+                       key=lambda net: spans[net][0])
+        levels = []
+        for net in local:
+            for level in levels:
+                if all(spans[other][1] + 2.0 < spans[net][0] for other in level):
+                    level.append(net)
+                    break
+            else:
+                levels.append([net])
+        rank = lambda net: signal_order.index(net.split(".")[-1]) if net.split(".")[-1] in signal_order else len(signal_order)
+        for name in self.names:
+            levels += [[None]] + [[net] for net in sorted((n for n in joining if n.startswith(name + ".")), key=rank)]
+        levels += [[None]]
+        levels += [[net] for net in sorted(n for n in spans if n in row_ports)]
+        levels += [[net] for net in sorted(n for n in spans if n in self.shared)]
+        levels += [[net] for net in sorted((n for n in spans if n in inputs), key=lambda n: spans[n][0], reverse=True)]
+        self.tracks, self.shields, y = {}, [], self.ring_top + 1.0
+        for level in levels:
+            width = max(TRACK_WIDTH.get(net, SIGNAL_TRACK) for net in level)
+            for net in level:
+                if net is None:
+                    self.shields.append((shield, y + width / 2, width))
+                    continue
+                low, high = spans[net]
+                if net in row_ports or net in self.shared:
+                    low, high = 0.0, self.width
+                self.tracks[net] = (y + width / 2, width, low - 0.5, high + 0.5)
+            y += width + TRACK_SPACE
+        self.top = y - TRACK_SPACE
+
+
+def draw_core(core_path, switch_path):
+    canvas = Canvas()
+    switch_ports, devices = switch_devices(switch_path)
+    ports, rows = core_rows(core_path, switch_ports)
+    outputs = [cell[1]["out"] for row in rows for cell in row]
+    inputs = {cell[1]["in"] for row in rows for cell in row}
+    per_row = [{cell[1][p] for cell in row for p in switch_ports} - set(outputs) - inputs for row in rows]
+    shared = set.intersection(*per_row)
+    split = sorted((d for d in devices if d.name in SPLIT_ORDER), key=lambda d: SPLIT_ORDER.index(d.name))
+    signal_order = list(dict.fromkeys(net for d in split for net in (d.nets[1], *d.nets[::2]) if net not in switch_ports))
+    rails = {net: (1 - 2 * index) * 2.0 for index, net in enumerate(dict.fromkeys(outputs))}
+    risers = {net: -2.0 - index * (RISER + 0.8) for index, net in enumerate(sorted(shared))}
+    top = canvas.top
+    def drawn(layer, x0, y0, x1, y1):
+        left, bottom = snap(min(x0, x1)), snap(min(y0, y1))
+        top.shapes(canvas.index[layer]).insert(db.DBox(left, bottom, left + snap(abs(x1 - x0)), bottom + snap(abs(y1 - y0))))
+
+    label = lambda text, x, y: top.shapes(canvas.index["metal3_label"]).insert(db.DText(text, snap(x), snap(y)))
+    ends = {}
+
+    for number, cells in enumerate(rows):
+        row = Row(canvas, cells, devices, shared, set(outputs))
+        row.assign_tracks(inputs, set(outputs), per_row[number] - shared, signal_order, cells[0][1]["vss"])
+        sign = 1 if number == 0 else -1
+        offset = 2.0 + RAIL / 2 + 1.5 - row.bottom
+        place = lambda y: sign * (y + offset)
+        for layer, x0, y0, x1, y1 in row.boxes:
+            drawn(layer, x0, place(y0), x1, place(y1))
+        for cell, trans in row.cells:
+            flip = db.DTrans(db.DTrans.M0, db.DVector(0, 0)) if sign < 0 else db.DTrans()
+            top.insert(db.DCellInstArray(cell.cell_index(), flip * db.DTrans(db.DVector(0, offset)) * trans))
+
+        # Straps from the pads up to the tracks or down to the output rails
+        for net, x, y0, y1 in row.straps:
+            if net in rails:
+                end = rails[net] * sign - offset
+                drawn("metal2", x - STRAP / 2, place(y1), x + STRAP / 2, place(end - 0.145))
+                drawn("via2", x - VIA / 2, place(end - VIA / 2), x + VIA / 2, place(end + VIA / 2))
+                continue
+            y, width, _, _ = row.tracks[net]
+            drawn("metal2", x - STRAP / 2, place(y0), x + STRAP / 2, place(y + 0.145))
+            drawn("via2", x - VIA / 2, place(y - VIA / 2), x + VIA / 2, place(y + VIA / 2))
+
+        # Tracks, with shared nets run out to their risers on the left
+        shields = [(net, (y, width, 0.0, row.width + 0.5)) for net, y, width in row.shields]
+        for net, (y, width, low, high) in [*row.tracks.items(), *shields]:
+            if net in shared:
+                low = risers[net] - RISER / 2 - 0.1
+                ends.setdefault(net, []).append(place(y))
+                drawn("via3", risers[net] - VIA / 2, place(y) - VIA / 2, risers[net] + VIA / 2, place(y) + VIA / 2)
+            drawn("metal3", low, place(y - width / 2), high, place(y + width / 2))
+            if net in ports and (net not in shared or number == 0):
+                label(net, low + 0.3, place(y))
+        core_width = row.width
+
+    for net, x in risers.items():
+        drawn("metal4", x - RISER / 2, min(ends[net]) - 0.3, x + RISER / 2, max(ends[net]) + 0.3)
+    for net, y in rails.items():
+        drawn("metal3", -0.5, y - RAIL / 2, core_width + 0.5, y + RAIL / 2)
+        label(net, 0.0, y)
+    return canvas
+
+
+def write_png(gds, png):
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.load_layout(str(gds), 0)
+    view.max_hier()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    view.zoom_fit()
+    view.save_image(str(png), 1200, 900)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--gds", default=str(ROOT / "build/gds/abemux_core.gds"))
+    parser.add_argument("--png", default=str(ROOT / "doc/abemux_core_layout.png"))
+    args = parser.parse_args()
+    canvas = draw_core(ROOT / "spice/abemux_core.spice", ROOT / "spice/abemux_tswitch.spice")
+    Path(args.gds).parent.mkdir(parents=True, exist_ok=True)
+    canvas.layout.write(args.gds)
+    box = canvas.top.dbbox()
+    print(f"{args.gds}: {box.width():.1f} x {box.height():.1f} um")
+    if args.png:
+        write_png(args.gds, args.png)
+
+
+if __name__ == "__main__":
+    main()
