@@ -318,7 +318,7 @@ def draw_ring(placed, x0, y0, x1, y1):
 def core_rows(core_path, switch_ports):
     """Each path's two cells, p first, with their nets named at the core's level."""
     ports, instances = read_subckt(core_path, "abemux_core")
-    outputs = [net for name, nodes, model, _ in instances for net in [nodes[switch_ports.index("out")]]]
+    outputs = [nodes[switch_ports.index("out")] for _, nodes, _, _ in instances]
     first_output = next(port for port in ports if port in outputs)
     rows = {}
     for name, nodes, model, _ in instances:
@@ -379,10 +379,20 @@ class Row:
             if net not in outputs:
                 low, high = spans.get(net, (x, x))
                 spans[net] = (min(low, x), max(high, x))
-        # A net that joins the two halves of a cell runs the whole row, so the p and n cells see the same wire
-        joining = [net for net, (low, high) in spans.items() if any(low < edge < high for edge in self.edges)]
-        for net in joining + [net for net in inputs if net in spans]:
-            spans[net] = (0.0, self.width)
+        # A net that joins the two halves of a cell is drawn as long as the longest of its kind, so the
+        # p and n cells see the same wire although the n halves sit closer together
+        joining = [net for net, (low, high) in spans.items()
+                   if net not in {*inputs, *row_ports, *self.shared} and any(low < edge < high for edge in self.edges)]
+        longest = {}
+        for net in joining:
+            kind = net.split(".")[-1]
+            longest[kind] = max(longest.get(kind, 0.0), spans[net][1] - spans[net][0])
+        for net in joining:
+            centre, half = sum(spans[net]) / 2, longest[net.split(".")[-1]] / 2
+            spans[net] = (max(0.0, centre - half), min(self.width, centre + half))
+        for net in inputs:
+            if net in spans:
+                spans[net] = (0.0, self.width)
         local = sorted((net for net in spans if net not in {*inputs, *row_ports, *self.shared, *joining}),
                        key=lambda net: spans[net][0])
         levels = []
@@ -400,6 +410,7 @@ class Row:
         levels += [[net] for net in sorted(n for n in spans if n in row_ports)]
         levels += [[net] for net in sorted(n for n in spans if n in self.shared)]
         levels += [[net] for net in sorted((n for n in spans if n in inputs), key=lambda n: spans[n][0], reverse=True)]
+        self.upper = set(joining)
         self.tracks, self.shields, y = {}, [], self.ring_top + 1.0
         for level in levels:
             width = max(TRACK_WIDTH.get(net, SIGNAL_TRACK) for net in level)
@@ -432,6 +443,12 @@ def draw_core(core_path, switch_path):
         left, bottom = snap(min(x0, x1)), snap(min(y0, y1))
         top.shapes(canvas.index[layer]).insert(db.DBox(left, bottom, left + snap(abs(x1 - x0)), bottom + snap(abs(y1 - y0))))
 
+    def via_up(x, y, metal4):
+        drawn("via2", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+        if metal4:
+            drawn("metal3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+            drawn("via3", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+
     label = lambda text, x, y: top.shapes(canvas.index["metal3_label"]).insert(db.DText(text, snap(x), snap(y)))
     ends = {}
 
@@ -456,18 +473,25 @@ def draw_core(core_path, switch_path):
                 continue
             y, width, _, _ = row.tracks[net]
             drawn("metal2", x - STRAP / 2, place(y0), x + STRAP / 2, place(y + 0.145))
-            drawn("via2", x - VIA / 2, place(y - VIA / 2), x + VIA / 2, place(y + VIA / 2))
+            via_up(x, place(y), net in row.upper)
 
-        # Tracks, with shared nets run out to their risers on the left
-        shields = [(net, (y, width, 0.0, row.width + 0.5)) for net, y, width in row.shields]
-        for net, (y, width, low, high) in [*row.tracks.items(), *shields]:
+            # The shields take vss from every vss strap that passes under them
+            for shield, level, _ in row.shields:
+                if net == shield and level < y:
+                    via_up(x, place(level), True)
+
+        # Tracks, with shared nets run out to their risers on the left. The nets that join a cell's halves
+        # and their shields run on Metal4, away from the straps that cross under them.
+        for net, (y, width, low, high) in row.tracks.items():
             if net in shared:
                 low = risers[net] - RISER / 2 - 0.1
                 ends.setdefault(net, []).append(place(y))
                 drawn("via3", risers[net] - VIA / 2, place(y) - VIA / 2, risers[net] + VIA / 2, place(y) + VIA / 2)
-            drawn("metal3", low, place(y - width / 2), high, place(y + width / 2))
+            drawn("metal4" if net in row.upper else "metal3", low, place(y - width / 2), high, place(y + width / 2))
             if net in ports and (net not in shared or number == 0):
                 label(net, low + 0.3, place(y))
+        for _, y, width in row.shields:
+            drawn("metal4", 0.0, place(y - width / 2), row.width + 0.5, place(y + width / 2))
         core_width = row.width
 
     for net, x in risers.items():
@@ -478,7 +502,7 @@ def draw_core(core_path, switch_path):
     return canvas
 
 
-def write_png(gds, png):
+def write_png(gds, png, box):
     import klayout.lay as lay
     view = lay.LayoutView()
     view.load_layout(str(gds), 0)
@@ -486,8 +510,8 @@ def write_png(gds, png):
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
-    view.zoom_fit()
-    view.save_image(str(png), 1200, 900)
+    view.zoom_box(box.enlarged(2.0, 2.0))
+    view.save_image(str(png), 1200, round(1200 * (box.height() + 4) / (box.width() + 4)))
 
 
 def main():
@@ -501,7 +525,7 @@ def main():
     box = canvas.top.dbbox()
     print(f"{args.gds}: {box.width():.1f} x {box.height():.1f} um")
     if args.png:
-        write_png(args.gds, args.png)
+        write_png(args.gds, args.png, box)
 
 
 if __name__ == "__main__":
