@@ -8,7 +8,7 @@ SEQUENCER := build/rtl/abemux_sequencer.spice
 STRESS := build/stress/macro_save.spice
 BUILT := $(SEQUENCER) $(STRESS)
 
-.PHONY: all typ corners test unit logic signoff layout model sfdr-sweep clean
+.PHONY: all typ corners crossings test unit logic signoff layout model sfdr-sweep clean
 
 all: $(BUILT)
 
@@ -29,6 +29,12 @@ typ: $(BUILT)
 
 corners: $(BUILT)
 	signoff sim signoff/abemux.toml $(BENCHES) --corner tt,slow_cold,slow_hot,fast_hot -j $(JOBS) --out build/corners
+
+# Each block's bench once at every crossing of crossings/abemux_crossings.toml, outside CI. The table in
+# build/crossings/table.md keeps the failures.
+crossings: $(BUILT)
+	signoff validate crossings/abemux_crossings.toml
+	$(PYTHON) scripts/crossings.py --config crossings/abemux_crossings.toml --out build/crossings -j $(JOBS)
 
 test: unit logic signoff
 

@@ -3,6 +3,7 @@
 // synchronised sel turns on: shunt off with sources on, sinks one clock later, ready one clock after that.
 // A later change of sel turns the old path off for one clock before the new one starts, so the two paths are
 // never on together, and ready is masked straight from the sel pin so it never stands for the wrong path.
+// A path's shunt comes on one clock after its source goes off, once the series gates are down.
 
 module abemux_sequencer #(
     // Clocks from the synchronised release of rst to sources on. Three keep the sources off for 40 ns after
@@ -30,6 +31,7 @@ module abemux_sequencer #(
     logic                   ready_q;
 
     logic on_a, on_b, change, idle, wake_done;
+    logic src_next_a, src_next_b;
 
     // Reset release synchroniser
     always_ff @(posedge clk or posedge rst) begin
@@ -59,6 +61,9 @@ module abemux_sequencer #(
     assign idle      = ~src_en_a & ~src_en_b;
     assign wake_done = released & (count == COUNT_LAST);
 
+    assign src_next_a = (idle & wake_done & ~sel_sync) | (src_en_a & ~change);
+    assign src_next_b = (idle & wake_done & sel_sync) | (src_en_b & ~change);
+
     // Wake count
     // The count saturates, so a changeover, which passes one clock with both paths off, restarts at once.
     always_ff @(posedge clk or posedge rst) begin
@@ -68,25 +73,27 @@ module abemux_sequencer #(
             count <= count + 1'b1;
     end
 
-    // Path enables and ready
+    // Path enables, shunts and ready
+    // A shunt falls on the edge that raises its source, and rises one clock after the source fell.
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
             src_en_a  <= 1'b0;
             src_en_b  <= 1'b0;
             sink_en_a <= 1'b0;
             sink_en_b <= 1'b0;
+            shunt_a   <= 1'b1;
+            shunt_b   <= 1'b1;
             ready_q   <= 1'b0;
         end else begin
-            src_en_a  <= (idle & wake_done & ~sel_sync) | (src_en_a & ~change);
-            src_en_b  <= (idle & wake_done & sel_sync) | (src_en_b & ~change);
+            src_en_a  <= src_next_a;
+            src_en_b  <= src_next_b;
             sink_en_a <= src_en_a & ~change;
             sink_en_b <= src_en_b & ~change;
+            shunt_a   <= ~src_en_a & ~src_next_a;
+            shunt_b   <= ~src_en_b & ~src_next_b;
             ready_q   <= (on_a | on_b) & ~change;
         end
     end
-
-    assign shunt_a = ~src_en_a;
-    assign shunt_b = ~src_en_b;
 
     // The sel pin reaches the path only through its synchroniser, so ready is masked by the pin itself.
     assign ready = ready_q & (sel ? src_en_b : src_en_a);

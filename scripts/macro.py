@@ -117,7 +117,20 @@ def check(columns, args):
     off = window(time, sleep + args.off_within, time[-1])
     gate = max(np.max(columns["on_a"][off]), np.max(columns["on_b"][off]))
     checks.add("sleep_gates", gate, gate < 0, "v")
-    return checks.report()
+    failures = checks.report()
+
+    # Current between each sensor of the outgoing path and its pin, either way, after each turn-off request.
+    # It is a row of its own, so it does not count among the checkpoints.
+    worst = max(deselect_current(time, columns, start, start + args.deselect_window, path)
+                for start, path in ((select_a, "b"), (select_b, "a"), (sleep, "b")))
+    print(f"deselect_current_ma = {worst * 1e3:.4f}")
+    return failures
+
+
+def deselect_current(time, columns, start, stop, path):
+    """Largest current magnitude into either input pin of path between start and stop."""
+    chosen = window(time, start, stop)
+    return max(float(np.max(np.abs(columns[f"in_{path}{side}"][chosen]))) for side in "pn")
 
 
 def main(argv):
@@ -134,6 +147,8 @@ def main(argv):
     parser.add_argument("--unselected", type=float, default=2e-6)
     parser.add_argument("--overdrive", type=float, default=0.3, help="gate-source voltage above which a path counts as on")
     parser.add_argument("--off-within", type=float, default=20e-9)
+    parser.add_argument("--deselect-window", type=float, default=60e-9,
+                        help="time after a sel or pd edge in which the outgoing path turns off and shunts")
     args = parser.parse_args(argv)
     return run(lambda: check(read(args.table, COLUMNS), args))
 

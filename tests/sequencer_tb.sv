@@ -34,11 +34,14 @@ module sequencer_tb;
     realtime src_a_rise = -1.0e9, src_a_fall = -1.0e9, src_b_rise = -1.0e9, src_b_fall = -1.0e9;
     realtime sink_a_rise = -1.0e9, sink_b_rise = -1.0e9;
     realtime ready_rise = -1.0e9, ready_fall = -1.0e9;
+    realtime shunt_a_rise = -1.0e9, shunt_b_rise = -1.0e9;
     int output_events = 0;
 
     always @(negedge rst) rst_fall = $realtime;
     always @(posedge rst) reset_seen = 1'b1;
     always @(posedge ready) ready_rise = $realtime;
+    always @(posedge shunt_a) shunt_a_rise = $realtime;
+    always @(posedge shunt_b) shunt_b_rise = $realtime;
     always @(negedge ready) ready_fall = $realtime;
     always @(src_en_a, sink_en_a, shunt_a, src_en_b, sink_en_b, shunt_b, ready) output_events++;
 
@@ -86,6 +89,26 @@ module sequencer_tb;
             fail($sformatf("sink_en_b rose %0.3f ns after src_en_b", $realtime - src_b_rise));
     end
 
+    // Shunt turn-on a whole clock after its source fell, except by rst, which the power gate's interlock covers.
+    // Shunt turn-off only together with its source's rise.
+    task automatic check_shunt_rise(input string name, input realtime source_fall, input logic source);
+        if (source !== 1'b0)
+            fail($sformatf("%s rose while its source is on", name));
+        else if (!rst && $realtime - source_fall < PERIOD - TOLERANCE)
+            fail($sformatf("%s rose %0.3f ns after its source fell, less than a clock", name, $realtime - source_fall));
+    endtask
+
+    always @(posedge shunt_a) if (reset_seen) check_shunt_rise("shunt_a", src_a_fall, src_en_a);
+    always @(posedge shunt_b) if (reset_seen) check_shunt_rise("shunt_b", src_b_fall, src_en_b);
+    always @(negedge shunt_a) if (reset_seen) begin
+        #0.001;
+        if (src_en_a !== 1'b1 || $realtime - src_a_rise > 0.01) fail("shunt_a fell without the rise of src_en_a");
+    end
+    always @(negedge shunt_b) if (reset_seen) begin
+        #0.001;
+        if (src_en_b !== 1'b1 || $realtime - src_b_rise > 0.01) fail("shunt_b fell without the rise of src_en_b");
+    end
+
     // Invariants
     task automatic check_invariants;
         logic [6:0] outputs;
@@ -99,8 +122,12 @@ module sequencer_tb;
         if (src_en_a && src_en_b) fail("both sources on");
         if (sink_en_a && !src_en_a) fail("sink_en_a on without src_en_a");
         if (sink_en_b && !src_en_b) fail("sink_en_b on without src_en_b");
-        if (shunt_a === src_en_a) fail("shunt_a not the complement of src_en_a");
-        if (shunt_b === src_en_b) fail("shunt_b not the complement of src_en_b");
+        if (shunt_a && src_en_a) fail("shunt_a on with src_en_a");
+        if (shunt_b && src_en_b) fail("shunt_b on with src_en_b");
+        if (!shunt_a && !src_en_a && $realtime - src_a_fall > PERIOD + TOLERANCE)
+            fail("shunt_a off with src_en_a off for more than a clock");
+        if (!shunt_b && !src_en_b && $realtime - src_b_fall > PERIOD + TOLERANCE)
+            fail("shunt_b off with src_en_b off for more than a clock");
         if (ready && !(sel ? (src_en_b && sink_en_b) : (src_en_a && sink_en_a)))
             fail($sformatf("ready high with sel %b and path a %b%b, b %b%b",
                            sel, src_en_a, sink_en_a, src_en_b, sink_en_b));
@@ -174,6 +201,7 @@ module sequencer_tb;
         expect_between({name, ": sel to old source off"}, old_fall - changed, 20.0, 30.0);
         expect_between({name, ": old source off to new source on"}, new_rise - old_fall, PERIOD, PERIOD);
         expect_between({name, ": new sink on to ready"}, ready_rise - new_sink_rise, PERIOD, PERIOD);
+        expect_between({name, ": old source off to old shunt on"}, (to_b ? shunt_a_rise : shunt_b_rise) - old_fall, PERIOD, PERIOD);
         expect_on(name, to_b);
     endtask
 

@@ -89,3 +89,42 @@ def test_events_out_of_order_fail(tmp_path, capsys):
 
 def test_garbled_table_fails(capsys):
     assert macro.main(["tests/cases/garbled_table.txt", "--vdd", "1.2", "--tone-from", "0", "--tone-to", "1"]) != 0
+
+
+def spike(columns, name, at_ns, amplitude):
+    """A 1 ns current pulse on one input pin."""
+    columns[name] = columns[name] + np.where(between(at_ns, at_ns + 1), amplitude, 0.0)
+    return columns
+
+
+def test_deselect_current_reads_the_pulse(tmp_path, capsys):
+    _, printed, values = run(tmp_path, capsys, spike(ideal(), "in_ap", 530, 1.0e-3))
+    assert values["deselect_current_ma"] == pytest.approx(1.0, rel=0.01)
+    assert values["failures"] == 0, printed
+
+
+def test_deselect_current_of_a_quiet_macro(tmp_path, capsys):
+    _, _, values = run(tmp_path, capsys, ideal())
+    assert values["deselect_current_ma"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(0.25e-3, 0.5e-3), (0.5e-3, 0.25e-3)])
+def test_deselect_current_takes_the_worst(tmp_path, capsys, first, second):
+    columns = spike(spike(ideal(), "in_bp", 330, first), "in_bn", 920, -second)
+    _, _, values = run(tmp_path, capsys, columns)
+    assert values["deselect_current_ma"] == pytest.approx(0.5, rel=0.01)
+
+
+def test_deselect_current_ignores_the_incoming_path(tmp_path, capsys):
+    # A is the incoming path after sel falls, and B after sel rises.
+    columns = spike(spike(ideal(), "in_ap", 330, 1e-3), "in_bn", 530, 1e-3)
+    _, _, values = run(tmp_path, capsys, columns)
+    assert values["deselect_current_ma"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_deselect_current_needs_every_input(tmp_path, capsys):
+    columns = ideal()
+    code, printed, values = run(tmp_path, capsys, columns, [name for name in columns if name != "in_bn"])
+    assert code != 0
+    assert "no column in_bn" in printed
+    assert "deselect_current_ma" not in values

@@ -18,7 +18,7 @@ Con_gates on_h 0 160f
 Con_wire on_h 0 30f
 
 .save v(in) v(off_h) v(on_h) v(vdd) v(avdd) i(vavdd) i(vvdd)
-+ v(xdut.g_off) v(xdut.g_on) v(xdut.in_b) v(xdut.in_n) v(xdut.off_l) v(xdut.on_l) v(xdut.x_off) v(xdut.x_off_l) v(xdut.x_on) v(xdut.x_on_l)
++ v(xdut.g_off) v(xdut.g_on) v(xdut.in_b) v(xdut.in_n) v(xdut.off_l) v(xdut.on_l) v(xdut.x_off) v(xdut.x_off_l) v(xdut.x_on) v(xdut.x_on_l) v(xdut.s_off) v(xdut.s_on)
 .tran 5p 42n
 
 .control
@@ -97,11 +97,15 @@ let next = abs(v(avdd) - v(on_h))
 let stress = 0.5 * (stress + next + abs(stress - next))
 let next = abs(v(vdd) - v(xdut.x_off))
 let stress = 0.5 * (stress + next + abs(stress - next))
-let next = abs(v(xdut.in_n) - v(xdut.x_off))
+let next = abs(v(xdut.s_off) - v(xdut.x_off))
+let stress = 0.5 * (stress + next + abs(stress - next))
+let next = abs(v(xdut.s_off) - v(vdd))
 let stress = 0.5 * (stress + next + abs(stress - next))
 let next = abs(v(vdd) - v(xdut.x_on))
 let stress = 0.5 * (stress + next + abs(stress - next))
-let next = abs(v(xdut.in_b) - v(xdut.x_on))
+let next = abs(v(xdut.s_on) - v(xdut.x_on))
+let stress = 0.5 * (stress + next + abs(stress - next))
+let next = abs(v(xdut.s_on) - v(vdd))
 let stress = 0.5 * (stress + next + abs(stress - next))
 let next = abs(v(xdut.g_off) - v(xdut.x_off))
 let stress = 0.5 * (stress + next + abs(stress - next))

@@ -47,10 +47,10 @@ tran 50p 540n
 compose check_ns      values 20   40   60   78   88   98   124.7 128  138  148  158  168  178  260  282.1 288  298  308  318  328  338  378  398  407  410.2 430  468  488  498  508  518  535
 compose on_src_en_a   values 0    0    0    0    0    0    0     0    0    0    1    1    1    1    1     1    1    0    0    0    0    0    0    1    0     0    0    0    1    1    1    1
 compose on_sink_en_a  values 0    0    0    0    0    0    0     0    0    0    0    1    1    1    1     1    1    0    0    0    0    0    0    0    0     0    0    0    0    1    1    1
-compose on_shunt_a    values 1    1    1    1    1    1    1     1    1    1    0    0    0    0    0     0    0    1    1    1    1    1    1    0    1     1    1    1    0    0    0    0
+compose on_shunt_a    values 1    1    1    1    1    1    1     1    1    1    0    0    0    0    0     0    0    0    1    1    1    1    1    0    1     1    1    1    0    0    0    0
 compose on_src_en_b   values 0    0    0    1    1    1    1     1    1    0    0    0    0    0    0     0    0    0    1    1    1    1    0    0    0     0    0    0    0    0    0    0
 compose on_sink_en_b  values 0    0    0    0    1    1    1     1    1    0    0    0    0    0    0     0    0    0    0    1    1    1    0    0    0     0    0    0    0    0    0    0
-compose on_shunt_b    values 1    1    1    0    0    0    0     0    0    1    1    1    1    1    1     1    1    1    0    0    0    0    1    1    1     1    1    1    1    1    1    1
+compose on_shunt_b    values 1    1    1    0    0    0    0     0    0    0    1    1    1    1    1     1    1    1    0    0    0    0    0    1    1     1    1    1    1    1    1    1
 compose on_ready      values 0    0    0    0    0    1    0     0    0    0    0    0    1    1    0     0    0    0    0    0    1    0    0    0    0     0    0    0    0    0    1    1
 
 let threshold = v(vdd)[0] / 2
@@ -90,6 +90,19 @@ foreach fault both_sources sink_a_alone sink_b_alone a_during_wake
   let checks = checks + 1
 end
 
+* A shunt and its source may overlap only for the clock-to-output skew of one edge, 0.2 ns in all.
+* The gate driver's interlock takes the shunt down as soon as the source enable rises.
+let overlap_a = (v(shunt_a) gt threshold) * (v(src_en_a) gt threshold)
+let overlap_b = (v(shunt_b) gt threshold) * (v(src_en_b) gt threshold)
+let overlap_a_ps = integ(overlap_a)[length(time) - 1] * 1e12
+let overlap_b_ps = integ(overlap_b)[length(time) - 1] * 1e12
+let shunt_overlap_ps = 0.5 * (overlap_a_ps + overlap_b_ps + abs(overlap_a_ps - overlap_b_ps))
+if shunt_overlap_ps gt 200
+  echo "invariant failed: shunt on with its source for $&shunt_overlap_ps ps"
+  let failures = failures + 1
+end
+let checks = checks + 1
+
 * Analog figures
 meas tran rst_fall when v(rst)=$&threshold fall=1
 meas tran src_b_rise when v(src_en_b)=$&threshold rise=1
@@ -101,12 +114,15 @@ meas tran src_a_rise when v(src_en_a)=$&threshold rise=1
 meas tran rst_rise when v(rst)=$&threshold rise=1
 meas tran shunt_a_reset when v(shunt_a)=$&threshold rise=last
 meas tran supply_current avg i(Vvdd) from=200n to=280n
+meas tran src_a_fall when v(src_en_a)=$&threshold fall=1
+meas tran shunt_a_rise when v(shunt_a)=$&threshold rise=1 td=200n
 let wake_source_ns = (src_b_rise - rst_fall) * 1e9
 let wake_ready_ns = (ready_rise - rst_fall) * 1e9
 let ready_mask_ps = (ready_fall - sel_fall) * 1e12
 let clock_to_source_ps = (src_a_rise - clk_edge) * 1e12
 let reset_ps = (shunt_a_reset - rst_rise) * 1e12
 let supply_uw = -supply_current * threshold * 2e6
+let shunt_wait_ns = (shunt_a_rise - src_a_fall) * 1e9
 echo "checks = $&checks"
 echo "failures = $&failures"
 echo "wake_source_ns = $&wake_source_ns"
@@ -115,6 +131,8 @@ echo "ready_mask_ps = $&ready_mask_ps"
 echo "clock_to_source_ps = $&clock_to_source_ps"
 echo "reset_ps = $&reset_ps"
 echo "supply_uw = $&supply_uw"
+echo "shunt_wait_ns = $&shunt_wait_ns"
+echo "shunt_overlap_ps = $&shunt_overlap_ps"
 .endc
 
 .end
