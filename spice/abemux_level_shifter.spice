@@ -6,8 +6,11 @@
 * at rest holds that source at vdd and the cascode sees 2.4 V at most.
 XMN1 in_n in_slow vss vss sg13_lv_nmos w=6u l=0.13u ng=2 ; sinks both off-side branches, 0.1 V drop, 40 nA off at fast_hot
 XMP1 in_n in vdd vdd sg13_lv_pmos w=2u l=0.3u ng=1 ; holds the idle sources at vdd, long for leakage
-XRG1 in in_slow vss rppd w=0.5u l=76u b=0
-XRG2 in_n in_n_slow vss rppd w=0.5u l=76u b=0
+* The pull-downs turn on through 40 kohm into their gates. A source that falls faster
+* than its cascode's drain can follow put 3.31 to 3.38 V across the cascodes at avdd
+* 3.6 V, vdd 1.08 V and -40 C. The resistors add no leakage under pd.
+XRG1 in in_slow vss rppd w=0.5u l=76u b=0 ; 40 kohm, about 0.3 ns on the gate of XMN1
+XRG2 in_n in_n_slow vss rppd w=0.5u l=76u b=0 ; 40 kohm, about 0.3 ns on the gate of XMN2
 XMN2 in_b in_n_slow vss vss sg13_lv_nmos w=6u l=0.13u ng=2 ; sinks both on-side branches, 0.1 V drop
 XMP2 in_b in_n vdd vdd sg13_lv_pmos w=2u l=0.3u ng=1 ; holds the idle sources at vdd, long for leakage
 
@@ -48,8 +51,10 @@ XMGN1 g_on d1_b vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1 ; matches XMGO1
 XMGN2 g_on d2 vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1 ; matches XMGO2
 XMGN3 g_on d1_b g_on_s vss sg13_hv_nmos w=4u l=0.45u ng=1 ; matches XMGO3
 XMGN4 g_on_s d2 vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ; matches XMGO4
-XCG1 g_off vss cap_cmim w=14u l=14u ; 0.15 pF, holds the kick under 0.3 V
-XCG2 g_on vss cap_cmim w=14u l=14u ; 0.15 pF, holds the kick under 0.3 V
+* With 0.15 pF the kick took a line to -0.5 V after its window at sf, -40 C, and the
+* node below it to 0.26 V, 3.34 V under avdd at 3.6 V.
+XCG1 g_off vss cap_cmim w=14u l=14u ; 0.3 pF, holds the kick under 0.3 V
+XCG2 g_on vss cap_cmim w=14u l=14u ; 0.3 pF, holds the kick under 0.3 V
 
 * Latch
 * A small latch drives the output pull-ups, so the output pull-downs never fight
@@ -66,8 +71,10 @@ XMPO1 off_h on_l avdd avdd sg13_hv_pmos w=8u l=0.4u ng=2 ; 190 fF load within 1 
 XMPO2 on_h off_l avdd avdd sg13_hv_pmos w=8u l=0.4u ng=2 ; 190 fF load within 1 ns at slow_cold
 XMNO1 x_off vdd s_off vss sg13_hv_nmos w=40u l=0.45u ng=8 ; 190 fF load within 1 ns at slow_cold
 XMNO2 x_on vdd s_on vss sg13_hv_nmos w=40u l=0.45u ng=8 ; 190 fF load within 1 ns at slow_cold
-XRO1 in_n s_off vss rppd w=2u l=4u b=0
-XRO2 in_b s_on vss rppd w=2u l=4u b=0
+* While an output pull-down fights its pull-up, until the latch has flipped, these
+* resistors keep the cascode's source some 0.1 V up from vss.
+XRO1 in_n s_off vss rppd w=2u l=4u b=0 ; 550 ohm
+XRO2 in_b s_on vss rppd w=2u l=4u b=0 ; 550 ohm
 XMPCO1 x_off g_off off_h off_h sg13_hv_pmos w=40u l=0.4u ng=8 ; clamps off_h
 XMPCO2 x_on g_on on_h on_h sg13_hv_pmos w=40u l=0.4u ng=8 ; clamps on_h
 
@@ -84,10 +91,10 @@ XMKO2 on_h off_h vdd vss sg13_hv_nmos w=0.3u l=4u ng=1 ; matches XMKL1
 * A clamped node that starts at 0 V, as at power-up with vdd first, is never lifted
 * by its cascode. These followers hold every low node above vdd - Vtn, so the
 * avdd devices above it see less than 3.3 V, and stay off once the node is near vdd.
-XMFL1 avdd vdd off_l vss sg13_hv_nmos w=2u l=0.45u ng=1 ; floor only, off at rest
-XMFL2 avdd vdd on_l vss sg13_hv_nmos w=2u l=0.45u ng=1 ; floor only, off at rest
-XMFO1 avdd vdd off_h vss sg13_hv_nmos w=4u l=0.45u ng=1 ; lifts 190 fF within 0.2 us
-XMFO2 avdd vdd on_h vss sg13_hv_nmos w=4u l=0.45u ng=1 ; lifts 190 fF within 0.2 us
+XMFL1 avdd vdd off_l vss sg13_hv_nmos w=0.3u l=0.45u ng=1 ; floor only, off at rest
+XMFL2 avdd vdd on_l vss sg13_hv_nmos w=0.3u l=0.45u ng=1 ; floor only, off at rest
+XMFO1 avdd vdd off_h vss sg13_hv_nmos w=1u l=0.45u ng=1 ; lifts 190 fF within 0.2 us
+XMFO2 avdd vdd on_h vss sg13_hv_nmos w=1u l=0.45u ng=1 ; lifts 190 fF within 0.2 us
 
 * Rest state while vdd is low
 * With vdd at 0 V no branch pulls down, so this always-on pull-up (3 uA with vdd
