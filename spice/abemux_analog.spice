@@ -11,7 +11,13 @@
 
 * Switch core
 xcore inp_a inn_a inp_b inn_b outp outn src_off_a sink_drive_a shunt_drive_a discharge_a
-+ src_off_b sink_drive_b shunt_drive_b discharge_b vbp vbpc vbn vbn avdd vss abemux_core
++ src_off_b sink_drive_b shunt_drive_b discharge_b vbp vbpc vbn_a vbn_b avdd vss abemux_core
+
+* Sink gate lines
+* Each path's line hangs from vbn through its own resistor, so the off path's sink gates, which see their
+* input through the sinks' gate-drain capacitance, move their own line and not the one of the path that is on.
+xline_a vbn vbn_a vss rppd w=0.5u l=9.5u ; 5 kohm
+xline_b vbn vbn_b vss rppd w=0.5u l=9.5u ; 5 kohm
 
 * Bias, started straight from pd
 xbias ibias bias_en bias_on_h vbp vbpc vbn avdd vdd vss abemux_bias

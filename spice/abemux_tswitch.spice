@@ -21,6 +21,7 @@ XFLR1 discharge discharge prot1 vss sg13_hv_nmos w=0.3u l=1u ng=1 ; floor near v
 XPU1 top1 top1 avdd avdd sg13_hv_pmos w=0.3u l=2u ng=1 ; nA pull-up, off once the enable conducts
 XPC1 cas1 cas1 avdd avdd sg13_hv_pmos w=0.3u l=2u ng=1 ; nA pull-up, holds the node while the cascode is off
 XR1 gate1 rep1 vss rppd w=0.5u l=11.4u ; 6 kohm, 0.3 V at 50 uA
+XCR1 gate1 rep1 cap_cmim w=14u l=14u ; 290 fF, shorts the resistor for the gate's AC current
 XREP1 rep1 rep1 in vss sg13_lv_nmos w=4u l=0.13u ng=2 ; 0.1 V overdrive at 50 uA
 XSKT1 in vbn sink1 vss sg13_lv_nmos w=80u l=0.5u ng=5 ; self-cascode top, wide so it stays saturated at 0.2 V input
 XSKB1 sink1 vbn sinken1 vss sg13_lv_nmos w=10u l=0.5u ng=5 ; self-cascode bottom, 1 uA lost from 0.45 to 0.2 V at tt
@@ -36,6 +37,7 @@ XFLR2 discharge discharge prot2 vss sg13_hv_nmos w=0.3u l=1u ng=1 ; floor near v
 XPU2 top2 top2 avdd avdd sg13_hv_pmos w=0.3u l=2u ng=1 ; nA pull-up, off once the enable conducts
 XPC2 cas2 cas2 avdd avdd sg13_hv_pmos w=0.3u l=2u ng=1 ; nA pull-up, holds the node while the cascode is off
 XR2 gate2 rep2 vss rppd w=0.5u l=11.4u ; 6 kohm, 0.3 V at 50 uA
+XCR2 gate2 rep2 cap_cmim w=14u l=14u ; 290 fF, shorts the resistor for the gate's AC current
 XREP2 rep2 rep2 mid vss sg13_lv_nmos w=4u l=0.13u ng=2 ; 0.1 V overdrive at 50 uA
 XSKT2 mid vbn sink2 vss sg13_lv_nmos w=80u l=0.5u ng=5 ; self-cascode top, wide so it stays saturated at 0.2 V input
 XSKB2 sink2 vbn sinken2 vss sg13_lv_nmos w=10u l=0.5u ng=5 ; self-cascode bottom, 1 uA lost from 0.45 to 0.2 V at tt
@@ -47,4 +49,6 @@ C2 gate2 vss 3f ; wire estimate
 C3 mid vss 5f ; wire estimate
 C4 in vss 10f ; wire estimate
 C5 out vss 10f ; wire estimate
+C6 rep1 vss 4f ; bottom plate of XCR1
+C7 rep2 vss 4f ; bottom plate of XCR2
 .ends

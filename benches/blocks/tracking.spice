@@ -22,11 +22,20 @@ vin source 0 dc 0.45 ac 1
 rsource source in 50
 cload out 0 1p
 
+* The gate is meant to move about 9% more than the input, because the replica's threshold rises with
+* the source voltage as the switch's does. The error is therefore taken against the gate's transfer
+* at 1 MHz, where it tracks quasi-statically, and not against the input alone.
 .control
 save v(in) v(xdut.gate1)
-ac lin 3 50meg 150meg 
-let ripple = 100 * abs(v(xdut.gate1) - v(in)) / abs(v(in))
+ac dec 1 1meg 100meg
+let transfer = v(xdut.gate1) / v(in)
+let static = transfer[0]
+let ripple = 100 * abs(transfer - static)
 meas ac ripple_pct find ripple at=100meg
+let gain = mag(transfer)
+meas ac static_gain find gain at=1meg
+let raw = 100 * abs(transfer - 1)
+meas ac raw_pct find raw at=100meg
 echo "ripple_pct = $&ripple_pct"
 .endc
 .end
