@@ -27,15 +27,17 @@ XBT b_n vna b_s vss sg13_lv_nmos w=16u l=0.5u ng=4 ; 40 uA, four reference units
 XBB b_s vna b_e vss sg13_lv_nmos w=8u l=1u ng=4 ; 40 uA, four reference units
 XBE b_e vdd vss vss sg13_lv_nmos w=8u l=0.13u ng=4 ; copies the sink enable drop
 
-* Sink branch: a source copy into two sink units gives vbn
-XEND d_top vdd avdd avdd sg13_hv_pmos w=20u l=0.45u ng=2 ; 2/5 of the stack enable, gate at vdd
-XPD d_cas vbp d_top avdd sg13_hv_pmos w=8u l=1u ng=2 ; 2/5 of the stack source
-XPCD d_prot vbpc d_cas avdd sg13_hv_pmos w=4u l=0.5u ng=2 ; 2/5 of the stack cascode
+* Sink branch: a source copy into ten sink units gives vbn
+* The branch runs at twice a stack's current so that its own offset, which every sink shares, stays
+* below that of one stack's sink.
+XEND d_top vdd avdd avdd sg13_hv_pmos w=100u l=0.45u ng=10 ; twice the stack enable, gate at vdd
+XPD d_cas vbp d_top avdd sg13_hv_pmos w=40u l=1u ng=10 ; twice the stack source, 100 uA
+XPCD d_prot vbpc d_cas avdd sg13_hv_pmos w=20u l=0.5u ng=10 ; twice the stack cascode
 XPUD d_cas d_cas avdd avdd sg13_hv_pmos w=0.3u l=2u ng=1 ; nA pull-up, holds the node while the bias is off
-XPRD vbn vss d_prot avdd sg13_hv_pmos w=4u l=0.45u ng=2 ; guards the cascode when vbn is clamped
-XDT vbn vbn d_s vss sg13_lv_nmos w=32u l=0.5u ng=2 ; two sink units at 20 uA
-XDB d_s vbn d_e vss sg13_lv_nmos w=4u l=0.5u ng=2 ; two sink units at 20 uA
-XDE d_e vdd vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ; copies the sink enable drop
+XPRD vbn vss d_prot avdd sg13_hv_pmos w=20u l=0.45u ng=10 ; guards the cascode when vbn is clamped
+XDT vbn vbn d_s vss sg13_lv_nmos w=320u l=0.5u ng=10 ; ten sink units at 100 uA
+XDB d_s vbn d_e vss sg13_lv_nmos w=40u l=1u ng=10 ; ten sink units at 100 uA
+XDE d_e vdd vss vss sg13_lv_nmos w=20u l=0.13u ng=10 ; copies the sink enable drop
 
 * Power-down clamps
 XCN vbn en_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; vbn to vss
