@@ -23,7 +23,9 @@ save outp outn ready src_ap src_an src_bp src_bn xmacro.sel xmacro.pd xmacro.inp
 + xmacro.xdut.xanalog.xcore.xa_p.gate1 xmacro.xdut.xanalog.xcore.xb_p.gate1
 * Node list and measurement of the largest voltage per device family, made by scripts/stress.py
 .include ../build/stress/macro_save.spice
-tran 20p 1000n
+* The step limit is 50 ps, not the 20 ps print step that ngspice takes by default. That halves the run,
+* and at tt moved the largest sg13_hv stress by 4 mV and no checkpoint.
+tran 20p 1000n 0 50p
 .include ../build/stress/macro_measure.spice
 set wr_singlescale
 set wr_vecnames
