@@ -19,16 +19,19 @@ ROOT = Path(__file__).resolve().parent.parent
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "metal1": (8, 0), "psd": (14, 0), "via1": (19, 0),
     "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0), "via3": (49, 0), "metal4": (50, 0),
+    "via4": (66, 0), "metal5": (67, 0), "topvia1": (125, 0), "topmetal1": (126, 0),
     "nwell": (31, 0), "substrate": (40, 0), "tgo": (44, 0), "metal3_label": (30, 25),
 }
-PCELLS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV", "rppd": "rppd"}
+PCELLS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV",
+          "rppd": "rppd", "cap_cmim": "cmim"}
+PASSIVES = {"rppd", "cap_cmim"}
 
 # Devices of the signal path, split into halves for the common centroid, in their order along the slot.
 # Each replica stands next to its own switch.
 SPLIT_ORDER = ["xrep1", "xs1", "xsh", "xs2", "xrep2"]
 
 # Grouping of the stack devices along a slot
-GROUPS = ["sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_pmos", "sg13_hv_nmos", "rppd"]
+GROUPS = ["sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_pmos", "sg13_hv_nmos", "rppd", "cap_cmim"]
 
 VIA = 0.19
 STRAP = 0.24
@@ -97,7 +100,7 @@ def switch_devices(path):
     for name, nodes, model, params in elements:
         if model not in PCELLS:
             raise ValueError(f"{name}: model {model} has no PCell here")
-        if model == "rppd":
+        if model in PASSIVES:
             devices.append(Device(name, model, nodes[:2], micron(params["w"]), micron(params["l"])))
             continue
         bulk = "avdd" if model.endswith("pmos") else "vss"
@@ -252,6 +255,43 @@ def draw_resistor(canvas, placed, device, x0):
     return pads[-1][2]
 
 
+def metal5_down(placed, x, y):
+    """Vias from Metal5 down to a Metal2 pad at (x, y)."""
+    for via, metal in (("via4", "metal4"), ("via3", "metal3"), ("via2", "metal2")):
+        placed.box(via, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+        placed.box(metal, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+
+
+def draw_capacitor(canvas, placed, device, x0):
+    """A MIM with its bottom plate taken out at the upper left on Metal5 and its top plate at the upper right.
+
+    The top plate leaves on TopMetal1 to a Metal5 island clear of the bottom plate, so both terminals reach
+    Metal2 straps above the capacitor.
+    """
+    cell = canvas.pcell("cmim", {"w": f"{device.w:g}u", "l": f"{device.l:g}u"})
+    placed.cells.append((cell, db.DTrans(x0 + 0.6, 0.6)))
+    plate = canvas.boxes(cell, "metal5", db.Trans(round((x0 + 0.6) * 1000), 600))[0]
+    left, bottom, right, top = plate.left / 1000, plate.bottom / 1000, plate.right / 1000, plate.top / 1000
+    placed.box("metal5", left, bottom, right, top)
+    top_net, bottom_net = device.nets
+
+    # Bottom plate
+    x = left + 1.0
+    placed.box("metal5", x - 0.4, top - 0.1, x + 0.4, top + 1.0)
+    metal5_down(placed, x, top + 0.6)
+    placed.straps.append((bottom_net, x, top + 0.35, top + 0.85))
+
+    # Top plate, through TopVia1 at the island's left end and down at its right end
+    x = right - 1.8
+    island = top + 0.5
+    placed.box("metal5", x - 1.3, island, x + 1.3, island + 1.64)
+    placed.box("topmetal1", x - 1.3, top - 1.6, x + 1.3, island + 1.64)
+    placed.box("topvia1", x - 0.81, island + 0.61, x - 0.39, island + 1.03)
+    metal5_down(placed, x + 0.7, island + 0.82)
+    placed.straps.append((top_net, x + 0.7, island + 0.57, island + 1.07))
+    return right
+
+
 def draw_ntap(canvas, placed, x0, x1, y0):
     """An ntap1 strip along a run of PMOS, strapped to avdd at its left end."""
     length = snap(x1 - x0)
@@ -271,6 +311,8 @@ def draw_slot(canvas, devices, down):
         model, start, count = device.model, x, len(placed.straps)
         if model == "rppd":
             x = snap(draw_resistor(canvas, placed, device, snap(x)))
+        elif model == "cap_cmim":
+            x = snap(draw_capacitor(canvas, placed, device, snap(x)))
         else:
             x = snap(draw_mos(canvas, placed, device, snap(x), down))
         top = max(pad_top for _, _, _, pad_top in placed.straps[count:])
