@@ -21,7 +21,7 @@ $(SEQUENCER): rtl/abemux_sequencer.sv synth/abemux_sequencer.ys synth/abemux_seq
 $(STRESS): benches/macro.spice benches/macro_fixture.spice $(wildcard spice/*.spice) $(SEQUENCER) scripts/stress.py
 	mkdir -p build/stress
 	$(PYTHON) scripts/stress.py benches/macro.spice $(STRESS) build/stress/macro_measure.spice \
-	  --exempt 'abemux_tswitch:xs[12]' --exempt 'abemux_tswitch:xrep*'
+	  --exempt 'abemux_tswitch:xs[12]' --exempt 'abemux_tswitch:xrep*' --drawn abemux_core
 
 $(CORE_GDS): layout/abemux_core.py spice/abemux_core.spice spice/abemux_tswitch.spice
 	$(KLAYOUT_PYTHON) layout/abemux_core.py --gds $@ --png ""

@@ -19,8 +19,10 @@ vpd pd_source 0 pwl(0 {vdd} 105.05n {vdd} 105.15n 0 905.05n 0 905.15n {vdd})
 xmacro src_ap src_an src_bp src_bn outp outn clk_source sel_source pd_source ready vdd avdd bench macro_fixture
 
 .control
+* The core is simulated as its flat extraction, in which the schematic's net xa_p/gate1 is xa_p_gate1.
+* signoff renames such probes only for a drawn cell at the deck's top level, so they are written so here.
 save outp outn ready src_ap src_an src_bp src_bn xmacro.sel xmacro.pd xmacro.inp_a xmacro.inn_a xmacro.inp_b xmacro.inn_b
-+ xmacro.xdut.xanalog.xcore.xa_p.gate1 xmacro.xdut.xanalog.xcore.xb_p.gate1
++ xmacro.xdut.xanalog.xcore.xa_p_gate1 xmacro.xdut.xanalog.xcore.xb_p_gate1
 * Node list and measurement of the largest voltage per device family, made by scripts/stress.py
 .include ../build/stress/macro_save.spice
 * The step limit is 50 ps, not the 20 ps print step that ngspice takes by default. That halves the run,
@@ -35,8 +37,8 @@ let in_ap = (v(src_ap) - v(xmacro.inp_a)) / 50
 let in_an = (v(src_an) - v(xmacro.inn_a)) / 50
 let in_bp = (v(src_bp) - v(xmacro.inp_b)) / 50
 let in_bn = (v(src_bn) - v(xmacro.inn_b)) / 50
-let on_a = v(xmacro.xdut.xanalog.xcore.xa_p.gate1) - v(xmacro.inp_a)
-let on_b = v(xmacro.xdut.xanalog.xcore.xb_p.gate1) - v(xmacro.inp_b)
+let on_a = v(xmacro.xdut.xanalog.xcore.xa_p_gate1) - v(xmacro.inp_a)
+let on_b = v(xmacro.xdut.xanalog.xcore.xb_p_gate1) - v(xmacro.inp_b)
 wrdata macro.txt sel pd ready outp outn src_ap src_an src_bp src_bn in_ap in_an in_bp in_bn on_a on_b
 .endc
 .end

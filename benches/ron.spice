@@ -39,14 +39,16 @@ foreach table plus.txt minus.txt
   let src_an = (v(level) - pin_an) / 50
   let src_bp = (v(level) - pin_bp) / 50
   let src_bn = (v(level) - pin_bn) / 50
-  let vgs1_ap = v(xpath_a.xdut.xcore.xa_p.gate1) - pin_ap
-  let vgs2_ap = v(xpath_a.xdut.xcore.xa_p.gate2) - v(xpath_a.xdut.xcore.xa_p.mid)
-  let vgs1_an = v(xpath_a.xdut.xcore.xa_n.gate1) - pin_an
-  let vgs2_an = v(xpath_a.xdut.xcore.xa_n.gate2) - v(xpath_a.xdut.xcore.xa_n.mid)
-  let vgs1_bp = v(xpath_b.xdut.xcore.xb_p.gate1) - pin_bp
-  let vgs2_bp = v(xpath_b.xdut.xcore.xb_p.gate2) - v(xpath_b.xdut.xcore.xb_p.mid)
-  let vgs1_bn = v(xpath_b.xdut.xcore.xb_n.gate1) - pin_bn
-  let vgs2_bn = v(xpath_b.xdut.xcore.xb_n.gate2) - v(xpath_b.xdut.xcore.xb_n.mid)
+  * The core is simulated as its flat extraction, in which the schematic's net xa_p/gate1 is xa_p_gate1.
+  * signoff renames such probes only for a drawn cell at the deck's top level, so they are written so here.
+  let vgs1_ap = v(xpath_a.xdut.xcore.xa_p_gate1) - pin_ap
+  let vgs2_ap = v(xpath_a.xdut.xcore.xa_p_gate2) - v(xpath_a.xdut.xcore.xa_p_mid)
+  let vgs1_an = v(xpath_a.xdut.xcore.xa_n_gate1) - pin_an
+  let vgs2_an = v(xpath_a.xdut.xcore.xa_n_gate2) - v(xpath_a.xdut.xcore.xa_n_mid)
+  let vgs1_bp = v(xpath_b.xdut.xcore.xb_p_gate1) - pin_bp
+  let vgs2_bp = v(xpath_b.xdut.xcore.xb_p_gate2) - v(xpath_b.xdut.xcore.xb_p_mid)
+  let vgs1_bn = v(xpath_b.xdut.xcore.xb_n_gate1) - pin_bn
+  let vgs2_bn = v(xpath_b.xdut.xcore.xb_n_gate2) - v(xpath_b.xdut.xcore.xb_n_mid)
   wrdata $table pin_ap out_ap src_ap vgs1_ap vgs2_ap pin_an out_an src_an vgs1_an vgs2_an pin_bp out_bp src_bp vgs1_bp vgs2_bp pin_bn out_bn src_bn vgs1_bn vgs2_bn
   let run = 1
 end

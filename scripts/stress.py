@@ -5,7 +5,8 @@ writes two files for the deck to include in its .control section: a save list, t
 analysis, and the measurement, to stand after it. The measurement prints stress_hv_v and stress_lv_v: the
 largest of |Vgs|, |Vgd| and |Vds| over all devices of that family and over the whole run. Devices matched
 by --exempt (SUBCIRCUIT:NAME patterns) are left out, such as the series switches and replicas whose gate
-rides above their source by design.
+rides above their source by design. A subcircuit named by --drawn is simulated as its flat extraction, in
+which a net x1/n of the schematic is called x1_n, so the nets below it are named that way.
 """
 
 import argparse
@@ -70,12 +71,15 @@ def read(path):
     return top, subcircuits
 
 
-def devices(path, exempt):
+def devices(path, exempt, drawn=()):
     """(family, instance path, [d, g, s] flat node names) of every kit transistor under the deck's top level."""
     top, subcircuits = read(path)
+    drawn = {name.lower() for name in drawn}
+    for name in drawn - subcircuits.keys():
+        raise NetlistError(f"{path}: no subcircuit {name} to take as drawn")
     found = []
 
-    def walk(lines, prefix, nodes, owner):
+    def walk(lines, prefix, nodes, owner, flat=False):
         for line in lines:
             words = [word.lower() for word in line.split() if "=" not in word]
             name, *pins, model = words
@@ -87,7 +91,8 @@ def devices(path, exempt):
                 ports, body = subcircuits[model]
                 if len(ports) != len(mapped):
                     raise NetlistError(f"{prefix}{name} gives {len(mapped)} nodes to {model}, which has {len(ports)} ports")
-                walk(body, f"{prefix}{name}.", dict(zip(ports, mapped)), model)
+                inner = f"{prefix}{name}_" if flat else f"{prefix}{name}."
+                walk(body, inner, dict(zip(ports, mapped)), model, flat or model in drawn)
 
     walk(top, "", {}, "")
     if not found:
@@ -128,9 +133,10 @@ def main(argv):
     parser.add_argument("save")
     parser.add_argument("measure")
     parser.add_argument("--exempt", action="append", default=[], help="SUBCIRCUIT:DEVICE pattern to leave out")
+    parser.add_argument("--drawn", action="append", default=[], help="subcircuit simulated as its extraction")
     args = parser.parse_args(argv)
     try:
-        found = devices(args.deck, args.exempt)
+        found = devices(args.deck, args.exempt, args.drawn)
         count = write(found, args.save, args.measure)
     except NetlistError as error:
         print(f"error: {error}")

@@ -41,3 +41,18 @@ def test_missing_deck_and_port_mismatch_fail(tmp_path, capsys):
     broken.write_text(open(DECK).read().replace("xcell top mid 0 pair", "xcell top mid pair"))
     assert stress.main([str(broken), str(tmp_path / "s"), str(tmp_path / "m")]) != 0
     assert "ports" in capsys.readouterr().out
+
+
+NESTED = str(ROOT / "tests/cases/stress_nested.spice")
+
+
+def test_nets_below_a_drawn_subcircuit_take_extracted_names():
+    schematic = stress.devices(NESTED, [])
+    drawn = stress.devices(NESTED, [], ["block"])
+    assert [pins for _, _, pins in schematic] == [["top", "top", "xcell.xleg.inner"], ["xcell.xleg.inner"] * 2 + ["0"]]
+    assert [pins for _, _, pins in drawn] == [["top", "top", "xcell.xleg_inner"], ["xcell.xleg_inner"] * 2 + ["0"]]
+
+
+def test_unknown_drawn_subcircuit_fails(tmp_path, capsys):
+    assert stress.main([NESTED, str(tmp_path / "s"), str(tmp_path / "m"), "--drawn", "missing_block"]) != 0
+    assert "no subcircuit" in capsys.readouterr().out
