@@ -119,6 +119,8 @@ let next = abs(v(on_h) - v(xdut.x_on))
 let stress = 0.5 * (stress + next + abs(stress - next))
 let next = abs(v(xdut.g_on) - v(on_h))
 let stress = 0.5 * (stress + next + abs(stress - next))
+let next = abs(v(off_h) - v(on_h))
+let stress = 0.5 * (stress + next + abs(stress - next))
 let next = abs(v(avdd) - v(vdd))
 let stress = 0.5 * (stress + next + abs(stress - next))
 let next = abs(v(xdut.off_l) - v(vdd))
