@@ -16,7 +16,7 @@ SHOWN = {"bias_settle": ["vbn_settle_ns", "vbp_settle_ns"],
          "gate_driver": ["discharge_wait_ns", "shunt_wait_ns"]}
 
 RESULT = re.compile(r"^(\w+) (\w+): (.*)$")
-ROW = re.compile(r"^row (\w+), (met|missed) [^:]*: (\S+)")
+ROW = re.compile(r"^row (\w+), (met|missed) [^:]*: (\S+) .* at (\w+)(;|$)")
 
 
 def load(config, root):
@@ -36,7 +36,7 @@ def load(config, root):
 
 def cells(output, corner, benches, rows):
     """{bench: cell} from what signoff sim printed for one corner."""
-    figures, verdicts = {}, {}
+    figures, verdicts, reported = {}, {}, set()
     for line in output.splitlines():
         if match := RESULT.match(line):
             bench, where, rest = match.groups()
@@ -46,16 +46,20 @@ def cells(output, corner, benches, rows):
                 if figures[bench] is None:
                     verdicts.setdefault(bench, []).append("error: " + rest)
         elif match := ROW.match(line):
-            name, status, value = match.groups()
-            if name in rows:
+            name, status, value, where, _ = match.groups()
+            if name in rows and where == corner:
+                reported.add(name)
                 verdicts.setdefault(rows[name], []).append(f"{name} {value}" if status == "missed" else "")
     table = {}
     for bench in benches:
         noted = verdicts.get(bench, [])
         errors = [item for item in noted if item.startswith("error")]
         missed = [item for item in noted if item and not item.startswith("error")]
+        unreported = [name for name, owner in rows.items() if owner == bench and name not in reported]
         if figures.get(bench) is None:
             table[bench] = errors[0] if errors else "error: no result"
+        elif unreported:
+            table[bench] = "error: no verdict on " + ", ".join(unreported)
         elif missed:
             table[bench] = "fail " + ", ".join(missed)
         elif bench in rows.values():

@@ -34,3 +34,18 @@ def test_lines_of_another_corner_are_not_taken():
     output = "level_shifter sf_hot: hv_stress_v=3.2\nrow shifter_stress_hv, met on the schematic: 3.2 V (at most 3.3) at sf_hot"
     table = crossings.cells(output, "sf_cold", ["level_shifter"], ROWS)
     assert table["level_shifter"] == "error: no result"
+
+
+def test_a_row_without_a_verdict_is_an_error():
+    output = "level_shifter sf_cold: hv_stress_v=3.2, off_fall_ns=2.1"
+    table = crossings.cells(output, "sf_cold", ["level_shifter"], ROWS)
+    assert table["level_shifter"] == "error: no verdict on shifter_stress_hv"
+
+
+def test_the_verdict_of_another_corner_is_not_taken():
+    output = "\n".join([
+        "level_shifter sf_cold: hv_stress_v=3.41",
+        "row shifter_stress_hv, met on the schematic: 3.2 V (at most 3.3) at sf_hot",
+    ])
+    table = crossings.cells(output, "sf_cold", ["level_shifter"], ROWS)
+    assert table["level_shifter"] == "error: no verdict on shifter_stress_hv"
