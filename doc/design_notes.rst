@@ -146,3 +146,72 @@ same deck with ideal shifters converged at once, so the shifters' latches are th
 of the shifter gave each node a DC level but did not make Newton converge. The configuration now sets the
 transient operating point's step to 10 ns (ngspice's optran) and adds 10 pA/V from every node to ground, and with
 that every sample tried converges. A shifter whose operating point converges directly is still to be designed.
+
+Shunt on while the series switches still conducted
+--------------------------------------------------
+
+In the macro bench at tt each path turn-off and the power-down pulled 2.1 to 2.7 mA out of the outgoing
+sensor, and the held output fell from 0.60 V to 0.23 V within 3 ns. The shunt was the inverse of src_en, and
+the power gate raises the shunts together with rst, so the shunt came on within a gate delay while S1 and S2
+took about 3 ns to discharge. The discharge also fought the stack source until the level shifter had turned it
+off. The sequencer now raises a shunt one clock after its source falls, the gate driver starts the discharge
+after an RC delay of 2.5 to 4.7 ns that covers the shifter, and a second RC delay holds the shunt off for a
+further 2.6 to 5 ns, which also covers power-down. The peak current is now 0.19 to 0.23 mA (row deselect_current).
+
+Common-mode crosstalk through the sink bias
+-------------------------------------------
+
+With one side of the unselected pair driven alone, both outputs moved at -57.4 dB at tt, and vbn at -35 dB.
+The off path's 80 um sink gates couple its input onto vbn through their gate-drain capacitance, and every sink
+shared that line. Each path's sink gate line now hangs from vbn through its own 5 kohm rppd, so the off path
+moves only its own line. The single-sided isolation is 94 to 106 dB on the schematic over the four corners.
+
+Level shifter cascode above 3.3 V
+---------------------------------
+
+At avdd 3.6 V, vdd 1.08 V and -40 C the shifter's output cascode saw 3.31 to 3.38 V at ss, sf and fs. Its
+source fell faster than its drain could follow, and at sf the gate kick took the clamp gate to -0.5 V. A 40 kohm
+rppd in series with the input pull-down gates slows the edge, 550 ohm under each output cascode shares the
+voltage, and the clamp gate capacitors are 0.3 pF instead of 0.15 pF. The worst over the ten crossings is now
+3.297 V, 3 mV under the limit.
+
+Gate tracking with the stack resistor alone
+-------------------------------------------
+
+The gate tracking error at 100 MHz was 8.4 to 9.0% against the input. Breaking the gate node down at tt gave
+3 fF of wire estimate, about 2.7 fF equivalent for the protection device, 0.6 fF for the discharge device and
+about 4 fF for S1's own capacitance through the body term, all against 7.7 kohm of resistor and replica. A
+290 fF MIM capacitor across each stack resistor carries the gate's AC current, which brought the error to 6.1 to
+7.0% on the schematic. Note that this error also counts the gate's intended 1.088 slope (the replica's
+threshold follows the switch's), so the bench now prints the error against the gate's own 1 MHz transfer too,
+4.6 to 5.1% on the schematic.
+
+On the drawn core the same bench reads 9.8% against the input and 13.5% against the 1 MHz transfer at tt. Each
+series gate has about 23 fF to vss in the extraction, most of it from the vss shields beside the tracks that join
+a cell's two halves, against the 20 fF that the plan allowed for the whole gate. Both rows are open until the
+gate tracks are shielded by a net that follows the signal.
+
+Stack current into the selected sensor
+--------------------------------------
+
+The first attempt, a wider self-cascode sink, left 5.3 to 11.4 uA with mismatch. The second made the sink
+reference ten units at 100 uA, so that its own offset, which every sink shares, fell below one stack's. In a
+short deck of the bias and one path with 24 seeds it gave 6.6 to 7.4 uA, with the stacks' own sinks (about 2 uA
+sigma a side) and the sink's compression at 0.2 V left. The third gave the stack sinks four times the bottom
+area and twice the top width, which gave 2.2 to 5.17 uA on the ron bench (8 samples at each corner), worst at
+slow_hot. At 125 C a saturated self-cascode needs about 0.27 V, so the sink loses current below a 0.3 V input,
+and the reference's drain sits at 0.21 to 0.38 V where the stacks' drains follow the input. A reference whose
+drain sits at mid-range, or a lower stack current, would be the next step.
+
+First drawings of the core
+--------------------------
+
+The first GDS failed the kit's deck on NWell enclosure of the ntap inside thick oxide (NW.e1), on thick-oxide
+spacing (TGO.e, two runs 0.8 um apart, now merged), on contact sizes in the mirrored slots (CntB, boxes were
+snapped edge by edge to 155 and 165 nm and are now snapped by corner and size) and on Metal1 pads over 0.3 um
+fingers (M1.d). Its wiring came to 3,830 fF, with 207 fF on a midpoint and 87 fF on a series gate, because every
+column had its own long Metal2 strap next to the others. Each transistor now has a bar above and below with one
+strap a terminal and one via a column, and the tracks are 1 um apart, which gave 2,222 fF. The p gates then had
+50 fF against 27 fF on the n gates, since the p halves sit farther apart, so the nets that join a cell's halves
+are drawn as long as the longest of their kind. LVS found two slips while the script changed (input tracks in
+both rows, which left each input open, and supply tracks moved to Metal4 with the joining nets).
