@@ -92,7 +92,7 @@ First review
      - At 500 MHz, 23 fF from an unselected input to an output gives only 42 to 44 dB of isolation.
      - low
      - Coupling from an unselected input to an output is held to 5 fF in the layout.
-     - isolation row on the extracted core, not built yet (see signoff/pending)
+     - isolation row on the extracted core, and core_coupling in signoff/abemux_core.toml (at most 5 fF)
 
 Second review
 -------------
@@ -138,4 +138,51 @@ Second review
      - medium
      - A configuration of kind analog for abemux_core carries both rows at their locked limits, with benches
        that place the extracted core, net-to-net capacitance included, inside abemux_analog.
-     - not built yet, listed in signoff/pending with the drawn core
+     - the core is drawn, and abemux_core has its layout key in signoff/abemux.toml, so every bench that holds the
+       core runs its extraction; signoff/abemux_core.toml adds DRC, LVS and the coupling row
+
+Review of the first landing
+---------------------------
+
+These cases were found by reading the netlists and the waveforms of the first landing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Each path turn-off and the power-down pulled 2.1 to 2.7 mA out of the outgoing sensor, and dragged the
+       held output from 0.60 V to 0.23 V within 3 ns, because the shunt came on while S1 and S2 still conducted.
+     - high
+     - The shunt rises one clock after its source falls. The gate driver starts the discharge only after the
+       shifter has turned the source off, and holds the shunt off until the gates are down, under pd too.
+     - deselect_current row on the macro bench (at most 0.3 mA), tests/sequencer_tb.sv
+   * - L2
+     - One side of the unselected pair driven alone reached both outputs at -57 dB as common mode, through the
+       shared sink gate line. The locked bench drives both sides in antiphase and cannot see it.
+     - medium
+     - Each path's sink gate line hangs from vbn through its own 5 kohm resistor.
+     - isolation_single row (at least 45 dB at each output side), on the extracted core
+   * - L3
+     - The level shifter put 3.31 to 3.38 V across its output cascode at avdd 3.6 V, vdd 1.08 V and -40 C, at ss,
+       sf and fs.
+     - medium
+     - Slower input pull-downs, a resistor under each output cascode and larger clamp gate capacitors.
+     - shifter stress on the level_shifter bench at every crossing (make crossings, doc/crossings.rst)
+   * - L4
+     - The worst SFDR sample at slow_hot was 69.9 dBc and gate tracking missed at 8.4 to 9.0%.
+     - medium
+     - A 290 fF MIM capacitor across each stack resistor. The tracking bench now holds the whole core and
+       prints the error against the input and against the gate's own 1 MHz transfer.
+     - gate_tracking and gate_tracking_dynamic rows on the extracted core, both open (23 fF of gate wiring to
+       vss in the drawn core), sfdr_stretch
+   * - L5
+     - The stack current into the selected sensor reached 5.3 to 11.4 uA with mismatch against 5 uA.
+     - medium
+     - A sink reference of ten units and stack sinks with four times the bottom area and twice the top width.
+     - selected_input_current row, open after three recorded attempts with 5.17 uA at worst
