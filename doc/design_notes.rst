@@ -200,8 +200,10 @@ short deck of the bias and one path with 24 seeds it gave 6.6 to 7.4 uA, with th
 sigma a side) and the sink's compression at 0.2 V left. The third gave the stack sinks four times the bottom
 area and twice the top width, which gave 2.2 to 5.17 uA on the ron bench (8 samples at each corner), worst at
 slow_hot. At 125 C a saturated self-cascode needs about 0.27 V, so the sink loses current below a 0.3 V input,
-and the reference's drain sits at 0.21 to 0.38 V where the stacks' drains follow the input. A reference whose
-drain sits at mid-range, or a lower stack current, would be the next step.
+and the reference's drain sits at 0.21 to 0.38 V where the stacks' drains follow the input. A fourth variant
+with 320 um tops and 30 um bottoms met the row at 4.69 uA, but its drain capacitance on the input and midpoint
+took SFDR to 58.4 dBc at slow_hot, under the specification's 60 dBc, so it was dropped. A reference whose drain
+sits at mid-range, or a lower stack current, would be the next step.
 
 First drawings of the core
 --------------------------
