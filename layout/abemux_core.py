@@ -30,6 +30,9 @@ PASSIVES = {"rppd", "cap_cmim"}
 # Each replica stands next to its own switch.
 SPLIT_ORDER = ["xrep1", "xs1", "xsh", "xs2", "xrep2"]
 
+# The series switches, whose source and drain nets get wide tracks and a strap from every column
+SERIES = ["xs1", "xs2"]
+
 # Grouping of the stack devices along a slot
 GROUPS = ["sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_pmos", "sg13_hv_nmos", "rppd", "cap_cmim"]
 
@@ -43,7 +46,8 @@ SLOT_GAP = 1.0
 TRACK_SPACE = 1.0
 TRACK_WIDTH = {"avdd": 1.0, "vss": 1.0}
 SIGNAL_TRACK = 0.5
-RAIL = 0.6
+WIDE_TRACK = 2.0
+RAIL = 2.0
 RISER = 0.4
 
 
@@ -176,7 +180,7 @@ def via_column(placed, layer, x, y0, y1):
         placed.box(layer, x - VIA / 2, y, x + VIA / 2, y + VIA)
 
 
-def draw_mos(canvas, placed, device, x0, down):
+def draw_mos(canvas, placed, device, x0, down, wide):
     """A MOS with its active's lower left corner at (x0, 0). Returns its right edge.
 
     Every other column is joined by a bar above the device and the rest by a bar below it, so each
@@ -211,14 +215,21 @@ def draw_mos(canvas, placed, device, x0, down):
             placed.box("metal2", centre - STRAP / 2, end, centre + STRAP / 2, top + 0.65)
     evens, odds = centres[0::2], centres[1::2]
     placed.box("metal2", evens[0] - STRAP / 2, top + 0.35, evens[-1] + STRAP / 2, top + 0.65)
-    placed.straps.append((upper, (evens[0] + evens[-1]) / 2, top + 0.35, top + 0.65))
-    riser = centres[-1] + 0.6
+    for x in evens if upper in wide else [(evens[0] + evens[-1]) / 2]:
+        placed.straps.append((upper, x, top + 0.35, top + 0.65))
+    risers = [centres[-1] + 0.6]
     if lower in down:
         placed.box("metal2", odds[0] - STRAP / 2, bottom - 0.95, odds[-1] + STRAP / 2, bottom - 0.65)
-        placed.straps.append((lower, (odds[0] + odds[-1]) / 2, bottom - 0.95, bottom - 0.65))
+        for x in odds if lower in wide else [(odds[0] + odds[-1]) / 2]:
+            placed.straps.append((lower, x, bottom - 0.95, bottom - 0.65))
     else:
-        placed.box("metal2", odds[0] - STRAP / 2, bottom - 0.95, riser + STRAP / 2, bottom - 0.65)
-        placed.straps.append((lower, riser, bottom - 0.95, bottom - 0.65))
+        # A wide net that cannot go straight down climbs past the device on several risers
+        if lower in wide:
+            risers = [centres[-1] + 0.6 + 0.8 * step for step in range(min(4, len(odds)))]
+        placed.box("metal2", odds[0] - STRAP / 2, bottom - 0.95, risers[-1] + STRAP / 2, bottom - 0.65)
+        for x in risers:
+            placed.straps.append((lower, x, bottom - 0.95, bottom - 0.65))
+    riser = risers[-1]
 
     # Gate bar under the fingers
     edge = fingers[0][1]
@@ -301,7 +312,7 @@ def draw_ntap(canvas, placed, x0, x1, y0):
     placed.straps.append(("avdd", x0 + 0.4, y0 + 0.08, y0 + 0.92))
 
 
-def draw_slot(canvas, devices, down):
+def draw_slot(canvas, devices, down, wide):
     """One half of a switch cell in a line, ring excluded. Returns the shapes and the extent of the line."""
     placed, x, model = Placed(), RING + RING_MARGIN + 1.2, None
     runs = {}
@@ -314,7 +325,7 @@ def draw_slot(canvas, devices, down):
         elif model == "cap_cmim":
             x = snap(draw_capacitor(canvas, placed, device, snap(x)))
         else:
-            x = snap(draw_mos(canvas, placed, device, snap(x), down))
+            x = snap(draw_mos(canvas, placed, device, snap(x), down, wide))
         top = max(pad_top for _, _, _, pad_top in placed.straps[count:])
         run = runs.setdefault(model, [start, x, top])
         run[1:] = [x, max(run[2], top)]
@@ -381,13 +392,14 @@ class Row:
     """One path in row-local coordinates: devices from y = 0 upward, tracks above them, the outputs below."""
 
     def __init__(self, canvas, cells, devices, shared, down):
-        self.boxes, self.cells, self.straps, self.edges = [], [], [], []
+        self.boxes, self.cells, self.straps, self.edges, self.wide = [], [], [], [], set()
         slots = []
         for name, binding in cells:
             rename = net_namer(name, binding)
+            self.wide |= {rename(d.nets[end]) for d in devices if d.name in SERIES for end in (0, 2)}
             for half in slot_contents(devices):
                 named = [Device(d.name, d.model, [rename(n) for n in d.nets], d.w, d.l, d.ng) for d in half]
-                slots.append(draw_slot(canvas, named, down))
+                slots.append(draw_slot(canvas, named, down, self.wide))
         p_a, p_b, n_a, n_b = slots
         widths = [max(p_a[1], p_b[1]), max(n_a[1], n_b[1])]
         order = [(p_a, widths[0], False), (n_a, widths[1], False), (n_b, widths[1], True), (p_b, widths[0], True)]
@@ -455,7 +467,7 @@ class Row:
         self.upper = set(joining)
         self.tracks, self.shields, y = {}, [], self.ring_top + 1.0
         for level in levels:
-            width = max(TRACK_WIDTH.get(net, SIGNAL_TRACK) for net in level)
+            width = max(WIDE_TRACK if net in self.wide else TRACK_WIDTH.get(net, SIGNAL_TRACK) for net in level)
             for net in level:
                 if net is None:
                     self.shields.append((shield, y + width / 2, width))
