@@ -1,0 +1,173 @@
+Crossings
+=========
+
+The locked corners pair slow silicon with low supplies and fast silicon with high ones. ``make crossings``
+runs each block's bench once more at the crossings that the specification's ranges allow (vdd 1.08 to 1.32 V,
+avdd 3.0 to 3.6 V, -40 to 125 C), outside CI. The crossings are corners of crossings/abemux_crossings.toml,
+and scripts/crossings.py writes the table to build/crossings/table.md. These benches run the core as its
+schematic, so the tracking figures below do not include the drawn core's wiring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - Temperature
+     - vdd, avdd
+     - Passives
+   * - slow_cold
+     - ss
+     - -40 C
+     - 1.08 V, 3.0 V
+     - wcs
+   * - fast_hot_low
+     - ff
+     - 125 C
+     - 1.08 V, 3.0 V
+     - bcs
+   * - sf_cold, fs_cold
+     - sf, fs
+     - -40 C
+     - 1.08 V, 3.6 V
+     - typical
+   * - sf_hot, fs_hot
+     - sf, fs
+     - 125 C
+     - 1.08 V, 3.6 V
+     - typical
+   * - low_vdd_high_avdd
+     - ss
+     - -40 C
+     - 1.08 V, 3.6 V
+     - typical
+   * - high_vdd_low_avdd
+     - ss
+     - -40 C
+     - 1.32 V, 3.0 V
+     - typical
+   * - ss_fast_passives
+     - ss
+     - -40 C
+     - 1.08 V, 3.0 V
+     - bcs
+   * - ff_slow_passives
+     - ff
+     - 125 C
+     - 1.32 V, 3.6 V
+     - wcs
+
+Results
+-------
+
+The run below is ``make crossings JOBS=2`` on revision c6e5c28, 28 minutes. Every bench passed at every
+crossing: tswitch_dc, tracking, bias_settle, stack_stress, level_shifter, supply_ramp, gate_driver,
+power_gate and sequencer (0 failed checks). The rows these benches carry read as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Shifter sg13_hv stress, V
+     - Stack sg13_hv stress, V
+     - Tracking against input, %
+     - Tracking against 1 MHz, %
+     - Ron flatness, %
+     - Switch Vgs, V
+     - Shifter rest margin, V
+     - Rail at reset release, %
+   * - slow_cold
+     - 2.70
+     - 2.54
+     - 6.39
+     - 3.52
+     - 3.58
+     - 1.008
+     - 0.197
+     - 99.87
+   * - fast_hot_low
+     - 2.58
+     - 2.50
+     - 7.12
+     - 4.06
+     - 2.62
+     - 0.795
+     - 0.198
+     - 99.65
+   * - sf_cold
+     - 3.27
+     - 3.10
+     - 6.74
+     - 3.52
+     - 3.65
+     - 0.964
+     - 0.198
+     - 99.89
+   * - fs_cold
+     - 3.21
+     - 3.10
+     - 6.93
+     - 3.50
+     - 3.62
+     - 0.921
+     - 0.197
+     - 99.60
+   * - sf_hot
+     - 3.22
+     - 3.10
+     - 6.82
+     - 3.69
+     - 2.70
+     - 0.897
+     - 0.197
+     - 99.82
+   * - fs_hot
+     - 3.17
+     - 3.10
+     - 7.03
+     - 3.66
+     - 2.59
+     - 0.850
+     - 0.197
+     - 99.70
+   * - low_vdd_high_avdd
+     - 3.297
+     - 3.10
+     - 6.68
+     - 3.36
+     - 3.60
+     - 0.983
+     - 0.197
+     - 99.68
+   * - high_vdd_low_avdd
+     - 2.53
+     - 2.53
+     - 6.52
+     - 3.60
+     - 3.57
+     - 1.000
+     - 0.195
+     - 99.94
+   * - ss_fast_passives
+     - 2.71
+     - 2.50
+     - 6.74
+     - 3.64
+     - 3.64
+     - 0.953
+     - 0.197
+     - 99.24
+   * - ff_slow_passives
+     - 3.09
+     - 3.10
+     - 6.91
+     - 3.66
+     - 2.29
+     - 0.871
+     - 0.197
+     - 99.85
+
+The tightest figure is the shifter's cascode at low_vdd_high_avdd, 3.297 V against the 3.3 V stress rule.
+Before the shifter was mended it read 3.31 to 3.38 V at ss, sf and fs with vdd 1.08 V and avdd 3.6 V at -40 C
+(design notes). The gate driver's delays stay inside their windows: the discharge waits 2.8 to 4.7 ns and the
+shunt 5.7 to 9.8 ns after src_en falls, well inside the 10 ns clock. The bias lines settle in 23 to 37 ns (vbn)
+and 21 to 25 ns (vbp), inside the 40 ns wake count.
