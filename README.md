@@ -37,8 +37,8 @@ simulated its extraction from the drawn layout (capacitance only), so those figu
 signoff prints "on the schematic" beside every row of this configuration, and its values.csv says schematic,
 although the decks it ran hold the extracted core (883 wire capacitors in each deck's cells.spice). That run
 ended `SIGNOFF FAIL` because deselect_current missed at slow_hot, which was then added to signoff/pending.
-A second run of `.ci/run` on revision 6c3b98e, which differs only in signoff/pending, gives the verdict
-below. SFDR and the selected input's current are the worst of 8 fixed-seed mismatch samples at each corner.
+A second run of `.ci/run` on revision 6c3b98e, which differs only in signoff/pending, exited 0:
+signoff/abemux.toml ended `SIGNOFF OPEN` with the same figures and signoff/abemux_core.toml `SIGNOFF PASS`. SFDR and the selected input's current are the worst of 8 fixed-seed mismatch samples at each corner.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_hot | Netlist | Status |
 |---|---|---|---|---|---|---|---|
@@ -81,8 +81,8 @@ resistance extracted gave 972.6 MHz, after the switch source and drain tracks we
 before). doc/crossings.rst has the block benches at ten crossings of the supply, temperature and process
 ranges, all passing. signoff/pending lists every open item with its reason.
 
-The first `.ci/run` took 33 minutes on an 8-core machine, 30 of them in the spec check of
-signoff/abemux.toml, above the 25 minutes we aim at. The mismatch samples of the sfdr and ron benches on the
+`.ci/run` on 6c3b98e took 29 minutes of `make test` on an 8-core machine (1740 s), 26 of them in the spec
+check of signoff/abemux.toml, above the 25 minutes we aim at. The mismatch samples of the sfdr and ron benches on the
 extracted core and the macro bench at four corners take most of it. The macro bench now limits ngspice's step
 to 50 ps instead of the 20 ps print step, which halved its run at tt.
 
