@@ -62,7 +62,7 @@ XKC vbp vdd k_n vss sg13_hv_nmos w=40u l=0.45u ng=4 ; gate at vdd, guards the sw
 XKS k_n boost k_s vss sg13_lv_nmos w=4u l=0.13u ng=1
 XKT k_s vna k_b vss sg13_lv_nmos w=24u l=0.5u ng=6 ; six reference units, 60 uA more on vbp
 XKB k_b vna vss vss sg13_lv_nmos w=12u l=1u ng=6 ; six reference units
-XKN vbn boost_b vdd vdd sg13_lv_pmos w=1.4u l=0.5u ng=1 ; pushes about 110 uA into 4 pF of sink gates
+XKN vbn boost_b vdd vdd sg13_lv_pmos w=1.4u l=0.5u ng=1 ; pushes about 110 uA into the sink gate lines
 
 C1 vbp vss 20f ; wire estimate
 C2 vbpc vss 20f ; wire estimate
