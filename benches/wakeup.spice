@@ -17,7 +17,7 @@ xmacro ap an quiet quiet outp outn clk_source sel_source pd_source ready vdd avd
 
 .control
 save outp outn ready
-tran 20p 300n
+tran 20p 300n 0 50p
 set wr_singlescale
 set wr_vecnames
 wrdata wake.txt outp outn

@@ -21,28 +21,37 @@ vdis discharge 0 {vdd}
 vinp inp 0 0.45
 vinn inn 0 0.45
 xcore inp inn inp inn outp outn src_off sink shunt discharge src_off sink shunt discharge
-+ vbp vbpc vbn vbn avdd 0 abemux_core
++ vbp vbpc vbn_a vbn_b avdd 0 abemux_core
+
+* Sink gate lines as drawn in abemux_analog
+xline_a vbn vbn_a 0 rppd w=0.5u l=9.5u
+xline_b vbn vbn_b 0 rppd w=0.5u l=9.5u
 cload_p outp 0 1p
 cload_n outn 0 1p
 
 .control
-save v(vbp) v(vbpc) v(vbn) v(avdd) v(vdd) i(vavdd) i(vvdd)
+save v(vbp) v(vbpc) v(vbn) v(vbn_a) v(avdd) v(vdd) i(vavdd) i(vvdd)
 tran 20p 200n
 meas tran vbn_end find v(vbn) at=200n
+meas tran vbn_a_end find v(vbn_a) at=200n
 meas tran vbp_end find v(vbp) at=200n
 meas tran vbpc_end find v(vbpc) at=200n
 
 * Errors as a share of each line's final distance from its rail
 let vbn_err = abs(v(vbn) - vbn_end) / vbn_end
+let vbn_a_err = abs(v(vbn_a) - vbn_a_end) / vbn_a_end
 let vbp_err = abs(v(vbp) - vbp_end) / (v(avdd) - vbp_end)
 let vbpc_err = abs(v(vbpc) - vbpc_end) / (v(avdd) - vbpc_end)
 meas tran vbn_done when vbn_err=0.01 cross=last
+meas tran vbn_a_done when vbn_a_err=0.01 cross=last
 meas tran vbp_done when vbp_err=0.01 cross=last
 meas tran vbpc_done when vbpc_err=0.01 cross=last
 let vbn_ns = (vbn_done - 10n) * 1e9
+let vbn_a_ns = (vbn_a_done - 10n) * 1e9
 let vbp_ns = (vbp_done - 10n) * 1e9
 let vbpc_ns = (vbpc_done - 10n) * 1e9
 echo "vbn_settle_ns = $&vbn_ns"
+echo "vbn_a_settle_ns = $&vbn_a_ns"
 echo "vbp_settle_ns = $&vbp_ns"
 echo "vbpc_settle_ns = $&vbpc_ns"
 
