@@ -3,8 +3,9 @@
 // synchronised sel turns on: shunt off with sources on, sinks one clock later, ready one clock after that.
 // A later change of sel turns the old path off for one clock before the new one starts, so the two paths are
 // never on together, and ready is masked straight from the sel pin so it never stands for the wrong path.
-// A path's shunt comes on one clock after its source goes off, once the series gates are down. rst raises the
-// shunts at once, and the gate drivers then hold each shunt off until its own gates are down.
+// A path's shunt is asked for one clock after its source goes off, and rst asks for both shunts at once. Each
+// gate driver then holds its shunt off until a copy of its gate discharge is done, which at slow corners takes
+// up to two clocks.
 
 module abemux_sequencer #(
     // Clocks from the synchronised release of rst to sources on. Three keep the sources off for 40 ns after

@@ -16,13 +16,18 @@ XMDN discharge discharge_n vss vss sg13_lv_nmos w=3u l=0.13u ng=2 ; 0.3 pF withi
 XMDP discharge discharge_n vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 ; 0.3 pF within 0.5 ns at slow_hot
 
 * Shunt interlock
-* The shunt may meet a conducting series switch only at the cost of milliamps from the
-* sensor. Under pd the power gate raises shunt_en together with the fall of src_en, so
-* the shunt waits a second RC delay after the discharge starts, 2.9 to 5 ns, for both
-* series gates to come down. It rises 5.7 to 9.8 ns after src_en falls.
-XRD2 discharge wait_shunt vss rppd w=0.5u l=40u b=0 ; 21 kohm
-XCD2 wait_shunt vss cap_cmim w=11u l=11u ; 0.2 pF, 3.5 ns to mid-rail with XRD2 at tt
-XMRD2 wait_shunt src_en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; resets the delay within 0.2 ns
+* The series gates come down only as fast as the core's hv discharge devices, which see
+* just vdd on their gates. At slow_hot a gate at 1.65 V needs 11 ns to reach 0.3 V, and
+* a shunt that comes on earlier draws over 0.5 mA from the sensor through S1. So the
+* shunt waits for a copy of that discharge, a device like XDIS1 emptying a precharged
+* capacitor, and follows process, temperature and vdd with it. The copy is recharged at
+* once when src_en rises. Under pd the power gate raises shunt_en together with the
+* fall of src_en, so the same wait covers power-down.
+XMCP gate_copy src_en_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; recharges the copy within 3 ns
+XMCN gate_copy discharge vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ; same as XDIS1 in the switch cell
+XCC gate_copy vss cap_cmim w=18u l=18u ; 0.54 pF, the shunt comes on 1.3 times as late as the gates reach 0.3 V at slow_hot
+XMWSN wait_shunt gate_copy vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMWSP wait_shunt gate_copy vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * Sink enable
 XMS1N sink_en_n sink_en vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ; fan-out of 4
@@ -36,7 +41,9 @@ XMH3N shunt_stack wait_shunt vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ; fan-out 
 XMH1P shunt_en_n shunt_en vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ; fan-out of 4
 XMH3P shunt_en_n wait_shunt vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ; turns the shunt off at once when src_en rises
 XMH2N shunt shunt_en_n vss vss sg13_lv_nmos w=3u l=0.13u ng=2 ; 0.3 pF within 0.5 ns at slow_hot
-XMH2P shunt shunt_en_n vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 ; 0.3 pF within 0.5 ns at slow_hot
+* The shunt rises over 1 to 3 ns on purpose. A 0.3 ns edge pulled the floating midpoint
+* down so fast that it kicked 0.14 mA into the sensor through the off S1 at fast_hot.
+XMH2P shunt shunt_en_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 C1 sink_en_n vss 2f ; wire estimate
 C2 shunt_en_n vss 2f ; wire estimate

@@ -5,9 +5,9 @@ Vvdd vdd 0 {vdd}
 
 * Inputs from clamp cells, as in the power gate. shunt_en is the complement of src_en, as under pd,
 * where the power gate raises it together with the fall of src_en.
-Vsrc src_drive 0 PULSE(0 {vdd} 2n 100p 100p 9.9n 30n)
-Vsink sink_drive 0 PULSE(0 {vdd} 4n 100p 100p 7.9n 30n)
-Vshunt shunt_drive 0 PULSE({vdd} 0 2n 100p 100p 9.9n 30n)
+Vsrc src_drive 0 PULSE(0 {vdd} 2n 100p 100p 9.9n 60n)
+Vsink sink_drive 0 PULSE(0 {vdd} 4n 100p 100p 7.9n 60n)
+Vshunt shunt_drive 0 PULSE({vdd} 0 2n 100p 100p 9.9n 60n)
 Xsrc src_en src_drive vdd vdd 0 sg13g2_and2_1
 Xsink sink_en sink_drive vdd vdd 0 sg13g2_and2_1
 Xshunt shunt_en shunt_drive vdd vdd 0 sg13g2_and2_1
@@ -20,7 +20,7 @@ Csink sink 0 300f
 Cshunt shunt 0 300f
 
 .save v(vdd) v(src_en) v(sink_en) v(shunt_en) v(discharge) v(sink) v(shunt) i(vvdd)
-.tran 5p 34n
+.tran 5p 64n
 
 .control
 run
@@ -51,7 +51,7 @@ meas tran discharge_high_v find v(discharge) at=1.9n
 meas tran discharge_low_v find v(discharge) at=11.9n
 meas tran sink_high_v find v(sink) at=11.9n
 meas tran shunt_low_v find v(shunt) at=11.9n
-meas tran shunt_high_v find v(shunt) at=31.9n
+meas tran shunt_high_v find v(shunt) at=61.9n
 
 let discharge_fall_ns = discharge_fall * 1e9
 let discharge_rise_ns = discharge_rise * 1e9
