@@ -29,11 +29,18 @@ XCC gate_copy vss cap_cmim w=18u l=18u ; 0.54 pF, the shunt comes on 1.3 times a
 XMWSN wait_shunt gate_copy vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMWSP wait_shunt gate_copy vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
-* Sink enable
-XMS1N sink_en_n sink_en vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ; fan-out of 4
-XMS1P sink_en_n sink_en vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ; fan-out of 4
-XMS2N sink sink_en_n vss vss sg13_lv_nmos w=3u l=0.13u ng=2 ; 0.3 pF within 0.5 ns at slow_hot
-XMS2P sink sink_en_n vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 ; 0.3 pF within 0.5 ns at slow_hot
+* Sink enable, held after src_en falls until the discharge starts
+* The sequencer drops sink_en together with src_en, but each stack keeps its 50 uA until
+* the shifter has turned it off. Without the sinks that current went into the sensor,
+* up to 0.15 mA at fast_hot.
+XMS1N sink_off sink_en vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ; fan-out of 4
+XMS3N sink_off src_en_n sink_hold vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XMS4N sink_hold discharge_n vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XMS1P sink_off sink_en sink_pull vdd sg13_lv_pmos w=3u l=0.13u ng=1 ; fan-out of 4 in series
+XMS3P sink_pull src_en_n vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
+XMS4P sink_pull discharge_n vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
+XMS2N sink sink_off vss vss sg13_lv_nmos w=3u l=0.13u ng=2 ; 0.3 pF within 0.5 ns at slow_hot
+XMS2P sink sink_off vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 ; 0.3 pF within 0.5 ns at slow_hot
 
 * Shunt enable, a NAND of shunt_en and the interlock
 XMH1N shunt_en_n shunt_en shunt_stack vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ; fan-out of 4 in series
@@ -45,7 +52,7 @@ XMH2N shunt shunt_en_n vss vss sg13_lv_nmos w=3u l=0.13u ng=2 ; 0.3 pF within 0.
 * down so fast that it kicked 0.14 mA into the sensor through the off S1 at fast_hot.
 XMH2P shunt shunt_en_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
-C1 sink_en_n vss 2f ; wire estimate
+C1 sink_off vss 2f ; wire estimate
 C2 shunt_en_n vss 2f ; wire estimate
 C3 discharge_n vss 2f ; wire estimate
 .ends

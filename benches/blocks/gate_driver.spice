@@ -42,7 +42,9 @@ meas tran discharge_delay trig v(src_en) val=$&half_supply rise=1 targ v(dischar
 meas tran sink_delay trig v(sink_en) val=$&half_supply rise=1 targ v(sink) val=$&half_supply rise=1
 meas tran shunt_delay trig v(src_en) val=$&half_supply rise=1 targ v(shunt) val=$&half_supply fall=1 td=1n
 
-* Waits after src_en falls: the discharge starts, then the shunt comes on once the gates are down
+* Waits after src_en falls: the sinks stay on until the discharge starts, then the shunt comes on once the
+* gates are down
+meas tran sink_hold trig v(src_en) val=$&half_supply fall=1 targ v(sink) val=$&half_supply fall=1
 meas tran discharge_wait trig v(src_en) val=$&half_supply fall=1 targ v(discharge) val=$&half_supply rise=1 td=3n
 meas tran shunt_wait trig v(src_en) val=$&half_supply fall=1 targ v(shunt) val=$&half_supply rise=1 td=3n
 
@@ -64,8 +66,9 @@ let sink_delay_ns = sink_delay * 1e9
 let shunt_delay_ns = shunt_delay * 1e9
 let discharge_wait_ns = discharge_wait * 1e9
 let shunt_wait_ns = shunt_wait * 1e9
+let sink_hold_ns = sink_hold * 1e9
 let shunt_after_discharge_ns = (shunt_wait - discharge_wait) * 1e9
 print discharge_fall_ns discharge_rise_ns sink_rise_ns sink_fall_ns shunt_rise_ns shunt_fall_ns
-print discharge_delay_ns sink_delay_ns shunt_delay_ns discharge_wait_ns shunt_wait_ns shunt_after_discharge_ns
+print discharge_delay_ns sink_delay_ns shunt_delay_ns sink_hold_ns discharge_wait_ns shunt_wait_ns shunt_after_discharge_ns
 .endc
 .end
