@@ -49,6 +49,9 @@ SIGNAL_TRACK = 0.5
 WIDE_TRACK = 2.0
 RAIL = 2.0
 RISER = 0.4
+GATE_TRACK = 0.3
+HOLE = 1.0
+PLATE_EDGE = 0.8
 
 
 def snap(value):
@@ -419,14 +422,16 @@ class Row:
             self.edges.append(x - SLOT_GAP / 2)
         self.width, self.bottom, self.ring_top = x - SLOT_GAP, bottom, top
         self.names = [name for name, _ in cells]
+        self.rename = {name: net_namer(name, binding) for name, binding in cells}
         self.shared = shared
 
-    def assign_tracks(self, inputs, outputs, row_ports, signal_order, shield):
+    def assign_tracks(self, inputs, outputs, row_ports, signal_order, ride):
         """Levels of tracks above the devices, from the devices out.
 
-        Nets inside one half share levels where they do not overlap. The nets that join a cell's halves
-        follow, in the order of the signal path, each cell's group between vss shields. Then come the
-        row's own ports, the nets shared by both rows and the inputs.
+        Nets inside one half share levels where they do not overlap. Each cell's nets that join its halves
+        follow, in the order of the signal path. A gate net and its replica net ride on Metal4 over a
+        Metal3 plate of the node their switch's source sits on, so what they see below and beside them
+        moves with them. Then come the row's own ports and the nets shared by both rows.
         """
         spans = {}
         for net, x, _, _ in self.straps:
@@ -447,7 +452,8 @@ class Row:
         for net in inputs:
             if net in spans:
                 spans[net] = (0.0, self.width)
-        local = sorted((net for net in spans if net not in {*inputs, *row_ports, *self.shared, *joining}),
+        grouped = {self.rename[name](net) for name in self.names for net in (*ride, *ride.values())}
+        local = sorted((net for net in spans if net not in {*inputs, *row_ports, *self.shared, *joining, *grouped}),
                        key=lambda net: spans[net][0])
         levels = []
         for net in local:
@@ -457,25 +463,41 @@ class Row:
                     break
             else:
                 levels.append([net])
-        rank = lambda net: signal_order.index(net.split(".")[-1]) if net.split(".")[-1] in signal_order else len(signal_order)
-        for name in self.names:
-            levels += [[None]] + [[net] for net in sorted((n for n in joining if n.startswith(name + ".")), key=rank)]
-        levels += [[None]]
-        levels += [[net] for net in sorted(n for n in spans if n in row_ports)]
-        levels += [[net] for net in sorted(n for n in spans if n in self.shared)]
-        levels += [[net] for net in sorted((n for n in spans if n in inputs), key=lambda n: spans[n][0], reverse=True)]
-        self.upper = set(joining)
-        self.tracks, self.shields, y = {}, [], self.ring_top + 1.0
+
+        self.tracks, self.plates, self.upper, y = {}, [], set(), self.ring_top + 1.0
         for level in levels:
-            width = max(WIDE_TRACK if net in self.wide else TRACK_WIDTH.get(net, SIGNAL_TRACK) for net in level)
+            width = max(TRACK_WIDTH.get(net, SIGNAL_TRACK) for net in level)
             for net in level:
-                if net is None:
-                    self.shields.append((shield, y + width / 2, width))
-                    continue
                 low, high = spans[net]
-                if net in row_ports or net in self.shared:
-                    low, high = 0.0, self.width
                 self.tracks[net] = (y + width / 2, width, low - 0.5, high + 0.5)
+            y += width + TRACK_SPACE
+
+        # Plates and the tracks riding on them, cell by cell
+        rank = lambda net: signal_order.index(net) if net in signal_order else len(signal_order)
+        for name in self.names:
+            rename = self.rename[name]
+            for plate in dict.fromkeys(ride.values()):
+                riders = sorted((net for net in ride if ride[net] == plate), key=rank)
+                bottom = y
+                self.tracks[rename(plate)] = (y + PLATE_EDGE / 2, PLATE_EDGE, *spans[rename(plate)])
+                y += PLATE_EDGE
+                for net in riders:
+                    self.tracks[rename(net)] = (y + HOLE / 2, GATE_TRACK, spans[rename(net)][0] - 0.5, spans[rename(net)][1] + 0.5)
+                    self.upper.add(rename(net))
+                    y += HOLE + 0.3
+                y += PLATE_EDGE - 0.3
+                low, high = spans[rename(plate)]
+                self.plates.append((rename(plate), bottom, y, low - 0.5, high + 0.5))
+                y += TRACK_SPACE
+            for net in sorted((n for n in joining if n.startswith(name + ".") and n not in self.tracks), key=lambda n: rank(n.split(".")[-1])):
+                width = WIDE_TRACK if net in self.wide else SIGNAL_TRACK
+                self.tracks[net] = (y + width / 2, width, spans[net][0] - 0.5, spans[net][1] + 0.5)
+                self.upper.add(net)
+                y += width + TRACK_SPACE
+
+        for net in [*sorted(n for n in spans if n in row_ports), *sorted(n for n in spans if n in self.shared)]:
+            width = TRACK_WIDTH.get(net, SIGNAL_TRACK)
+            self.tracks[net] = (y + width / 2, width, -0.5, self.width + 0.5)
             y += width + TRACK_SPACE
         self.top = y - TRACK_SPACE
 
@@ -490,12 +512,17 @@ def draw_core(core_path, switch_path):
     shared = set.intersection(*per_row)
     split = sorted((d for d in devices if d.name in SPLIT_ORDER), key=lambda d: SPLIT_ORDER.index(d.name))
     signal_order = list(dict.fromkeys(net for d in split for net in (d.nets[1], *d.nets[::2]) if net not in switch_ports))
+    ride = {d.nets[1]: d.nets[2] for d in split if d.nets[1] not in switch_ports}
     rails = {net: (1 - 2 * index) * 2.0 for index, net in enumerate(dict.fromkeys(outputs))}
     risers = {net: -2.0 - index * (RISER + 0.8) for index, net in enumerate(sorted(shared))}
     top = canvas.top
     def drawn(layer, x0, y0, x1, y1):
         left, bottom = snap(min(x0, x1)), snap(min(y0, y1))
         top.shapes(canvas.index[layer]).insert(db.DBox(left, bottom, left + snap(abs(x1 - x0)), bottom + snap(abs(y1 - y0))))
+
+    def region(x0, y0, x1, y1):
+        box = db.DBox(snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
+        return db.Region(box.to_itype(canvas.layout.dbu))
 
     def via_up(x, y, metal4):
         drawn("via2", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
@@ -508,7 +535,7 @@ def draw_core(core_path, switch_path):
 
     for number, cells in enumerate(rows):
         row = Row(canvas, cells, devices, shared, set(outputs))
-        row.assign_tracks(inputs, set(outputs), per_row[number] - shared, signal_order, cells[0][1]["vss"])
+        row.assign_tracks(inputs, set(outputs), per_row[number] - shared, signal_order, ride)
         sign = 1 if number == 0 else -1
         offset = 2.0 + RAIL / 2 + 1.5 - row.bottom
         place = lambda y: sign * (y + offset)
@@ -519,6 +546,7 @@ def draw_core(core_path, switch_path):
             top.insert(db.DCellInstArray(cell.cell_index(), flip * db.DTrans(db.DVector(0, offset)) * trans))
 
         # Straps from the pads up to the tracks or down to the output rails
+        holes = {}
         for net, x, y0, y1 in row.straps:
             if net in rails:
                 end = rails[net] * sign - offset
@@ -528,24 +556,26 @@ def draw_core(core_path, switch_path):
             y, width, _, _ = row.tracks[net]
             drawn("metal2", x - STRAP / 2, place(y0), x + STRAP / 2, place(y + 0.145))
             via_up(x, place(y), net in row.upper)
+            if net in row.upper:
+                holes.setdefault(net, []).append((x, y))
 
-            # The shields take vss from every vss strap that passes under them
-            for shield, level, _ in row.shields:
-                if net == shield and level < y:
-                    via_up(x, place(level), True)
-
-        # Tracks, with shared nets run out to their risers on the left. The nets that join a cell's halves
-        # and their shields run on Metal4, away from the straps that cross under them.
+        # Tracks, with shared nets run out to their risers on the left. The nets riding on the plates run
+        # on Metal4, and each plate is cut open around their vias.
         for net, (y, width, low, high) in row.tracks.items():
             if net in shared:
                 low = risers[net] - RISER / 2 - 0.1
                 ends.setdefault(net, []).append(place(y))
                 drawn("via3", risers[net] - VIA / 2, place(y) - VIA / 2, risers[net] + VIA / 2, place(y) + VIA / 2)
-            drawn("metal4" if net in row.upper else "metal3", low, place(y - width / 2), high, place(y + width / 2))
+            if net not in {plate[0] for plate in row.plates}:
+                drawn("metal4" if net in row.upper else "metal3", low, place(y - width / 2), high, place(y + width / 2))
             if net in ports and (net not in shared or number == 0):
                 label(net, low + 0.3, place(y))
-        for _, y, width in row.shields:
-            drawn("metal4", 0.0, place(y - width / 2), row.width + 0.5, place(y + width / 2))
+        for net, bottom, plate_top, low, high in row.plates:
+            plate = region(low, place(bottom), high, place(plate_top))
+            for x, y in (point for points in holes.values() for point in points):
+                if bottom < y < plate_top:
+                    plate -= region(x - HOLE / 2, place(y) - HOLE / 2, x + HOLE / 2, place(y) + HOLE / 2)
+            top.shapes(canvas.index["metal3"]).insert(plate)
         core_width = row.width
 
     for net, x in risers.items():
