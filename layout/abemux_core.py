@@ -49,9 +49,11 @@ SIGNAL_TRACK = 0.5
 WIDE_TRACK = 2.0
 RAIL = 2.0
 RISER = 0.4
+FLOOR_GAP = 0.6
 GATE_TRACK = 0.3
 HOLE = 1.0
-PLATE_EDGE = 0.8
+RIDER_PITCH = 1.0
+GUARD_OFFSET = 0.4
 
 
 def snap(value):
@@ -170,6 +172,7 @@ class Placed:
     boxes: list = field(default_factory=list)
     cells: list = field(default_factory=list)
     straps: list = field(default_factory=list)  # (net, x, y0, y1): pad from y0 to y1 on Metal1
+    devices: list = field(default_factory=list)  # (nets, left, right, top) of each device in turn
 
     def box(self, layer, x0, y0, x1, y1):
         self.boxes.append((layer, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
@@ -323,12 +326,16 @@ def draw_slot(canvas, devices, down, wide):
         if model is not None:
             x += GROUP_GAP if device.model != model else DEVICE_GAP
         model, start, count = device.model, x, len(placed.straps)
+        shapes, instances = len(placed.boxes), len(placed.cells)
         if model == "rppd":
             x = snap(draw_resistor(canvas, placed, device, snap(x)))
         elif model == "cap_cmim":
             x = snap(draw_capacitor(canvas, placed, device, snap(x)))
         else:
             x = snap(draw_mos(canvas, placed, device, snap(x), down, wide))
+        extent = [(x0, y0, x1, y1) for _, x0, y0, x1, y1 in placed.boxes[shapes:]]
+        extent += [(b.left, b.bottom, b.right, b.top) for b in (cell.dbbox().transformed(trans) for cell, trans in placed.cells[instances:])]
+        placed.devices.append((set(device.nets), min(e[0] for e in extent), max(e[2] for e in extent), max(e[3] for e in extent)))
         top = max(pad_top for _, _, _, pad_top in placed.straps[count:])
         run = runs.setdefault(model, [start, x, top])
         run[1:] = [x, max(run[2], top)]
@@ -345,6 +352,45 @@ def draw_slot(canvas, devices, down, wide):
     if thick:
         placed.box("tgo", min(t[0] for t in thick), -1.2, max(t[1] for t in thick), max(t[2] for t in thick))
     return placed, snap(max(box[3] for box in placed.boxes) + RING_MARGIN + RING + 0.5)
+
+
+def draw_floors(placed, ride, ceiling):
+    """Metal1 floors under the straps of the gate and replica nets, between the devices and the ring.
+
+    Each run of devices that carry riders of one plate net gets a floor of that net, tied by vias to the
+    net's straps that cross it, or to a strap of its own where none does. Without a floor those straps see
+    the substrate over their whole length.
+    """
+    runs = []
+    for device in placed.devices:
+        plates = {ride[net] for net in device[0] if net in ride}
+        plate = plates.pop() if len(plates) == 1 else None
+        if plate and runs and runs[-1][0] == plate and runs[-1][1][-1] is placed.devices[placed.devices.index(device) - 1]:
+            runs[-1][1].append(device)
+        elif plate:
+            runs.append((plate, [device]))
+    shapes = [(x0, x1, y1) for _, x0, _, x1, y1 in placed.boxes]
+    shapes += [(b.left, b.right, b.top) for b in (cell.dbbox().transformed(trans) for cell, trans in placed.cells)]
+    floor = lambda x0, x1: max(top for left, right, top in shapes if left < x1 + FLOOR_GAP and right > x0 - FLOOR_GAP) + FLOOR_GAP
+
+    for net, run in runs:
+        left, right = run[0][1] - FLOOR_GAP, run[-1][2] + FLOOR_GAP
+        bottoms = [(x0 - FLOOR_GAP, x1 + FLOOR_GAP, floor(x0, x1)) for _, x0, x1, _ in run]
+        bottoms += [(first[2], second[1], floor(first[2], second[1])) for first, second in zip(run, run[1:])]
+        straps = [x for _, x, _, _ in placed.straps]
+        crossing = [x for strap_net, x, _, _ in placed.straps if strap_net == net and left < x < right]
+        if not crossing:
+            free = [left + 0.05 * step for step in range(round((right - left) / 0.05))]
+            free = [x for x in free if all(abs(x - other) > 0.6 for other in straps) and left + 0.3 < x < right - 0.3]
+            if not free:
+                continue
+            crossing = [free[0]]
+            placed.straps.append((net, free[0], ceiling - 0.5, ceiling - 0.2))
+        for x0, x1, bottom in bottoms:
+            if ceiling - bottom > 1.0:
+                placed.box("metal1", x0, bottom, x1, ceiling)
+        for x in crossing:
+            placed.box("via1", x - VIA / 2, ceiling - 0.45, x + VIA / 2, ceiling - 0.45 + VIA)
 
 
 def draw_ring(placed, x0, y0, x1, y1):
@@ -394,7 +440,7 @@ def net_namer(name, binding):
 class Row:
     """One path in row-local coordinates: devices from y = 0 upward, tracks above them, the outputs below."""
 
-    def __init__(self, canvas, cells, devices, shared, down):
+    def __init__(self, canvas, cells, devices, shared, down, ride):
         self.boxes, self.cells, self.straps, self.edges, self.wide = [], [], [], [], set()
         slots = []
         for name, binding in cells:
@@ -408,6 +454,9 @@ class Row:
         order = [(p_a, widths[0], False), (n_a, widths[1], False), (n_b, widths[1], True), (p_b, widths[0], True)]
         bottom = min(min(b[2] for b in s[0].boxes) for s in slots) - RING_MARGIN - RING
         top = max(max(b[4] for b in s[0].boxes) for s in slots) + RING_MARGIN + RING
+        for number, (placed, _) in enumerate(slots):
+            rename = net_namer(*cells[number // 2])
+            draw_floors(placed, {rename(net): rename(plate) for net, plate in ride.items()}, top - RING - FLOOR_GAP)
         x = 0.0
         for (placed, _), width, mirrored in order:
             draw_ring(placed, 0, bottom, width, top)
@@ -464,29 +513,26 @@ class Row:
             else:
                 levels.append([net])
 
-        self.tracks, self.plates, self.upper, y = {}, [], set(), self.ring_top + 1.0
-        for level in levels:
-            width = max(TRACK_WIDTH.get(net, SIGNAL_TRACK) for net in level)
-            for net in level:
-                low, high = spans[net]
-                self.tracks[net] = (y + width / 2, width, low - 0.5, high + 0.5)
-            y += width + TRACK_SPACE
-
-        # Plates and the tracks riding on them, cell by cell
+        # Plates and the tracks riding on them, cell by cell, next to the devices so that the riders' straps
+        # stay short. Each plate carries a Metal4 guard of its own net on either side of its riders, because
+        # a plate alone leaves most of a Metal4 edge's fringe on the substrate.
+        self.tracks, self.plates, self.guards, self.upper, y = {}, [], [], set(), self.ring_top + 1.0
         rank = lambda net: signal_order.index(net) if net in signal_order else len(signal_order)
         for name in self.names:
             rename = self.rename[name]
             for plate in dict.fromkeys(ride.values()):
                 riders = sorted((net for net in ride if ride[net] == plate), key=rank)
-                bottom = y
-                self.tracks[rename(plate)] = (y + PLATE_EDGE / 2, PLATE_EDGE, *spans[rename(plate)])
-                y += PLATE_EDGE
-                for net in riders:
-                    self.tracks[rename(net)] = (y + HOLE / 2, GATE_TRACK, spans[rename(net)][0] - 0.5, spans[rename(net)][1] + 0.5)
-                    self.upper.add(rename(net))
-                    y += HOLE + 0.3
-                y += PLATE_EDGE - 0.3
                 low, high = spans[rename(plate)]
+                bottom, y = y, y + GUARD_OFFSET
+                self.tracks[rename(plate)] = (y, GATE_TRACK, low, high)
+                self.guards.append((rename(plate), y, low - 0.5, high + 0.5))
+                for net in riders:
+                    y += RIDER_PITCH
+                    self.tracks[rename(net)] = (y, GATE_TRACK, spans[rename(net)][0] - 0.5, spans[rename(net)][1] + 0.5)
+                    self.upper.add(rename(net))
+                y += RIDER_PITCH
+                self.guards.append((rename(plate), y, low - 0.5, high + 0.5))
+                y += GUARD_OFFSET
                 self.plates.append((rename(plate), bottom, y, low - 0.5, high + 0.5))
                 y += TRACK_SPACE
             for net in sorted((n for n in joining if n.startswith(name + ".") and n not in self.tracks), key=lambda n: rank(n.split(".")[-1])):
@@ -494,6 +540,13 @@ class Row:
                 self.tracks[net] = (y + width / 2, width, spans[net][0] - 0.5, spans[net][1] + 0.5)
                 self.upper.add(net)
                 y += width + TRACK_SPACE
+
+        for level in levels:
+            width = max(TRACK_WIDTH.get(net, SIGNAL_TRACK) for net in level)
+            for net in level:
+                low, high = spans[net]
+                self.tracks[net] = (y + width / 2, width, low - 0.5, high + 0.5)
+            y += width + TRACK_SPACE
 
         for net in [*sorted(n for n in spans if n in row_ports), *sorted(n for n in spans if n in self.shared)]:
             width = TRACK_WIDTH.get(net, SIGNAL_TRACK)
@@ -534,7 +587,7 @@ def draw_core(core_path, switch_path):
     ends = {}
 
     for number, cells in enumerate(rows):
-        row = Row(canvas, cells, devices, shared, set(outputs))
+        row = Row(canvas, cells, devices, shared, set(outputs), ride)
         row.assign_tracks(inputs, set(outputs), per_row[number] - shared, signal_order, ride)
         sign = 1 if number == 0 else -1
         offset = 2.0 + RAIL / 2 + 1.5 - row.bottom
@@ -576,6 +629,11 @@ def draw_core(core_path, switch_path):
                 if bottom < y < plate_top:
                     plate -= region(x - HOLE / 2, place(y) - HOLE / 2, x + HOLE / 2, place(y) + HOLE / 2)
             top.shapes(canvas.index["metal3"]).insert(plate)
+        for net, y, low, high in row.guards:
+            drawn("metal4", low, place(y) - GATE_TRACK / 2, high, place(y) + GATE_TRACK / 2)
+            vias = [x for strap_net, x, _, _ in row.straps if strap_net == net]
+            for x in vias or [low + 1.0, high - 1.0]:
+                drawn("via3", x - VIA / 2, place(y) - VIA / 2, x + VIA / 2, place(y) + VIA / 2)
         core_width = row.width
 
     for net, x in risers.items():
