@@ -50,6 +50,7 @@ WIDE_TRACK = 2.0
 RAIL = 2.0
 RISER = 0.4
 FLOOR_GAP = 0.6
+SLIT_PITCH = 20.0
 GATE_TRACK = 0.3
 HOLE = 1.0
 RIDER_PITCH = 1.0
@@ -369,9 +370,12 @@ def draw_floors(placed, ride, ceiling):
             runs[-1][1].append(device)
         elif plate:
             runs.append((plate, [device]))
-    shapes = [(x0, x1, y1) for _, x0, _, x1, y1 in placed.boxes]
-    shapes += [(b.left, b.right, b.top) for b in (cell.dbbox().transformed(trans) for cell, trans in placed.cells)]
-    floor = lambda x0, x1: max(top for left, right, top in shapes if left < x1 + FLOOR_GAP and right > x0 - FLOOR_GAP) + FLOOR_GAP
+    # Only what is drawn on Metal1 and below bounds a floor, so a floor runs on under a MIM capacitor
+    low = {"activ", "poly", "cont", "metal1", "via1", "nwell", "psd"}
+    shapes = [(x0, x1, y1) for layer, x0, _, x1, y1 in placed.boxes if layer in low]
+    shapes += [(b.left, b.right, b.top) for b in (cell.dbbox().transformed(trans) for cell, trans in placed.cells
+                                                  if cell.name.split("$")[0] != "cmim")]
+    floor = lambda x0, x1: max([0.0] + [top for left, right, top in shapes if left < x1 + FLOOR_GAP and right > x0 - FLOOR_GAP]) + FLOOR_GAP
 
     for net, run in runs:
         left, right = run[0][1] - FLOOR_GAP, run[-1][2] + FLOOR_GAP
@@ -386,9 +390,20 @@ def draw_floors(placed, ride, ceiling):
                 continue
             crossing = [free[0]]
             placed.straps.append((net, free[0], ceiling - 0.5, ceiling - 0.2))
+        # Slits keep every part of a floor under 30 um across, joined by a bridge along the ceiling
+        slits, x = [], left + SLIT_PITCH
+        while x < right - 5.0:
+            x = min((spot for spot in (x + 0.05 * step * sign for step in range(200) for sign in (1, -1))
+                     if all(abs(spot - other) > 0.7 for other in straps)), key=lambda spot: abs(spot - x))
+            slits.append(x)
+            x += SLIT_PITCH
+        edges = [left - 1.0] + [edge for slit in slits for edge in (slit - 0.3, slit + 0.3)] + [right + 1.0]
         for x0, x1, bottom in bottoms:
-            if ceiling - bottom > 1.0:
-                placed.box("metal1", x0, bottom, x1, ceiling)
+            for start, end in zip(edges[0::2], edges[1::2]):
+                if ceiling - bottom > 1.0 and min(x1, end) > max(x0, start):
+                    placed.box("metal1", max(x0, start), bottom, min(x1, end), ceiling)
+        for slit in slits:
+            placed.box("metal1", slit - 0.3, ceiling - 1.0, slit + 0.3, ceiling)
         for x in crossing:
             placed.box("via1", x - VIA / 2, ceiling - 0.45, x + VIA / 2, ceiling - 0.45 + VIA)
 
