@@ -51,6 +51,7 @@ RAIL = 2.0
 RISER = 0.4
 FLOOR_GAP = 0.6
 SLIT_PITCH = 20.0
+RING_OUTER = 1.2
 GATE_TRACK = 0.3
 HOLE = 1.0
 RIDER_PITCH = 1.0
@@ -174,6 +175,7 @@ class Placed:
     cells: list = field(default_factory=list)
     straps: list = field(default_factory=list)  # (net, x, y0, y1): pad from y0 to y1 on Metal1
     devices: list = field(default_factory=list)  # (nets, left, right, top) of each device in turn
+    capacitors: list = field(default_factory=list)  # (nets, left, bottom, right, top) of each Metal5 bottom plate and its island
 
     def box(self, layer, x0, y0, x1, y1):
         self.boxes.append((layer, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
@@ -307,6 +309,7 @@ def draw_capacitor(canvas, placed, device, x0):
     placed.box("topvia1", x - 0.81, island + 0.61, x - 0.39, island + 1.03)
     metal5_down(placed, x + 0.7, island + 0.82)
     placed.straps.append((top_net, x + 0.7, island + 0.57, island + 1.07))
+    placed.capacitors.append((set(device.nets), left, bottom, right, island + 1.64))
     return right
 
 
@@ -378,10 +381,12 @@ def draw_floors(placed, ride, ceiling):
     floor = lambda x0, x1: max([0.0] + [top for left, right, top in shapes if left < x1 + FLOOR_GAP and right > x0 - FLOOR_GAP]) + FLOOR_GAP
 
     for net, run in runs:
-        left, right = run[0][1] - FLOOR_GAP, run[-1][2] + FLOOR_GAP
-        bottoms = [(x0 - FLOOR_GAP, x1 + FLOOR_GAP, floor(x0, x1)) for _, x0, x1, _ in run]
+        capacitors = [cap for cap in placed.capacitors if any(device[0] == cap[0] for device in run)]
+        margin = lambda device: RING_OUTER + 0.3 if any(cap[0] == device[0] for cap in capacitors) else FLOOR_GAP
+        left, right = run[0][1] - margin(run[0]), run[-1][2] + margin(run[-1])
+        bottoms = [(device[1] - margin(device), device[2] + margin(device), floor(device[1], device[2])) for device in run]
         bottoms += [(first[2], second[1], floor(first[2], second[1])) for first, second in zip(run, run[1:])]
-        straps = [x for _, x, _, _ in placed.straps]
+        straps = [x for _, x, _, _ in placed.straps] + [x for cap in capacitors for x in (cap[1] - 0.9, cap[3] + 0.9)]
         crossing = [x for strap_net, x, _, _ in placed.straps if strap_net == net and left < x < right]
         if not crossing:
             free = [left + 0.05 * step for step in range(round((right - left) / 0.05))]
@@ -406,6 +411,19 @@ def draw_floors(placed, ride, ceiling):
             placed.box("metal1", slit - 0.3, ceiling - 1.0, slit + 0.3, ceiling)
         for x in crossing:
             placed.box("via1", x - VIA / 2, ceiling - 0.45, x + VIA / 2, ceiling - 0.45 + VIA)
+
+        # A Metal5 ring of the floor's net around each capacitor in the run takes the fringe of its plates
+        for _, x0, y0, x1, y1 in capacitors:
+            inner, outer = RING_OUTER - 0.6, RING_OUTER
+            for box in ((x0 - outer, y0 - outer, x1 + outer, y0 - inner), (x0 - outer, y1 + inner, x1 + outer, y1 + outer),
+                        (x0 - outer, y0 - outer, x0 - inner, y1 + outer), (x1 + inner, y0 - outer, x1 + outer, y1 + outer)):
+                placed.box("metal5", *box)
+            for x in (x0 - 0.9, x1 + 0.9):
+                y = (y0 + y1) / 2
+                for via, metal in (("via4", "metal4"), ("via3", "metal3"), ("via2", "metal2"), ("via1", None)):
+                    placed.box(via, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+                    if metal:
+                        placed.box(metal, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
 
 
 def draw_ring(placed, x0, y0, x1, y1):
