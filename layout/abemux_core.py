@@ -189,7 +189,7 @@ def via_column(placed, layer, x, y0, y1):
         placed.box(layer, x - VIA / 2, y, x + VIA / 2, y + VIA)
 
 
-def draw_mos(canvas, placed, device, x0, down, wide):
+def draw_mos(canvas, placed, device, x0, down, wide, riders):
     """A MOS with its active's lower left corner at (x0, 0). Returns its right edge.
 
     Every other column is joined by a bar above the device and the rest by a bar below it, so each
@@ -248,6 +248,9 @@ def draw_mos(canvas, placed, device, x0, down, wide):
     placed.box("poly", bar_left, edge - 0.32, bar_right, edge)
     count = max(1, int((bar_right - bar_left - 0.14 + 0.18) // 0.34))
     start = (bar_left + bar_right) / 2 - (count * 0.34 - 0.18) / 2
+    # A rider's gate is contacted at the strap's end only, so less of its bar faces the substrate
+    if gate in riders:
+        count = min(count, 2)
     for step in range(count):
         placed.box("cont", start + step * 0.34, edge - 0.24, start + step * 0.34 + 0.16, edge - 0.08)
     gate_x = x0 - 0.6
@@ -322,7 +325,7 @@ def draw_ntap(canvas, placed, x0, x1, y0):
     placed.straps.append(("avdd", x0 + 0.4, y0 + 0.08, y0 + 0.92))
 
 
-def draw_slot(canvas, devices, down, wide):
+def draw_slot(canvas, devices, down, wide, riders=frozenset()):
     """One half of a switch cell in a line, ring excluded. Returns the shapes and the extent of the line."""
     placed, x, model = Placed(), RING + RING_MARGIN + 1.2, None
     runs = {}
@@ -336,7 +339,7 @@ def draw_slot(canvas, devices, down, wide):
         elif model == "cap_cmim":
             x = snap(draw_capacitor(canvas, placed, device, snap(x)))
         else:
-            x = snap(draw_mos(canvas, placed, device, snap(x), down, wide))
+            x = snap(draw_mos(canvas, placed, device, snap(x), down, wide, riders))
         extent = [(x0, y0, x1, y1) for _, x0, y0, x1, y1 in placed.boxes[shapes:]]
         extent += [(b.left, b.bottom, b.right, b.top) for b in (cell.dbbox().transformed(trans) for cell, trans in placed.cells[instances:])]
         placed.devices.append((set(device.nets), min(e[0] for e in extent), max(e[2] for e in extent), max(e[3] for e in extent)))
@@ -481,7 +484,7 @@ class Row:
             self.wide |= {rename(d.nets[end]) for d in devices if d.name in SERIES for end in (0, 2)}
             for half in slot_contents(devices):
                 named = [Device(d.name, d.model, [rename(n) for n in d.nets], d.w, d.l, d.ng) for d in half]
-                slots.append(draw_slot(canvas, named, down, self.wide))
+                slots.append(draw_slot(canvas, named, down, self.wide, {rename(net) for net in ride}))
         p_a, p_b, n_a, n_b = slots
         widths = [max(p_a[1], p_b[1]), max(n_a[1], n_b[1])]
         order = [(p_a, widths[0], False), (n_a, widths[1], False), (n_b, widths[1], True), (p_b, widths[0], True)]
