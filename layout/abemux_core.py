@@ -415,14 +415,20 @@ def draw_floors(placed, ride, ceiling):
         for x in crossing:
             placed.box("via1", x - VIA / 2, ceiling - 0.45, x + VIA / 2, ceiling - 0.45 + VIA)
 
-        # A Metal5 ring of the floor's net around each capacitor in the run takes the fringe of its plates
+        # Rings of the floor's net around each capacitor in the run take the fringe of its plates, one on
+        # TopMetal1 at that layer's spacing and one on Metal5 below it, joined by TopVia1 on either side
         for _, x0, y0, x1, y1 in capacitors:
-            inner, outer = RING_OUTER - 0.6, RING_OUTER
-            for box in ((x0 - outer, y0 - outer, x1 + outer, y0 - inner), (x0 - outer, y1 + inner, x1 + outer, y1 + outer),
-                        (x0 - outer, y0 - outer, x0 - inner, y1 + outer), (x1 + inner, y0 - outer, x1 + outer, y1 + outer)):
-                placed.box("metal5", *box)
+            top_plate = (x0 + 0.67, y0 + 0.67, x1 - 0.5, y1)
+            inner = [edge + 1.64 * side for edge, side in zip(top_plate, (-1, -1, 1, 1))]
+            outer = [edge + 1.64 * side for edge, side in zip(inner, (-1, -1, 1, 1))]
+            for layer, (left, bottom, right, top) in (("metal5", (x0 - 0.6, y0 - 0.6, x1 + 0.6, y1 + 0.6)), ("topmetal1", inner)):
+                for box in ((outer[0], outer[1], outer[2], bottom), (outer[0], top, outer[2], outer[3]),
+                            (outer[0], outer[1], left, outer[3]), (right, outer[1], outer[2], outer[3])):
+                    placed.box(layer, *box)
+            for x in ((outer[0] + inner[0]) / 2, (outer[2] + inner[2]) / 2):
+                placed.box("topvia1", x - 0.21, (y0 + y1) / 2 - 0.21, x + 0.21, (y0 + y1) / 2 + 0.21)
             for x in (x0 - 0.9, x1 + 0.9):
-                y = (y0 + y1) / 2
+                y = (y0 + y1) / 2 + 2.0
                 for via, metal in (("via4", "metal4"), ("via3", "metal3"), ("via2", "metal2"), ("via1", None)):
                     placed.box(via, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
                     if metal:
