@@ -176,6 +176,7 @@ class Placed:
     straps: list = field(default_factory=list)  # (net, x, y0, y1): pad from y0 to y1 on Metal1
     devices: list = field(default_factory=list)  # (nets, left, right, top) of each device in turn
     capacitors: list = field(default_factory=list)  # (nets, left, bottom, right, top) of each Metal5 bottom plate and its island
+    floors: list = field(default_factory=list)  # (net, left, right, tie positions) of each floor
 
     def box(self, layer, x0, y0, x1, y1):
         self.boxes.append((layer, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
@@ -414,6 +415,7 @@ def draw_floors(placed, ride, ceiling):
             placed.box("metal1", slit - 0.3, ceiling - 1.0, slit + 0.3, ceiling)
         for x in crossing:
             placed.box("via1", x - VIA / 2, ceiling - 0.45, x + VIA / 2, ceiling - 0.45 + VIA)
+        placed.floors.append((net, left, right, crossing))
 
         # Rings of the floor's net around each capacitor in the run take the fringe of its plates, one on
         # TopMetal1 at that layer's spacing and one on Metal5 below it, joined by TopVia1 on either side
@@ -483,7 +485,7 @@ class Row:
     """One path in row-local coordinates: devices from y = 0 upward, tracks above them, the outputs below."""
 
     def __init__(self, canvas, cells, devices, shared, down, ride):
-        self.boxes, self.cells, self.straps, self.edges, self.wide = [], [], [], [], set()
+        self.boxes, self.cells, self.straps, self.edges, self.wide, self.floors = [], [], [], [], set(), []
         slots = []
         for name, binding in cells:
             rename = net_namer(name, binding)
@@ -509,6 +511,8 @@ class Row:
                 mirror = db.DTrans(db.DTrans.M90, db.DVector(x + width, 0)) if mirrored else db.DTrans(db.DVector(x, 0))
                 self.cells.append((cell, mirror * trans))
             self.straps += [(net, flip(cx), y0, y1) for net, cx, y0, y1 in placed.straps]
+            self.floors += [(net, min(flip(left), flip(right)), max(flip(left), flip(right)), [flip(x) for x in ties])
+                            for net, left, right, ties in placed.floors]
             x += width + SLOT_GAP
             self.edges.append(x - SLOT_GAP / 2)
         self.width, self.bottom, self.ring_top = x - SLOT_GAP, bottom, top
@@ -575,7 +579,7 @@ class Row:
                 y += RIDER_PITCH
                 self.guards.append((rename(plate), y, low - 0.5, high + 0.5))
                 y += GUARD_OFFSET
-                self.plates.append((rename(plate), bottom, y, low - 0.5, high + 0.5))
+                self.plates.append((rename(plate), bottom, y, low - 0.5, high + 0.5, name))
                 y += TRACK_SPACE
             for net in sorted((n for n in joining if n.startswith(name + ".") and n not in self.tracks), key=lambda n: rank(n.split(".")[-1])):
                 width = WIDE_TRACK if net in self.wide else SIGNAL_TRACK
@@ -665,12 +669,20 @@ def draw_core(core_path, switch_path):
                 drawn("metal4" if net in row.upper else "metal3", low, place(y - width / 2), high, place(y + width / 2))
             if net in ports and (net not in shared or number == 0):
                 label(net, low + 0.3, place(y))
-        for net, bottom, plate_top, low, high in row.plates:
+        for net, bottom, plate_top, low, high, _ in row.plates:
             plate = region(low, place(bottom), high, place(plate_top))
             for x, y in (point for points in holes.values() for point in points):
                 if bottom < y < plate_top:
                     plate -= region(x - HOLE / 2, place(y) - HOLE / 2, x + HOLE / 2, place(y) + HOLE / 2)
             top.shapes(canvas.index["metal3"]).insert(plate)
+        # The straps of a cell whose plates lie further out cross the lower cells' plates over floors of their own
+        for net, left, right, ties in row.floors:
+            first = min(plate[1] for plate in row.plates if plate[5] == next(owner for plate_net, *_, owner in row.plates if plate_net == net))
+            if first - row.ring_top - 2 * FLOOR_GAP > 1.0:
+                drawn("metal1", left, place(row.ring_top + FLOOR_GAP), right, place(first - FLOOR_GAP))
+                for x in ties:
+                    y = (row.ring_top + first) / 2
+                    drawn("via1", x - VIA / 2, place(y) - VIA / 2, x + VIA / 2, place(y) + VIA / 2)
         for net, y, low, high in row.guards:
             drawn("metal4", low, place(y) - GATE_TRACK / 2, high, place(y) + GATE_TRACK / 2)
             vias = [x for strap_net, x, _, _ in row.straps if strap_net == net]
