@@ -523,10 +523,11 @@ class Row:
     def assign_tracks(self, inputs, outputs, row_ports, signal_order, ride):
         """Levels of tracks above the devices, from the devices out.
 
-        Nets inside one half share levels where they do not overlap. Each cell's nets that join its halves
-        follow, in the order of the signal path. A gate net and its replica net ride on Metal4 over a
-        Metal3 plate of the node their switch's source sits on, so what they see below and beside them
-        moves with them. Then come the row's own ports and the nets shared by both rows.
+        Each cell's gate and replica nets come first. They ride on Metal4 over a Metal3 plate of the node
+        their switch's source sits on (the input for the first switch, the midpoint for the second), so
+        what they see below and beside them moves with them, and the plates carry those nodes across the
+        row. The nets inside one half follow and share levels where they do not overlap. Then come the
+        row's own ports and the nets shared by both rows.
         """
         spans = {}
         for net, x, _, _ in self.straps:
