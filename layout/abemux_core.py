@@ -56,6 +56,8 @@ GATE_TRACK = 0.3
 HOLE = 1.0
 RIDER_PITCH = 1.0
 GUARD_OFFSET = 0.4
+SHIELD = 0.5
+SHIELD_SPACE = 0.5
 
 
 def snap(value):
@@ -418,14 +420,14 @@ def draw_floors(placed, ride, ceiling):
         placed.floors.append((net, left, right, crossing))
 
         # Rings of the floor's net around each capacitor in the run take the fringe of its plates, one on
-        # TopMetal1 at that layer's spacing and one on Metal5 below it, joined by TopVia1 on either side
+        # TopMetal1 at that layer's spacing and one on Metal5 below it, joined by TopVia1 on either side.
+        # They stay open towards the output rails, which they would otherwise couple to the input.
         for _, x0, y0, x1, y1 in capacitors:
             top_plate = (x0 + 0.67, y0 + 0.67, x1 - 0.5, y1)
             inner = [edge + 1.64 * side for edge, side in zip(top_plate, (-1, -1, 1, 1))]
             outer = [edge + 1.64 * side for edge, side in zip(inner, (-1, -1, 1, 1))]
-            for layer, (left, bottom, right, top) in (("metal5", (x0 - 0.6, y0 - 0.6, x1 + 0.6, y1 + 0.6)), ("topmetal1", inner)):
-                for box in ((outer[0], outer[1], outer[2], bottom), (outer[0], top, outer[2], outer[3]),
-                            (outer[0], outer[1], left, outer[3]), (right, outer[1], outer[2], outer[3])):
+            for layer, (left, _, right, top) in (("metal5", (x0 - 0.6, y0 - 0.6, x1 + 0.6, y1 + 0.6)), ("topmetal1", inner)):
+                for box in ((outer[0], top, outer[2], outer[3]), (outer[0], y0, left, outer[3]), (right, y0, outer[2], outer[3])):
                     placed.box(layer, *box)
             for x in ((outer[0] + inner[0]) / 2, (outer[2] + inner[2]) / 2):
                 placed.box("topvia1", x - 0.21, (y0 + y1) / 2 - 0.21, x + 0.21, (y0 + y1) / 2 + 0.21)
@@ -526,8 +528,9 @@ class Row:
         Each cell's gate and replica nets come first. They ride on Metal4 over a Metal3 plate of the node
         their switch's source sits on (the input for the first switch, the midpoint for the second), so
         what they see below and beside them moves with them, and the plates carry those nodes across the
-        row. The nets inside one half follow and share levels where they do not overlap. Then come the
-        row's own ports and the nets shared by both rows.
+        row. A vss shield on Metal3 and Metal4 follows each plate and keeps an input off the midpoints.
+        The nets inside one half follow and share levels where they do not overlap. Then come the row's
+        own ports and the nets shared by both rows.
         """
         spans = {}
         for net, x, _, _ in self.straps:
@@ -563,7 +566,7 @@ class Row:
         # Plates and the tracks riding on them, cell by cell, next to the devices so that the riders' straps
         # stay short. Each plate carries a Metal4 guard of its own net on either side of its riders, because
         # a plate alone leaves most of a Metal4 edge's fringe on the substrate.
-        self.tracks, self.plates, self.guards, self.upper, y = {}, [], [], set(), self.ring_top + 1.0
+        self.tracks, self.plates, self.guards, self.shields, self.upper, y = {}, [], [], [], set(), self.ring_top + 1.0
         rank = lambda net: signal_order.index(net) if net in signal_order else len(signal_order)
         for name in self.names:
             rename = self.rename[name]
@@ -581,7 +584,8 @@ class Row:
                 self.guards.append((rename(plate), y, low - 0.5, high + 0.5))
                 y += GUARD_OFFSET
                 self.plates.append((rename(plate), bottom, y, low - 0.5, high + 0.5, name))
-                y += TRACK_SPACE
+                self.shields.append(y + SHIELD_SPACE + SHIELD / 2)
+                y += 2 * SHIELD_SPACE + SHIELD
             for net in sorted((n for n in joining if n.startswith(name + ".") and n not in self.tracks), key=lambda n: rank(n.split(".")[-1])):
                 width = WIDE_TRACK if net in self.wide else SIGNAL_TRACK
                 self.tracks[net] = (y + width / 2, width, spans[net][0] - 0.5, spans[net][1] + 0.5)
@@ -636,6 +640,7 @@ def draw_core(core_path, switch_path):
     for number, cells in enumerate(rows):
         row = Row(canvas, cells, devices, shared, set(outputs), ride)
         row.assign_tracks(inputs, set(outputs), per_row[number] - shared, signal_order, ride)
+        shield = cells[0][1]["vss"]
         sign = 1 if number == 0 else -1
         offset = 2.0 + RAIL / 2 + 1.5 - row.bottom
         place = lambda y: sign * (y + offset)
@@ -684,6 +689,12 @@ def draw_core(core_path, switch_path):
                 for x in ties:
                     y = (row.ring_top + first) / 2
                     drawn("via1", x - VIA / 2, place(y) - VIA / 2, x + VIA / 2, place(y) + VIA / 2)
+        for y in row.shields:
+            for layer in ("metal3", "metal4"):
+                drawn(layer, 0.0, place(y - SHIELD / 2), row.width, place(y + SHIELD / 2))
+            for net, x, _, _ in row.straps:
+                if net == shield:
+                    via_up(x, place(y), True)
         for net, y, low, high in row.guards:
             drawn("metal4", low, place(y) - GATE_TRACK / 2, high, place(y) + GATE_TRACK / 2)
             vias = [x for strap_net, x, _, _ in row.straps if strap_net == net]
