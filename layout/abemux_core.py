@@ -689,12 +689,17 @@ def draw_core(core_path, switch_path):
                 for x in ties:
                     y = (row.ring_top + first) / 2
                     drawn("via1", x - VIA / 2, place(y) - VIA / 2, x + VIA / 2, place(y) + VIA / 2)
+        # Shields, opened where the straps of an outer cell's riders pass under them
+        vias = [x for net, x, _, _ in row.straps if net == shield]
         for y in row.shields:
+            line = region(0.0, place(y - SHIELD / 2), row.width, place(y + SHIELD / 2))
+            for x, rider_y in (point for points in holes.values() for point in points):
+                if rider_y > y and all(abs(x - other) > 1.2 for other in vias):
+                    line -= region(x - 0.5, place(y - SHIELD), x + 0.5, place(y + SHIELD))
             for layer in ("metal3", "metal4"):
-                drawn(layer, 0.0, place(y - SHIELD / 2), row.width, place(y + SHIELD / 2))
-            for net, x, _, _ in row.straps:
-                if net == shield:
-                    via_up(x, place(y), True)
+                top.shapes(canvas.index[layer]).insert(line)
+            for x in vias:
+                via_up(x, place(y), True)
         for net, y, low, high in row.guards:
             drawn("metal4", low, place(y) - GATE_TRACK / 2, high, place(y) + GATE_TRACK / 2)
             vias = [x for strap_net, x, _, _ in row.straps if strap_net == net]
