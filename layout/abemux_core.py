@@ -49,6 +49,15 @@ SIGNAL_TRACK = 0.5
 WIDE_TRACK = 2.0
 RAIL = 2.0
 RISER = 0.4
+FLOOR_GAP = 0.6
+SLIT_PITCH = 20.0
+RING_OUTER = 1.2
+GATE_TRACK = 0.3
+HOLE = 1.0
+RIDER_PITCH = 1.0
+GUARD_OFFSET = 0.4
+SHIELD = 0.5
+SHIELD_SPACE = 0.5
 
 
 def snap(value):
@@ -167,6 +176,9 @@ class Placed:
     boxes: list = field(default_factory=list)
     cells: list = field(default_factory=list)
     straps: list = field(default_factory=list)  # (net, x, y0, y1): pad from y0 to y1 on Metal1
+    devices: list = field(default_factory=list)  # (nets, left, right, top) of each device in turn
+    capacitors: list = field(default_factory=list)  # (nets, left, bottom, right, top) of each Metal5 bottom plate and its island
+    floors: list = field(default_factory=list)  # (net, left, right, tie positions) of each floor
 
     def box(self, layer, x0, y0, x1, y1):
         self.boxes.append((layer, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
@@ -180,7 +192,7 @@ def via_column(placed, layer, x, y0, y1):
         placed.box(layer, x - VIA / 2, y, x + VIA / 2, y + VIA)
 
 
-def draw_mos(canvas, placed, device, x0, down, wide):
+def draw_mos(canvas, placed, device, x0, down, wide, riders):
     """A MOS with its active's lower left corner at (x0, 0). Returns its right edge.
 
     Every other column is joined by a bar above the device and the rest by a bar below it, so each
@@ -239,6 +251,9 @@ def draw_mos(canvas, placed, device, x0, down, wide):
     placed.box("poly", bar_left, edge - 0.32, bar_right, edge)
     count = max(1, int((bar_right - bar_left - 0.14 + 0.18) // 0.34))
     start = (bar_left + bar_right) / 2 - (count * 0.34 - 0.18) / 2
+    # A rider's gate is contacted at the strap's end only, so less of its bar faces the substrate
+    if gate in riders:
+        count = min(count, 2)
     for step in range(count):
         placed.box("cont", start + step * 0.34, edge - 0.24, start + step * 0.34 + 0.16, edge - 0.08)
     gate_x = x0 - 0.6
@@ -300,6 +315,7 @@ def draw_capacitor(canvas, placed, device, x0):
     placed.box("topvia1", x - 0.81, island + 0.61, x - 0.39, island + 1.03)
     metal5_down(placed, x + 0.7, island + 0.82)
     placed.straps.append((top_net, x + 0.7, island + 0.57, island + 1.07))
+    placed.capacitors.append((set(device.nets), left, bottom, right, island + 1.64))
     return right
 
 
@@ -312,7 +328,7 @@ def draw_ntap(canvas, placed, x0, x1, y0):
     placed.straps.append(("avdd", x0 + 0.4, y0 + 0.08, y0 + 0.92))
 
 
-def draw_slot(canvas, devices, down, wide):
+def draw_slot(canvas, devices, down, wide, riders=frozenset()):
     """One half of a switch cell in a line, ring excluded. Returns the shapes and the extent of the line."""
     placed, x, model = Placed(), RING + RING_MARGIN + 1.2, None
     runs = {}
@@ -320,12 +336,16 @@ def draw_slot(canvas, devices, down, wide):
         if model is not None:
             x += GROUP_GAP if device.model != model else DEVICE_GAP
         model, start, count = device.model, x, len(placed.straps)
+        shapes, instances = len(placed.boxes), len(placed.cells)
         if model == "rppd":
             x = snap(draw_resistor(canvas, placed, device, snap(x)))
         elif model == "cap_cmim":
             x = snap(draw_capacitor(canvas, placed, device, snap(x)))
         else:
-            x = snap(draw_mos(canvas, placed, device, snap(x), down, wide))
+            x = snap(draw_mos(canvas, placed, device, snap(x), down, wide, riders))
+        extent = [(x0, y0, x1, y1) for _, x0, y0, x1, y1 in placed.boxes[shapes:]]
+        extent += [(b.left, b.bottom, b.right, b.top) for b in (cell.dbbox().transformed(trans) for cell, trans in placed.cells[instances:])]
+        placed.devices.append((set(device.nets), min(e[0] for e in extent), max(e[2] for e in extent), max(e[3] for e in extent)))
         top = max(pad_top for _, _, _, pad_top in placed.straps[count:])
         run = runs.setdefault(model, [start, x, top])
         run[1:] = [x, max(run[2], top)]
@@ -342,6 +362,81 @@ def draw_slot(canvas, devices, down, wide):
     if thick:
         placed.box("tgo", min(t[0] for t in thick), -1.2, max(t[1] for t in thick), max(t[2] for t in thick))
     return placed, snap(max(box[3] for box in placed.boxes) + RING_MARGIN + RING + 0.5)
+
+
+def draw_floors(placed, ride, ceiling):
+    """Metal1 floors under the straps of the gate and replica nets, between the devices and the ring.
+
+    Each run of devices that carry riders of one plate net gets a floor of that net, tied by vias to the
+    net's straps that cross it, or to a strap of its own where none does. Without a floor those straps see
+    the substrate over their whole length.
+    """
+    runs = []
+    for device in placed.devices:
+        plates = {ride[net] for net in device[0] if net in ride}
+        plate = plates.pop() if len(plates) == 1 else None
+        if plate and runs and runs[-1][0] == plate and runs[-1][1][-1] is placed.devices[placed.devices.index(device) - 1]:
+            runs[-1][1].append(device)
+        elif plate:
+            runs.append((plate, [device]))
+    # Only what is drawn on Metal1 and below bounds a floor, so a floor runs on under a MIM capacitor
+    low = {"activ", "poly", "cont", "metal1", "via1", "nwell", "psd"}
+    shapes = [(x0, x1, y1) for layer, x0, _, x1, y1 in placed.boxes if layer in low]
+    shapes += [(b.left, b.right, b.top) for b in (cell.dbbox().transformed(trans) for cell, trans in placed.cells
+                                                  if cell.name.split("$")[0] != "cmim")]
+    floor = lambda x0, x1: max([0.0] + [top for left, right, top in shapes if left < x1 + FLOOR_GAP and right > x0 - FLOOR_GAP]) + FLOOR_GAP
+
+    for net, run in runs:
+        capacitors = [cap for cap in placed.capacitors if any(device[0] == cap[0] for device in run)]
+        margin = lambda device: RING_OUTER + 0.3 if any(cap[0] == device[0] for cap in capacitors) else FLOOR_GAP
+        left, right = run[0][1] - margin(run[0]), run[-1][2] + margin(run[-1])
+        bottoms = [(device[1] - margin(device), device[2] + margin(device), floor(device[1], device[2])) for device in run]
+        bottoms += [(first[2], second[1], floor(first[2], second[1])) for first, second in zip(run, run[1:])]
+        straps = [x for _, x, _, _ in placed.straps] + [x for cap in capacitors for x in (cap[1] - 0.9, cap[3] + 0.9)]
+        crossing = [x for strap_net, x, _, _ in placed.straps if strap_net == net and left < x < right]
+        if not crossing:
+            free = [left + 0.05 * step for step in range(round((right - left) / 0.05))]
+            free = [x for x in free if all(abs(x - other) > 0.6 for other in straps) and left + 0.3 < x < right - 0.3]
+            if not free:
+                continue
+            crossing = [free[0]]
+            placed.straps.append((net, free[0], ceiling - 0.5, ceiling - 0.2))
+        # Slits keep every part of a floor under 30 um across, joined by a bridge along the ceiling
+        slits, x = [], left + SLIT_PITCH
+        while x < right - 5.0:
+            x = min((spot for spot in (x + 0.05 * step * sign for step in range(200) for sign in (1, -1))
+                     if all(abs(spot - other) > 0.7 for other in straps)), key=lambda spot: abs(spot - x))
+            slits.append(x)
+            x += SLIT_PITCH
+        edges = [left - 1.0] + [edge for slit in slits for edge in (slit - 0.3, slit + 0.3)] + [right + 1.0]
+        for x0, x1, bottom in bottoms:
+            for start, end in zip(edges[0::2], edges[1::2]):
+                if ceiling - bottom > 1.0 and min(x1, end) > max(x0, start):
+                    placed.box("metal1", max(x0, start), bottom, min(x1, end), ceiling)
+        for slit in slits:
+            placed.box("metal1", slit - 0.3, ceiling - 1.0, slit + 0.3, ceiling)
+        for x in crossing:
+            placed.box("via1", x - VIA / 2, ceiling - 0.45, x + VIA / 2, ceiling - 0.45 + VIA)
+        placed.floors.append((net, left, right, crossing))
+
+        # Rings of the floor's net around each capacitor in the run take the fringe of its plates, one on
+        # TopMetal1 at that layer's spacing and one on Metal5 below it, joined by TopVia1 on either side.
+        # They stay open towards the output rails, which they would otherwise couple to the input.
+        for _, x0, y0, x1, y1 in capacitors:
+            top_plate = (x0 + 0.67, y0 + 0.67, x1 - 0.5, y1)
+            inner = [edge + 1.64 * side for edge, side in zip(top_plate, (-1, -1, 1, 1))]
+            outer = [edge + 1.64 * side for edge, side in zip(inner, (-1, -1, 1, 1))]
+            for layer, (left, _, right, top) in (("metal5", (x0 - 0.6, y0 - 0.6, x1 + 0.6, y1 + 0.6)), ("topmetal1", inner)):
+                for box in ((outer[0], top, outer[2], outer[3]), (outer[0], y0, left, outer[3]), (right, y0, outer[2], outer[3])):
+                    placed.box(layer, *box)
+            for x in ((outer[0] + inner[0]) / 2, (outer[2] + inner[2]) / 2):
+                placed.box("topvia1", x - 0.21, (y0 + y1) / 2 - 0.21, x + 0.21, (y0 + y1) / 2 + 0.21)
+            for x in (x0 - 0.9, x1 + 0.9):
+                y = (y0 + y1) / 2 + 2.0
+                for via, metal in (("via4", "metal4"), ("via3", "metal3"), ("via2", "metal2"), ("via1", None)):
+                    placed.box(via, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+                    if metal:
+                        placed.box(metal, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
 
 
 def draw_ring(placed, x0, y0, x1, y1):
@@ -391,20 +486,23 @@ def net_namer(name, binding):
 class Row:
     """One path in row-local coordinates: devices from y = 0 upward, tracks above them, the outputs below."""
 
-    def __init__(self, canvas, cells, devices, shared, down):
-        self.boxes, self.cells, self.straps, self.edges, self.wide = [], [], [], [], set()
+    def __init__(self, canvas, cells, devices, shared, down, ride):
+        self.boxes, self.cells, self.straps, self.edges, self.wide, self.floors = [], [], [], [], set(), []
         slots = []
         for name, binding in cells:
             rename = net_namer(name, binding)
             self.wide |= {rename(d.nets[end]) for d in devices if d.name in SERIES for end in (0, 2)}
             for half in slot_contents(devices):
                 named = [Device(d.name, d.model, [rename(n) for n in d.nets], d.w, d.l, d.ng) for d in half]
-                slots.append(draw_slot(canvas, named, down, self.wide))
+                slots.append(draw_slot(canvas, named, down, self.wide, {rename(net) for net in ride}))
         p_a, p_b, n_a, n_b = slots
         widths = [max(p_a[1], p_b[1]), max(n_a[1], n_b[1])]
         order = [(p_a, widths[0], False), (n_a, widths[1], False), (n_b, widths[1], True), (p_b, widths[0], True)]
         bottom = min(min(b[2] for b in s[0].boxes) for s in slots) - RING_MARGIN - RING
         top = max(max(b[4] for b in s[0].boxes) for s in slots) + RING_MARGIN + RING
+        for number, (placed, _) in enumerate(slots):
+            rename = net_namer(*cells[number // 2])
+            draw_floors(placed, {rename(net): rename(plate) for net, plate in ride.items()}, top - RING - FLOOR_GAP)
         x = 0.0
         for (placed, _), width, mirrored in order:
             draw_ring(placed, 0, bottom, width, top)
@@ -415,18 +513,24 @@ class Row:
                 mirror = db.DTrans(db.DTrans.M90, db.DVector(x + width, 0)) if mirrored else db.DTrans(db.DVector(x, 0))
                 self.cells.append((cell, mirror * trans))
             self.straps += [(net, flip(cx), y0, y1) for net, cx, y0, y1 in placed.straps]
+            self.floors += [(net, min(flip(left), flip(right)), max(flip(left), flip(right)), [flip(x) for x in ties])
+                            for net, left, right, ties in placed.floors]
             x += width + SLOT_GAP
             self.edges.append(x - SLOT_GAP / 2)
         self.width, self.bottom, self.ring_top = x - SLOT_GAP, bottom, top
         self.names = [name for name, _ in cells]
+        self.rename = {name: net_namer(name, binding) for name, binding in cells}
         self.shared = shared
 
-    def assign_tracks(self, inputs, outputs, row_ports, signal_order, shield):
+    def assign_tracks(self, inputs, outputs, row_ports, signal_order, ride):
         """Levels of tracks above the devices, from the devices out.
 
-        Nets inside one half share levels where they do not overlap. The nets that join a cell's halves
-        follow, in the order of the signal path, each cell's group between vss shields. Then come the
-        row's own ports, the nets shared by both rows and the inputs.
+        Each cell's gate and replica nets come first. They ride on Metal4 over a Metal3 plate of the node
+        their switch's source sits on (the input for the first switch, the midpoint for the second), so
+        what they see below and beside them moves with them, and the plates carry those nodes across the
+        row. A vss shield on Metal3 and Metal4 follows each plate and keeps an input off the midpoints.
+        The nets inside one half follow and share levels where they do not overlap. Then come the row's
+        own ports and the nets shared by both rows.
         """
         spans = {}
         for net, x, _, _ in self.straps:
@@ -447,7 +551,8 @@ class Row:
         for net in inputs:
             if net in spans:
                 spans[net] = (0.0, self.width)
-        local = sorted((net for net in spans if net not in {*inputs, *row_ports, *self.shared, *joining}),
+        grouped = {self.rename[name](net) for name in self.names for net in (*ride, *ride.values())}
+        local = sorted((net for net in spans if net not in {*inputs, *row_ports, *self.shared, *joining, *grouped}),
                        key=lambda net: spans[net][0])
         levels = []
         for net in local:
@@ -457,25 +562,46 @@ class Row:
                     break
             else:
                 levels.append([net])
-        rank = lambda net: signal_order.index(net.split(".")[-1]) if net.split(".")[-1] in signal_order else len(signal_order)
+
+        # Plates and the tracks riding on them, cell by cell, next to the devices so that the riders' straps
+        # stay short. Each plate carries a Metal4 guard of its own net on either side of its riders, because
+        # a plate alone leaves most of a Metal4 edge's fringe on the substrate.
+        self.tracks, self.plates, self.guards, self.shields, self.upper, y = {}, [], [], [], set(), self.ring_top + 1.0
+        rank = lambda net: signal_order.index(net) if net in signal_order else len(signal_order)
         for name in self.names:
-            levels += [[None]] + [[net] for net in sorted((n for n in joining if n.startswith(name + ".")), key=rank)]
-        levels += [[None]]
-        levels += [[net] for net in sorted(n for n in spans if n in row_ports)]
-        levels += [[net] for net in sorted(n for n in spans if n in self.shared)]
-        levels += [[net] for net in sorted((n for n in spans if n in inputs), key=lambda n: spans[n][0], reverse=True)]
-        self.upper = set(joining)
-        self.tracks, self.shields, y = {}, [], self.ring_top + 1.0
+            rename = self.rename[name]
+            for plate in dict.fromkeys(ride.values()):
+                riders = sorted((net for net in ride if ride[net] == plate), key=rank)
+                low, high = spans[rename(plate)]
+                bottom, y = y, y + GUARD_OFFSET
+                self.tracks[rename(plate)] = (y, GATE_TRACK, low, high)
+                self.guards.append((rename(plate), y, low - 0.5, high + 0.5))
+                for net in riders:
+                    y += RIDER_PITCH
+                    self.tracks[rename(net)] = (y, GATE_TRACK, spans[rename(net)][0] - 0.5, spans[rename(net)][1] + 0.5)
+                    self.upper.add(rename(net))
+                y += RIDER_PITCH
+                self.guards.append((rename(plate), y, low - 0.5, high + 0.5))
+                y += GUARD_OFFSET
+                self.plates.append((rename(plate), bottom, y, low - 0.5, high + 0.5, name))
+                self.shields.append(y + SHIELD_SPACE + SHIELD / 2)
+                y += 2 * SHIELD_SPACE + SHIELD
+            for net in sorted((n for n in joining if n.startswith(name + ".") and n not in self.tracks), key=lambda n: rank(n.split(".")[-1])):
+                width = WIDE_TRACK if net in self.wide else SIGNAL_TRACK
+                self.tracks[net] = (y + width / 2, width, spans[net][0] - 0.5, spans[net][1] + 0.5)
+                self.upper.add(net)
+                y += width + TRACK_SPACE
+
         for level in levels:
-            width = max(WIDE_TRACK if net in self.wide else TRACK_WIDTH.get(net, SIGNAL_TRACK) for net in level)
+            width = max(TRACK_WIDTH.get(net, SIGNAL_TRACK) for net in level)
             for net in level:
-                if net is None:
-                    self.shields.append((shield, y + width / 2, width))
-                    continue
                 low, high = spans[net]
-                if net in row_ports or net in self.shared:
-                    low, high = 0.0, self.width
                 self.tracks[net] = (y + width / 2, width, low - 0.5, high + 0.5)
+            y += width + TRACK_SPACE
+
+        for net in [*sorted(n for n in spans if n in row_ports), *sorted(n for n in spans if n in self.shared)]:
+            width = TRACK_WIDTH.get(net, SIGNAL_TRACK)
+            self.tracks[net] = (y + width / 2, width, -0.5, self.width + 0.5)
             y += width + TRACK_SPACE
         self.top = y - TRACK_SPACE
 
@@ -490,12 +616,17 @@ def draw_core(core_path, switch_path):
     shared = set.intersection(*per_row)
     split = sorted((d for d in devices if d.name in SPLIT_ORDER), key=lambda d: SPLIT_ORDER.index(d.name))
     signal_order = list(dict.fromkeys(net for d in split for net in (d.nets[1], *d.nets[::2]) if net not in switch_ports))
+    ride = {d.nets[1]: d.nets[2] for d in split if d.nets[1] not in switch_ports}
     rails = {net: (1 - 2 * index) * 2.0 for index, net in enumerate(dict.fromkeys(outputs))}
     risers = {net: -2.0 - index * (RISER + 0.8) for index, net in enumerate(sorted(shared))}
     top = canvas.top
     def drawn(layer, x0, y0, x1, y1):
         left, bottom = snap(min(x0, x1)), snap(min(y0, y1))
         top.shapes(canvas.index[layer]).insert(db.DBox(left, bottom, left + snap(abs(x1 - x0)), bottom + snap(abs(y1 - y0))))
+
+    def region(x0, y0, x1, y1):
+        box = db.DBox(snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
+        return db.Region(box.to_itype(canvas.layout.dbu))
 
     def via_up(x, y, metal4):
         drawn("via2", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
@@ -507,8 +638,9 @@ def draw_core(core_path, switch_path):
     ends = {}
 
     for number, cells in enumerate(rows):
-        row = Row(canvas, cells, devices, shared, set(outputs))
-        row.assign_tracks(inputs, set(outputs), per_row[number] - shared, signal_order, cells[0][1]["vss"])
+        row = Row(canvas, cells, devices, shared, set(outputs), ride)
+        row.assign_tracks(inputs, set(outputs), per_row[number] - shared, signal_order, ride)
+        shield = cells[0][1]["vss"]
         sign = 1 if number == 0 else -1
         offset = 2.0 + RAIL / 2 + 1.5 - row.bottom
         place = lambda y: sign * (y + offset)
@@ -519,6 +651,7 @@ def draw_core(core_path, switch_path):
             top.insert(db.DCellInstArray(cell.cell_index(), flip * db.DTrans(db.DVector(0, offset)) * trans))
 
         # Straps from the pads up to the tracks or down to the output rails
+        holes = {}
         for net, x, y0, y1 in row.straps:
             if net in rails:
                 end = rails[net] * sign - offset
@@ -528,24 +661,50 @@ def draw_core(core_path, switch_path):
             y, width, _, _ = row.tracks[net]
             drawn("metal2", x - STRAP / 2, place(y0), x + STRAP / 2, place(y + 0.145))
             via_up(x, place(y), net in row.upper)
+            if net in row.upper:
+                holes.setdefault(net, []).append((x, y))
 
-            # The shields take vss from every vss strap that passes under them
-            for shield, level, _ in row.shields:
-                if net == shield and level < y:
-                    via_up(x, place(level), True)
-
-        # Tracks, with shared nets run out to their risers on the left. The nets that join a cell's halves
-        # and their shields run on Metal4, away from the straps that cross under them.
+        # Tracks, with shared nets run out to their risers on the left. The nets riding on the plates run
+        # on Metal4, and each plate is cut open around their vias.
         for net, (y, width, low, high) in row.tracks.items():
             if net in shared:
                 low = risers[net] - RISER / 2 - 0.1
                 ends.setdefault(net, []).append(place(y))
                 drawn("via3", risers[net] - VIA / 2, place(y) - VIA / 2, risers[net] + VIA / 2, place(y) + VIA / 2)
-            drawn("metal4" if net in row.upper else "metal3", low, place(y - width / 2), high, place(y + width / 2))
+            if net not in {plate[0] for plate in row.plates}:
+                drawn("metal4" if net in row.upper else "metal3", low, place(y - width / 2), high, place(y + width / 2))
             if net in ports and (net not in shared or number == 0):
                 label(net, low + 0.3, place(y))
-        for _, y, width in row.shields:
-            drawn("metal4", 0.0, place(y - width / 2), row.width + 0.5, place(y + width / 2))
+        for net, bottom, plate_top, low, high, _ in row.plates:
+            plate = region(low, place(bottom), high, place(plate_top))
+            for x, y in (point for points in holes.values() for point in points):
+                if bottom < y < plate_top:
+                    plate -= region(x - HOLE / 2, place(y) - HOLE / 2, x + HOLE / 2, place(y) + HOLE / 2)
+            top.shapes(canvas.index["metal3"]).insert(plate)
+        # The straps of a cell whose plates lie further out cross the lower cells' plates over floors of their own
+        for net, left, right, ties in row.floors:
+            first = min(plate[1] for plate in row.plates if plate[5] == next(owner for plate_net, *_, owner in row.plates if plate_net == net))
+            if first - row.ring_top - 2 * FLOOR_GAP > 1.0:
+                drawn("metal1", left, place(row.ring_top + FLOOR_GAP), right, place(first - FLOOR_GAP))
+                for x in ties:
+                    y = (row.ring_top + first) / 2
+                    drawn("via1", x - VIA / 2, place(y) - VIA / 2, x + VIA / 2, place(y) + VIA / 2)
+        # Shields, opened where the straps of an outer cell's riders pass under them
+        vias = [x for net, x, _, _ in row.straps if net == shield]
+        for y in row.shields:
+            line = region(0.0, place(y - SHIELD / 2), row.width, place(y + SHIELD / 2))
+            for x, rider_y in (point for points in holes.values() for point in points):
+                if rider_y > y and all(abs(x - other) > 1.2 for other in vias):
+                    line -= region(x - 0.5, place(y - SHIELD), x + 0.5, place(y + SHIELD))
+            for layer in ("metal3", "metal4"):
+                top.shapes(canvas.index[layer]).insert(line)
+            for x in vias:
+                via_up(x, place(y), True)
+        for net, y, low, high in row.guards:
+            drawn("metal4", low, place(y) - GATE_TRACK / 2, high, place(y) + GATE_TRACK / 2)
+            vias = [x for strap_net, x, _, _ in row.straps if strap_net == net]
+            for x in vias or [low + 1.0, high - 1.0]:
+                drawn("via3", x - VIA / 2, place(y) - VIA / 2, x + VIA / 2, place(y) + VIA / 2)
         core_width = row.width
 
     for net, x in risers.items():
