@@ -22,11 +22,13 @@ vdis_b discharge_b 0 {vdd}
 xdut in in_an in_bp in_bn out outn src_off sink_en shunt discharge src_off_b 0 shunt_b discharge_b
 + vbp vbpc vbn vbn avdd 0 abemux_core
 
-* Inputs at mid-range through 50 ohm, 1 pF loads
+* Inputs at mid-range through 50 ohm, 1 pF loads. Path A is driven differentially as in use, since
+* the coupling between its p and n cells then counts against each gate.
 vin source 0 dc 0.45 ac 1
 rsource source in 50
+vin_n source_n 0 dc 0.45 ac 1 180
+rsource_an source_n in_an 50
 vrest rest 0 0.45
-rsource_an rest in_an 50
 rsource_bp rest in_bp 50
 rsource_bn rest in_bn 50
 cload out 0 1p
@@ -36,15 +38,29 @@ cload_n outn 0 1p
 * the source voltage as the switch's does. So besides the error against the input, we print the error
 * against the gate's own transfer at 1 MHz, where it tracks quasi-statically.
 .control
-save v(in) v(xdut.xa_p.gate1)
+save v(in) v(in_an) v(xdut.xa_p.gate1) v(xdut.xa_n.gate1)
 ac dec 1 1meg 100meg
-let transfer = v(xdut.xa_p.gate1) / v(in)
-let static = transfer[0]
-let ripple = 100 * abs(transfer - 1)
+let transfer_p = v(xdut.xa_p.gate1) / v(in)
+let transfer_n = v(xdut.xa_n.gate1) / v(in_an)
+let static_p = transfer_p[0]
+let static_n = transfer_n[0]
+
+* Worst of the two cells
+let ripple_p = 100 * abs(transfer_p - 1)
+let ripple_n = 100 * abs(transfer_n - 1)
+let ripple = ripple_p * (ripple_p ge ripple_n) + ripple_n * (ripple_p lt ripple_n)
+let dynamic_p = 100 * abs(transfer_p - static_p)
+let dynamic_n = 100 * abs(transfer_n - static_n)
+let dynamic = dynamic_p * (dynamic_p ge dynamic_n) + dynamic_n * (dynamic_p lt dynamic_n)
+meas ac ripple_p_pct find ripple_p at=100meg
+meas ac ripple_n_pct find ripple_n at=100meg
 meas ac ripple_pct find ripple at=100meg
-let dynamic = 100 * abs(transfer - static)
+meas ac dynamic_p_pct find dynamic_p at=100meg
+meas ac dynamic_n_pct find dynamic_n at=100meg
 meas ac dynamic_pct find dynamic at=100meg
-let gain = mag(transfer)
-meas ac static_gain find gain at=1meg
+let gain_p = mag(transfer_p)
+let gain_n = mag(transfer_n)
+meas ac static_gain_p find gain_p at=1meg
+meas ac static_gain_n find gain_n at=1meg
 .endc
 .end
