@@ -158,6 +158,18 @@ off. The sequencer now raises a shunt one clock after its source falls, the gate
 after an RC delay of 2.5 to 4.7 ns that covers the shifter, and a second RC delay holds the shunt off for a
 further 2.6 to 5 ns, which also covers power-down. The peak current is now 0.19 to 0.23 mA (row deselect_current).
 
+That first interlock missed at slow_hot, where the CI run on c6e5c28 measured 0.594 mA out of inp_a when path A
+turned off. The core's discharge devices sink only 21 uA at slow_hot (52 uA at tt), so a series gate needs about
+11 ns to fall to 0.3 V, and the shunt, one clock after the source, met S1 with 0.95 V still on its gate. A fixed
+RC delay cannot follow the MOS speed, and with 0.7 V inputs the power-down at fast_hot pulled 0.52 mA as well. The
+second RC delay is now a copy of the discharge device that empties a 0.54 pF capacitor, precharged while src_en
+is high, and the shunt may rise once the copy is below an inverter's threshold. In the deselect block bench three
+steps missed before that. A 0.6 pF copy waited longer than needed. With 0.54 pF alone fast_hot still read
+0.154 mA, because the 0.3 ns shunt edge kicked the floating midpoint through the off S1, so the shunt now rises
+in about 2 ns. The remaining 0.10 to 0.15 mA came from the sinks, which went off with src_en while the stacks
+still ran, and the sinks now stay on until the discharge starts. The macro bench then read 0.233 to 0.255 mA at
+the four corners, of which about 0.225 mA at the power-down is the tone's own signal current through B's sensor.
+
 Common-mode crosstalk through the sink bias
 -------------------------------------------
 
@@ -188,8 +200,30 @@ threshold follows the switch's), so the bench now prints the error against the g
 
 On the drawn core the same bench reads 9.8% against the input and 13.5% against the 1 MHz transfer at tt. Each
 series gate has about 23 fF to vss in the extraction, most of it from the vss shields beside the tracks that join
-a cell's two halves, against the 20 fF that the plan allowed for the whole gate. Both rows are open until the
-gate tracks are shielded by a net that follows the signal.
+a cell's two halves, against the 20 fF that the plan allowed for the whole gate.
+
+Gate wiring of the drawn core
+-----------------------------
+
+Magic counts a wire's fringe to the substrate as capacitance to vss, and on the p cell gate1 had 22.4 fF and rep1
+36.1 fF of it, from the Metal4 tracks, the Metal2 straps up from the switches and the stack capacitor's plates.
+A netlist experiment put the cost at about 0.16 points of the dynamic error per fF to vss, against 0.007 per fF
+to the cell's own input. We tried three wirings, measured on the tracking bench at tt with the p cell alone
+driven. Riding the gate and replica tracks on Metal4 over a Metal3 plate of their switch's input or midpoint
+gave 7.42% against the input and 11.06% against the 1 MHz transfer, because a plate below keeps only about a
+quarter of a Metal4 edge's fringe off the substrate. Metal1 floors of the same nets under the straps gave 6.46%
+and 9.64%. Metal4 guards of the plate's net beside the riders, floors under the capacitors, and Metal5 and
+TopMetal1 rings around them gave 5.31% and 7.03%, with gate1 at 6.4 fF and rep1 at 4.1 fF to vss. Closed rings
+came within 8 um of the output rails and raised core_coupling to 2.02 fF, so they are open on that side
+(1.49 fF at worst now).
+
+With path A driven differentially, as in use, the tracking bench reads 5.7 to 6.7% against the input at the
+four corners and meets gate_tracking. Against the 1 MHz transfer the p cell reads 7.3 to 7.8%, but the n cell
+reads 9.3 to 9.9%, since its straps cross the p cell's plates and the antiphase coupling works against its gate,
+so gate_tracking_dynamic stays open. The plates and floors raised the input and midpoint capacitance from about
+150 to about 540 fF, which took bandwidth at fast_hot from 1104 to 952 MHz. SFDR did not follow the tracking: the
+worst sample at fast_hot went from 68.1 to 67.6 dBc and at tt from 80.7 to 77.7 dBc, so fast_hot's distortion is
+not set by the gate tracking. These figures are from signoff sim runs of single benches outside CI.
 
 Stack current into the selected sensor
 --------------------------------------

@@ -160,8 +160,10 @@ These cases were found by reading the netlists and the waveforms of the first la
        held output from 0.60 V to 0.23 V within 3 ns, because the shunt came on while S1 and S2 still conducted.
      - high
      - The shunt rises one clock after its source falls. The gate driver starts the discharge only after the
-       shifter has turned the source off, and holds the shunt off until the gates are down, under pd too.
-     - deselect_current row on the macro bench (at most 0.3 mA), tests/sequencer_tb.sv
+       shifter has turned the source off, keeps the sinks on until then, and holds the shunt off until a copy
+       of the gate discharge has emptied a capacitor, under pd too, so the wait follows process and temperature.
+     - deselect_current row on the macro bench (at most 0.3 mA, met at every corner), the deselect block bench,
+       tests/sequencer_tb.sv
    * - L2
      - One side of the unselected pair driven alone reached both outputs at -57 dB as common mode, through the
        shared sink gate line. The locked bench drives both sides in antiphase and cannot see it.
@@ -177,10 +179,11 @@ These cases were found by reading the netlists and the waveforms of the first la
    * - L4
      - The worst SFDR sample at slow_hot was 69.9 dBc and gate tracking missed at 8.4 to 9.0%.
      - medium
-     - A 290 fF MIM capacitor across each stack resistor. The tracking bench now holds the whole core and
-       prints the error against the input and against the gate's own 1 MHz transfer.
-     - gate_tracking and gate_tracking_dynamic rows on the extracted core, both open (23 fF of gate wiring to
-       vss in the drawn core), sfdr_stretch
+     - A 290 fF MIM capacitor across each stack resistor. The tracking bench now holds the whole core, drives
+       path A differentially and prints the error against the input and against the gate's own 1 MHz transfer.
+       In the drawn core the gate and replica tracks ride over plates of their own switch's input or midpoint.
+     - gate_tracking row on the extracted core (met), gate_tracking_dynamic (open after three attempts, the n
+       cell at 9.3 to 9.9%), sfdr_stretch (open, 67.6 dBc at fast_hot)
    * - L5
      - The stack current into the selected sensor reached 5.3 to 11.4 uA with mismatch against 5 uA.
      - medium
