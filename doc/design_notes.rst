@@ -147,6 +147,12 @@ of the shifter gave each node a DC level but did not make Newton converge. The c
 transient operating point's step to 10 ns (ngspice's optran) and adds 10 pA/V from every node to ground, and with
 that every sample tried converges. A shifter whose operating point converges directly is still to be designed.
 
+To shorten CI we tried a 2 us transient operating point instead of 10 us. It gave the same Ron and SFDR at tt,
+but at slow_cold it left slow nodes short of their DC levels, and the Ron sweep, starting from that state, fell
+back to a new operating point at a dozen of its points and took 20 minutes a run. The operating point runs for
+10 us again. The Ron bench now makes both of its current directions in one nested sweep, so it needs one
+operating point instead of two.
+
 Shunt on while the series switches still conducted
 --------------------------------------------------
 
