@@ -29,29 +29,43 @@ outputs between the rows and inputs on the far edges. It is 573 x 178 um.
   inp_b  50R ---+--||--+-----+--||--+                (the same for inn_a, inn_b and outn)
 
   sel, pd, clk --> sequencer (on vdd_seq) --> always-on clamps --> shifters, drivers --> stacks, sinks, shunts
-  ibias 20 uA  --> bias mirror --> stack sources and sinks, started straig## Results
+  ibias 20 uA  --> bias mirror --> stack sources and sinks, started straight from pd
+```
 
-The figures below come from one run of `.ci/run` on a clean clone of revision c6e5c28 (`signoff run
-signoff/abemux.toml`, every bench at the four locked corners). Every bench that holds the switch core
-simulated its extraction from the drawn layout (capacitance only), so those figures are marked extracted.
-signoff prints "on the schematic" beside every row of this configuration, and its values.csv says schematic,
-although the decks it ran hold the extracted core (883 wire capacitors in each deck's cells.spice). That run
-ended `SIGNOFF FAIL` because deselect_current missed at slow_hot, which was then added to signoff/pending.
-A second run of `.ci/run` on revision 6c3b98e, which differs only in signoff/pending, exited 0:
-signoff/abemux.toml ended `SIGNOFF OPEN` with the same figures and signoff/abemux_core.toml `SIGNOFF PASS`. SFDR and the selected input's current are the worst of 8 fixed-seed mismatch samples at each corner.
+## Ports
+
+| Port | Direction | Domain | Function |
+|---|---|---|---|
+| inp_a, inn_a, inp_b, inn_b | input | analog, 0.2 to 0.7 V | input pairs A and B |
+| outp, outn | output | analog | to the converter, 1 pF each side |
+| sel | input | 1.2 V | 0 selects A, 1 selects B |
+| pd | input | 1.2 V | 1 powers the macro down and resets the sequencer |
+| clk | input | 1.2 V | 100 MHz, free-running |
+| ready | output | 1.2 V | 1 once the path that sel names is on and settled |
+| ibias | input | analog | 20 uA sourced into the pin |
+| vdd, avdd, vss | supply | | 1.2 V core, 3.3 V analog, common ground and substrate |
+
+## Results
+
+The figures below come from one run of `.ci/run` on a clean clone of revision b731775 with an empty HOME
+(`signoff run signoff/abemux.toml`, every bench at the four locked corners). Every bench that holds the switch
+core simulated its extraction from the drawn layout (capacitance only), so those figures are marked extracted,
+although signoff prints "on the schematic" beside every row of this configuration (tool item figure_labels in
+signoff/pending). That run ended `SIGNOFF FAIL`, because deselect_current missed at every corner, and so
+`make test` stopped before signoff/abemux_core.toml. deselect_current was then listed in signoff/pending; the
+revision with that list has not been through CI. SFDR and the selected input's current are the worst of 8
+fixed-seed mismatch samples at each corner.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_hot | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| Bandwidth, MHz | at least 800 | 1218 | 1276 | 1146 | 1104 | extracted | met |
-| SFDR at 100 MHz, 0.8 Vpp, dBc | at least 60 | 80.7 | 82.8 | 69.3 | 68.1 | extracted | met |
-| Single-ended HD2, dBc | | 55.8 | 56.8 | 55.2 | 53.5 | extracted | printed only |
-| Ron of S1 and S2 at 0.45 V, ohm | | 39.6 | 34.1 | 45.9 | 51.2 | extracted | printed only |
+| Bandwidth, MHz | at least 800 | 1036 | 1078 | 981 | 952 | extracted | met |
+| SFDR at 100 MHz, 0.8 Vpp, dBc | at least 60 | 77.7 | 79.4 | 68.7 | 67.6 | extracted | met |
 | Ron flatness over 0.2 to 0.7 V, % | at most 10 | 3.22 | 3.58 | 2.60 | 2.55 | extracted | met |
 | Largest switch Vgs, V | at most 1.25 | 0.92 | 1.01 | 0.95 | 0.81 | extracted | met |
-| Isolation at 500 MHz, dB | at least 45 | 88.4 | 87.7 | 84.6 | 86.5 | extracted | met |
-| Wake-up to 1 mV, ns | at most 100 | 77.0 | 84.9 | 80.9 | 62.8 | extracted | met |
+| Isolation at 500 MHz, dB | at least 45 | 78.4 | 78.0 | 75.5 | 76.6 | extracted | met |
+| Wake-up to 1 mV, ns | at most 100 | 82.1 | 88.6 | 84.6 | 67.1 | extracted | met |
 | Active power, mW | at most 1.6 at tt | 1.16 | | | | extracted | met |
-| Power-down current, uA | at most 2 at fast_hot | | | | 1.55 | extracted | met |
+| Power-down current, uA | at most 2 at fast_hot | | | | 1.59 | extracted | met |
 | Whole macro, failed checkpoints | 0 | 0 | 0 | 0 | 0 | extracted | met |
 
 Rows of our own, for the design reviews' findings:
@@ -59,42 +73,39 @@ Rows of our own, for the design reviews' findings:
 | Row | Limit | tt | slow_cold | slow_hot | fast_hot | Netlist | Status |
 |---|---|---|---|---|---|---|---|
 | Largest sg13_hv voltage over the macro bench, V | at most 3.3 | 3.19 | 3.13 | 3.10 | 3.28 | extracted | met |
-| Largest sg13_lv voltage, switches and replicas aside, V | at most 1.5 | 1.42 | 1.36 | 1.27 | 1.47 | extracted | met |
-| Peak current out of a deselected sensor, mA | at most 0.3 | 0.23 | 0.27 | 0.59 | 0.25 | extracted | missed at slow_hot, open |
-| Stack current into the selected sensor, with mismatch, uA | at most 5 | 4.59 | 4.40 | 4.30 | 5.45 | extracted | missed, open after three attempts |
+| Largest sg13_lv voltage, switches and replicas aside, V | at most 1.5 | 1.42 | 1.36 | 1.27 | 1.48 | extracted | met |
+| Peak current out of a deselected sensor, mA | at most 0.3 | 0.322 | 0.325 | 0.329 | 0.300 | extracted | missed, open |
+| Stack current into the selected sensor, with mismatch, uA | at most 5 | 4.59 | 4.40 | 4.34 | 5.45 | extracted | missed, open after three attempts |
 | Settled output against its source after wake-up, mV | at most 1 | 0.08 | 0.07 | 0.20 | 0.19 | extracted | met |
-| Gate tracking against the input at 100 MHz, % | at most 8 | 9.6 | 9.0 | 10.0 | 10.5 | extracted | missed, open |
-| Gate tracking against its 1 MHz transfer, % | at most 8 | 13.4 | 12.9 | 13.8 | 14.1 | extracted | missed, open |
-| Isolation with one unselected side driven, dB | at least 45 | 79.4 | 78.6 | 76.6 | 78.0 | extracted | met |
+| Gate tracking against the input at 100 MHz, % | at most 8 | 6.09 | 5.68 | 6.06 | 6.67 | extracted | met |
+| Gate tracking against its 1 MHz transfer, % | at most 8 | 9.45 | 9.25 | 9.88 | 9.91 | extracted | missed, open after three attempts |
+| Isolation with one unselected side driven, dB | at least 45 | 70.5 | 69.9 | 68.2 | 69.2 | extracted | met |
 | Shifter margin above 0.9 avdd while supplies ramp, V | at least 0 | 0.197 | 0.197 | 0.197 | 0.197 | schematic | met |
 | Sequencer rail at reset release, % of vdd | at least 90 | 99.9 | 99.9 | 99.9 | 99.8 | schematic | met |
 
+The peak current out of a deselected sensor is almost all the selected path's own signal. At the power-down of
+path B its 0.8 Vpp tone alone drives 0.294 mA through B's sensor at slow_hot, and the turn-off adds about
+0.03 mA. The turn-offs by changeover peak at 0.074 mA. The tone's current grew when the gate tracks of the drawn
+core were laid over plates of their switch's input, which raised each input's capacitance to about 540 fF.
+The tracking rows are measured on path A driven differentially, and the n cell is the worse one.
+
 signoff/abemux_core.toml judges the drawn core alone: zero DRC errors in the kit's KLayout deck, an LVS match,
-and the capacitance from an unselected input to either output, 0.13 to 0.45 fF against 5 fF (a `signoff run`
-of that configuration on revision c6e5c28 outside CI, since the first CI run stopped at the other
-configuration). Its planted fault, a replica strapped to the cell input (tests/faults/replica_source_on_input.patch),
-is caught by LVS, and the replica fault of signoff/abemux.toml, which redraws the core, is caught by Ron flatness.
+and the capacitance from an unselected input to either output, 0.42 to 1.49 fF against 5 fF, from a
+`signoff run` of that configuration on the present layout outside CI, which ended `SIGNOFF PASS`. Its planted
+fault, a replica strapped to the cell input (tests/faults/replica_source_on_input.patch), is caught by LVS, and
+the replica fault of signoff/abemux.toml, which redraws the core, is caught by Ron flatness.
 
-The stretch rows miss: SFDR reaches 68.1 dBc against 70 at fast_hot and 69.3 at slow_hot, and bandwidth is
-1104 to 1276 MHz against 1500. The extraction is capacitance only. One bandwidth run at tt outside CI with wire
-resistance extracted gave 972.6 MHz, after the switch source and drain tracks were widened to 2 um (629 MHz
-before). doc/crossings.rst has the block benches at ten crossings of the supply, temperature and process
-ranges, all passing. signoff/pending lists every open item with its reason.
+The stretch rows miss: SFDR reaches 67.6 dBc against 70 at fast_hot and 68.7 at slow_hot, and bandwidth is
+952 to 1078 MHz against 1500. The extraction is capacitance only. doc/crossings.rst has the block benches at ten
+crossings of the supply, temperature and process ranges, all passing (`make crossings JOBS=8` on a clean
+clone of ca115c9). signoff/pending lists every open item with its reason.
 
-`.ci/run` on 6c3b98e took 29 minutes of `make test` on an 8-core machine (1740 s), 26 of them in the spec
-check of signoff/abemux.toml, above the 25 minutes we aim at. The mismatch samples of the sfdr and ron benches on the
-extracted core and the macro bench at four corners take most of it. The macro bench now limits ngspice's step
-to 50 ps instead of the 20 ps print step, which halved its run at tt.
-
-| at least 90 | 99.9 | 99.9 | 99.9 | 99.8 | met |
-
-The stretch rows miss: SFDR reaches 69.9 dBc against 70 in one sample at slow_hot, and bandwidth is 1336 MHz
-against 1500 at fast_hot. signoff/pending lists every open item with its reason: the two missed rows above,
-the drawn and extracted core, the model, the logic bench and flow, three planted faults, and the crossings.
-The planted replica fault (tests/faults/replica_on_ground.patch) is caught by the Ron flatness row.
-
-`.ci/run` took 26 minutes on an 8-core machine, 1575 s of it in `make test`. The macro bench is the longest
-single run, about 13 minutes at each corner.
+The spec check of signoff/abemux.toml took 1609 s of that CI run on an 8-core machine. The tests, the builds and
+signoff/abemux_core.toml took about 170 s besides in the last CI run that reached them (6c3b98e), so a whole
+`.ci/run` comes to about 30 minutes, above the 25 minutes we aim at. The mismatch samples of the sfdr and
+ron benches on the extracted core and the macro bench at four corners take most of it. Each Ron run now finds
+its operating point once for both current directions, and the power and wake-up benches limit ngspice's step to
+50 ps.
 
 ## Using it
 
@@ -115,7 +126,7 @@ it is while signoff/pending holds a row at tt, and it still exits 0, since `make
 `make corners` runs the same benches over every corner, with mismatch where a row asks for it.
 `make layout` draws the core into build/gds, redraws doc/abemux_core_layout.png and runs DRC, LVS and
 extraction through signoff, in about 15 seconds. `make crossings` runs the block benches at the crossings of
-doc/crossings.rst, in about 30 minutes with two cores. CI runs `.ci/run`, which installs what it uses and calls
+doc/crossings.rst, in about 21 minutes with eight cores. CI runs `.ci/run`, which installs what it uses and calls
 `make test`. The layout needs KLayout's Python module in `$PYTHON_EXE`, Magic and Netgen.
 
 | Path | Contents |
