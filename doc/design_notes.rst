@@ -175,6 +175,9 @@ steps missed before that. A 0.6 pF copy waited longer than needed. With 0.54 pF 
 in about 2 ns. The remaining 0.10 to 0.15 mA came from the sinks, which went off with src_en while the stacks
 still ran, and the sinks now stay on until the discharge starts. The macro bench then read 0.233 to 0.255 mA at
 the four corners, of which about 0.225 mA at the power-down is the tone's own signal current through B's sensor.
+In the CI run on b731775, with the gate tracks laid over input plates (next entry), it read 0.300 to 0.329 mA.
+The tone alone then drives 0.294 mA through B's sensor at slow_hot, since each input carries about 540 fF, and
+the row is open again. The changeover turn-offs peak at 0.074 mA.
 
 Common-mode crosstalk through the sink bias
 -------------------------------------------
