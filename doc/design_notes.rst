@@ -260,3 +260,16 @@ strap a terminal and one via a column, and the tracks are 1 um apart, which gave
 50 fF against 27 fF on the n gates, since the p halves sit farther apart, so the nets that join a cell's halves
 are drawn as long as the longest of their kind. LVS found two slips while the script changed (input tracks in
 both rows, which left each input open, and supply tracks moved to Metal4 with the joining nets).
+
+A planted fault that redrew the core
+------------------------------------
+
+The layout script reads the switch cell's netlist, so the replica fault of signoff/abemux.toml, which moves
+XREP1's source from the input to vss, also changed the drawing. The script laid each replica's gate over a plate
+of the replica's own source net, which for the faulted cell was vss. The redrawn core came out 13 um taller with
+hundreds of Metal4 pieces tied to nothing, and Magic's extraction of it had not finished after 18 minutes, where
+the core takes 6 s, so the fault check of the CI run on 4e56ad5 timed out after 60 minutes. A replica's gate now
+rides on the plate of the switch it copies. The drawing of the good netlist is unchanged (KLayout's layout diff
+finds none), and the faulted core is drawn at the same size with only the replica's source strap moved. It
+extracts in 5 s, and `signoff run signoff/abemux.toml --only faults` catches the fault, with ron_flatness at up
+to 473% at slow_hot.

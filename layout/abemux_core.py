@@ -30,6 +30,9 @@ PASSIVES = {"rppd", "cap_cmim"}
 # Each replica stands next to its own switch.
 SPLIT_ORDER = ["xrep1", "xs1", "xsh", "xs2", "xrep2"]
 
+# The switch that each replica copies
+REPLICA_OF = {"xrep1": "xs1", "xrep2": "xs2"}
+
 # The series switches, whose source and drain nets get wide tracks and a strap from every column
 SERIES = ["xs1", "xs2"]
 
@@ -616,7 +619,9 @@ def draw_core(core_path, switch_path):
     shared = set.intersection(*per_row)
     split = sorted((d for d in devices if d.name in SPLIT_ORDER), key=lambda d: SPLIT_ORDER.index(d.name))
     signal_order = list(dict.fromkeys(net for d in split for net in (d.nets[1], *d.nets[::2]) if net not in switch_ports))
-    ride = {d.nets[1]: d.nets[2] for d in split if d.nets[1] not in switch_ports}
+    # A replica's gate rides on its switch's plate, so a replica strapped elsewhere keeps the same drawing
+    sources = {d.name: d.nets[2] for d in split}
+    ride = {d.nets[1]: sources[REPLICA_OF.get(d.name, d.name)] for d in split if d.nets[1] not in switch_ports}
     rails = {net: (1 - 2 * index) * 2.0 for index, net in enumerate(dict.fromkeys(outputs))}
     risers = {net: -2.0 - index * (RISER + 0.8) for index, net in enumerate(sorted(shared))}
     top = canvas.top
