@@ -6,16 +6,22 @@ vdd vdd 0 {vdd}
 vavdd avdd 0 {avdd}
 vbench bench 0 {vdd}
 
-* A rests at +0.3 V differential, B at -0.1 V until its 0.8 Vpp tone starts at 650 ns.
+* A rests at +0.3 V differential, B at -0.1 V apart from its 0.8 Vpp tone from 500 to 600 ns.
+* A second source of opposite sign, started 10 periods later, stops the tone. B's sensors then carry
+* no signal current at the power-down, so deselect_current sees what the turn-off draws and not the
+* tone's charging of the load, which an ideal switch carries as well.
 vap src_ap 0 0.6
 van src_an 0 0.3
-vbp src_bp 0 sin(0.4 0.2 100meg 650n)
-vbn src_bn 0 sin(0.5 -0.2 100meg 650n)
+vbp src_bp tone_bp sin(0 -0.2 100meg 600n)
+vbptone tone_bp 0 sin(0.4 0.2 100meg 500n)
+vbn src_bn tone_bn sin(0 0.2 100meg 600n)
+vbntone tone_bn 0 sin(0.5 -0.2 100meg 500n)
 
-* pd is released just after the clock edge at 105 ns. sel changes off the clock, after 10 idle cycles on A.
+* pd is released just after the clock edge at 105 ns. sel changes between clock edges, once the path
+* before it has been ready for several cycles.
 vclk clk_source 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
-vsel sel_source 0 pwl(0 {vdd} 303.3n {vdd} 303.4n 0 503.7n 0 503.8n {vdd})
-vpd pd_source 0 pwl(0 {vdd} 105.05n {vdd} 105.15n 0 905.05n 0 905.15n {vdd})
+vsel sel_source 0 pwl(0 {vdd} 243.3n {vdd} 243.4n 0 383.7n 0 383.8n {vdd})
+vpd pd_source 0 pwl(0 {vdd} 105.05n {vdd} 105.15n 0 655.05n 0 655.15n {vdd})
 xmacro src_ap src_an src_bp src_bn outp outn clk_source sel_source pd_source ready vdd avdd bench macro_fixture
 
 .control
@@ -27,7 +33,7 @@ save outp outn ready src_ap src_an src_bp src_bn xmacro.sel xmacro.pd xmacro.inp
 .include ../build/stress/macro_save.spice
 * The step limit is 50 ps, not the 20 ps print step that ngspice takes by default. That halves the run,
 * and at tt moved the largest sg13_hv stress by 4 mV and no checkpoint.
-tran 20p 1000n 0 50p
+tran 20p 740n 0 50p
 .include ../build/stress/macro_measure.spice
 set wr_singlescale
 set wr_vecnames
