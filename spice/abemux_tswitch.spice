@@ -26,7 +26,7 @@ XREP1 rep1 rep1 in vss sg13_lv_nmos w=4u l=0.13u ng=2 ; 0.1 V overdrive at 50 uA
 XSKT1 in vbn sink1 vss sg13_lv_nmos w=160u l=0.5u ng=5 ; self-cascode top, five units, wide so the sink keeps its current down to 0.2 V
 XSKB1 sink1 vbn sinken1 vss sg13_lv_nmos w=20u l=1u ng=5 ; self-cascode bottom, five units, 20 um2 keeps its offset under 1 mV
 XSKE1 sinken1 sink_en vss vss sg13_lv_nmos w=10u l=0.13u ng=5 ; 3 mV drop, same as in the bias
-XDIS1 gate1 discharge vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ; empties 200 fF of gate in 2 ns
+XDIS1 gate1 discharge vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ; empties the gate once the source is off
 
 * Stack of S2
 XEN2 top2 src_off avdd avdd sg13_hv_pmos w=50u l=0.45u ng=5 ; about 7 mV drop with its gate at 1.2 V
@@ -42,5 +42,5 @@ XREP2 rep2 rep2 mid vss sg13_lv_nmos w=4u l=0.13u ng=2 ; 0.1 V overdrive at 50 u
 XSKT2 mid vbn sink2 vss sg13_lv_nmos w=160u l=0.5u ng=5 ; self-cascode top, five units, wide so the sink keeps its current down to 0.2 V
 XSKB2 sink2 vbn sinken2 vss sg13_lv_nmos w=20u l=1u ng=5 ; self-cascode bottom, five units, 20 um2 keeps its offset under 1 mV
 XSKE2 sinken2 sink_en vss vss sg13_lv_nmos w=10u l=0.13u ng=5 ; 3 mV drop, same as in the bias
-XDIS2 gate2 discharge vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ; empties 200 fF of gate in 2 ns
+XDIS2 gate2 discharge vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ; empties the gate once the source is off
 .ends

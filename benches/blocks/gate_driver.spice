@@ -14,7 +14,7 @@ Xshunt shunt_en shunt_drive vdd vdd 0 sg13g2_and2_1
 
 Xdut src_en sink_en shunt_en discharge sink shunt vdd 0 abemux_gate_driver
 
-* Switch cell gates and wire, until the switch cell is drawn
+* Estimated loads of the four switch cells. This bench leaves out the drawn core.
 Cdischarge discharge 0 300f
 Csink sink 0 300f
 Cshunt shunt 0 300f
