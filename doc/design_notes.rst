@@ -153,6 +153,13 @@ back to a new operating point at a dozen of its points and took 20 minutes a run
 10 us again. The Ron bench now makes both of its current directions in one nested sweep, so it needs one
 operating point instead of two.
 
+Newton and gmin stepping always failed on these benches and took about 70 s of the 160 s operating point of the
+ron bench at tt, so ngspice now starts with source stepping (optran 0 0 1), and the 10 us transient follows when
+that fails too. Single runs outside CI gave the same figures to four digits on the ron bench at tt, the sfdr bench
+at tt sample 1 and fast_hot sample 3, bandwidth at slow_cold, isolation, power and wake-up at tt. The ron run
+took 91 s instead of 139 s, bandwidth 83 s instead of 113 s and isolation 83 s instead of 103 s, while the two
+sfdr runs took 195 s and 203 s against 156 s and 208 s.
+
 Shunt on while the series switches still conducted
 --------------------------------------------------
 
@@ -177,7 +184,12 @@ still ran, and the sinks now stay on until the discharge starts. The macro bench
 the four corners, of which about 0.225 mA at the power-down is the tone's own signal current through B's sensor.
 In the CI run on b731775, with the gate tracks laid over input plates (next entry), it read 0.300 to 0.329 mA.
 The tone alone then drives 0.294 mA through B's sensor at slow_hot, since each input carries about 540 fF, and
-the row is open again. The changeover turn-offs peak at 0.074 mA.
+the row is open again.
+
+That figure measured the bench's stimulus more than the turn-off, since an ideal switch opening in the middle of
+the tone interrupts the same 0.29 mA. The macro bench now stops B's tone 55 ns before the power-down, with a
+second source of opposite sign, so every turn-off starts from steady inputs. A run of the macro bench at tt
+outside CI then read 0.117 mA, set by the changeover that turns A off, with 0.096 mA at the power-down.
 
 Common-mode crosstalk through the sink bias
 -------------------------------------------
