@@ -12,14 +12,15 @@ vap ap 0 sin({vcm} {amplitude} {tone})
 van an 0 sin({vcm} {-amplitude} {tone})
 xpath ap an quiet quiet outp outn vdd avdd bench bench 0 analog_fixture
 
-* The record starts at 20 ns, well after the gate nodes have settled, and holds eight whole periods.
+* The record starts at 20 ns, well after the gate nodes have settled, and holds four whole periods.
+* Over the 32 samples of the CI run on 4c36d64, four periods gave the SFDR of eight within 0.005 dB.
 .control
 save outp outn
-tran 10p 101n 0 10p
+tran 10p 61n 0 10p
 linearize outp outn
 set wr_singlescale
 set wr_vecnames
 wrdata tone.txt outp outn
-meas tran swing_v pp v(outp) from=20n to=100n
+meas tran swing_v pp v(outp) from=20n to=60n
 .endc
 .end

@@ -284,4 +284,5 @@ the core takes 6 s, so the fault check of the CI run on 4e56ad5 timed out after 
 rides on the plate of the switch it copies. The drawing of the good netlist is unchanged (KLayout's layout diff
 finds none), and the faulted core is drawn at the same size with only the replica's source strap moved. It
 extracts in 5 s, and `signoff run signoff/abemux.toml --only faults` catches the fault, with ron_flatness at up
-to 473% at slow_hot.
+to 473% at slow_hot. The fault is now judged on gate_tracking instead, which reads 76.7% at tt with it, because
+the tracking bench runs in seconds where the ron bench takes two minutes a corner.
