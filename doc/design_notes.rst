@@ -189,7 +189,8 @@ the row is open again.
 That figure measured the bench's stimulus more than the turn-off, since an ideal switch opening in the middle of
 the tone interrupts the same 0.29 mA. The macro bench now stops B's tone 55 ns before the power-down, with a
 second source of opposite sign, so every turn-off starts from steady inputs. A run of the macro bench at tt
-outside CI then read 0.117 mA, set by the changeover that turns A off, with 0.096 mA at the power-down.
+outside CI then read 0.117 mA, set by the changeover that turns A off, with 0.096 mA at the power-down. In the
+CI run on 387f87f the row read 0.067 to 0.135 mA over the four corners, worst at fast_hot, and it is met.
 
 Common-mode crosstalk through the sink bias
 -------------------------------------------
@@ -284,5 +285,6 @@ the core takes 6 s, so the fault check of the CI run on 4e56ad5 timed out after 
 rides on the plate of the switch it copies. The drawing of the good netlist is unchanged (KLayout's layout diff
 finds none), and the faulted core is drawn at the same size with only the replica's source strap moved. It
 extracts in 5 s, and `signoff run signoff/abemux.toml --only faults` catches the fault, with ron_flatness at up
-to 473% at slow_hot. The fault is now judged on gate_tracking instead, which reads 76.7% at tt with it, because
-the tracking bench runs in seconds where the ron bench takes two minutes a corner.
+to 473% at slow_hot. The fault is now judged on gate_tracking instead, because the tracking bench runs in
+seconds where the ron bench takes two minutes a corner. With the fault it read 73.8 to 77.7% over the four
+corners in the CI run on 387f87f.

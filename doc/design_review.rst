@@ -188,4 +188,4 @@ These cases were found by reading the netlists and the waveforms of the first la
      - The stack current into the selected sensor reached 5.3 to 11.4 uA with mismatch against 5 uA.
      - medium
      - A sink reference of ten units and stack sinks with four times the bottom area and twice the top width.
-     - selected_input_current row, open after three recorded attempts with 5.17 uA at worst
+     - selected_input_current row, open after three recorded attempts with 5.45 uA at worst on the drawn core

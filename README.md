@@ -18,7 +18,7 @@ resistor, so an unselected input cannot move the selected path's sinks.
 
 The switch core (four T-switches with their stacks) is drawn by layout/abemux_core.py with the kit's PCells.
 Each path is a row with its p and n cells placed p n n p, the switches, shunts and replicas split into halves,
-outputs between the rows and inputs on the far edges. It is 573 x 178 um.
+outputs between the rows and inputs on the far edges. It is 573 x 163 um (93,437 um2 in the CI run on 387f87f).
 
 ![Switch core](doc/abemux_core_layout.png)
 
@@ -47,13 +47,12 @@ outputs between the rows and inputs on the far edges. It is 573 x 178 um.
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of revision b731775 with an empty HOME
+The figures below come from one run of `.ci/run` on a clean clone of revision 387f87f with an empty HOME
 (`signoff run signoff/abemux.toml`, every bench at the four locked corners). Every bench that holds the switch
 core simulated its extraction from the drawn layout (capacitance only), so those figures are marked extracted,
 although signoff prints "on the schematic" beside every row of this configuration (tool item figure_labels in
-signoff/pending). That run ended `SIGNOFF FAIL`, because deselect_current missed at every corner, and so
-`make test` stopped before signoff/abemux_core.toml. deselect_current was then listed in signoff/pending; the
-revision with that list has not been through CI. SFDR and the selected input's current are the worst of 8
+signoff/pending). That run ended `SIGNOFF OPEN` for signoff/abemux.toml, with every failure on the pending
+list, and `SIGNOFF PASS` for signoff/abemux_core.toml. SFDR and the selected input's current are the worst of 8
 fixed-seed mismatch samples at each corner.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_hot | Netlist | Status |
@@ -74,7 +73,7 @@ Rows of our own, for the design reviews' findings:
 |---|---|---|---|---|---|---|---|
 | Largest sg13_hv voltage over the macro bench, V | at most 3.3 | 3.19 | 3.13 | 3.10 | 3.28 | extracted | met |
 | Largest sg13_lv voltage, switches and replicas aside, V | at most 1.5 | 1.42 | 1.36 | 1.27 | 1.48 | extracted | met |
-| Peak current out of a deselected sensor, mA | at most 0.3 | 0.322 | 0.325 | 0.329 | 0.300 | extracted | missed, open |
+| Peak current out of a deselected sensor, mA | at most 0.3 | 0.117 | 0.067 | 0.074 | 0.135 | extracted | met |
 | Stack current into the selected sensor, with mismatch, uA | at most 5 | 4.59 | 4.40 | 4.34 | 5.45 | extracted | missed, open after three attempts |
 | Settled output against its source after wake-up, mV | at most 1 | 0.08 | 0.07 | 0.20 | 0.19 | extracted | met |
 | Gate tracking against the input at 100 MHz, % | at most 8 | 6.09 | 5.68 | 6.06 | 6.67 | extracted | met |
@@ -83,29 +82,31 @@ Rows of our own, for the design reviews' findings:
 | Shifter margin above 0.9 avdd while supplies ramp, V | at least 0 | 0.197 | 0.197 | 0.197 | 0.197 | schematic | met |
 | Sequencer rail at reset release, % of vdd | at least 90 | 99.9 | 99.9 | 99.9 | 99.8 | schematic | met |
 
-The peak current out of a deselected sensor is almost all the selected path's own signal. At the power-down of
-path B its 0.8 Vpp tone alone drives 0.294 mA through B's sensor at slow_hot, and the turn-off adds about
-0.03 mA. The turn-offs by changeover peak at 0.074 mA. The tone's current grew when the gate tracks of the drawn
-core were laid over plates of their switch's input, which raised each input's capacitance to about 540 fF.
-The tracking rows are measured on path A driven differentially, and the n cell is the worse one.
+The macro bench stops B's tone 55 ns before the power-down, so that the peak current out of a deselected
+sensor is what each turn-off draws and not the tone's own charging of the load, which an ideal switch carries
+as well (0.294 mA at slow_hot in the CI run on b731775). The tracking rows are measured on path A driven
+differentially, and the n cell is the worse one.
 
 signoff/abemux_core.toml judges the drawn core alone: zero DRC errors in the kit's KLayout deck, an LVS match,
-and the capacitance from an unselected input to either output, 0.42 to 1.49 fF against 5 fF, from a
-`signoff run` of that configuration on the present layout outside CI, which ended `SIGNOFF PASS`. Its planted
-fault, a replica strapped to the cell input (tests/faults/replica_source_on_input.patch), is caught by LVS, and
-the replica fault of signoff/abemux.toml, which redraws the core, is caught by Ron flatness.
+and the capacitance from an unselected input to either output, 0.42 to 1.49 fF against 5 fF, in the same CI
+run. Its planted fault, a replica strapped to the cell input (tests/faults/replica_source_on_input.patch), is
+caught by LVS. The replica fault of signoff/abemux.toml, a replica source on vss, which redraws the core, is
+caught by gate tracking, at 73.8 to 77.7% against 8% over the four corners in that run.
 
 The stretch rows miss: SFDR reaches 67.6 dBc against 70 at fast_hot and 68.7 at slow_hot, and bandwidth is
 952 to 1078 MHz against 1500. The extraction is capacitance only. doc/crossings.rst has the block benches at ten
 crossings of the supply, temperature and process ranges, all passing (`make crossings JOBS=8` on a clean
 clone of ca115c9). signoff/pending lists every open item with its reason.
 
-The spec check of signoff/abemux.toml took 1609 s of that CI run on an 8-core machine. The tests, the builds and
-signoff/abemux_core.toml took about 170 s besides in the last CI run that reached them (6c3b98e), so a whole
-`.ci/run` comes to about 30 minutes, above the 25 minutes we aim at. The mismatch samples of the sfdr and
-ron benches on the extracted core and the macro bench at four corners take most of it. Each Ron run now finds
-its operating point once for both current directions, and the power and wake-up benches limit ngspice's step to
-50 ps.
+The whole `.ci/run` of that revision took 23 minutes on an 8-core machine. Its `make test` took 1366 s, of
+which the spec check of signoff/abemux.toml took 1330 s and its fault check 10 s. The mismatch samples of the
+sfdr and ron benches on the extracted core and the macro bench at four corners take most of it. To fit in 25
+minutes the SFDR is taken from four periods instead of eight (the same figures within 0.005 dB over the 32
+samples of the CI run on 4c36d64), the macro bench runs 740 ns instead of 1000 ns, ngspice starts its
+operating point with source stepping, and the replica fault is judged on the tracking bench. Each Ron run
+finds its operating point once for both current directions, and the power and wake-up benches limit ngspice's
+step to 50 ps. The CI run on 4c36d64, before the shorter SFDR record, the fault on the tracking bench and the
+present order of the rows, took 32 minutes.
 
 ## Using it
 
@@ -121,13 +122,13 @@ make typ     # every bench of the macro at the typical corner, with its results 
 make test    # the project's own tests, then signoff run on each configuration in signoff/
 ```
 
-`make typ` takes about 13 minutes on 8 cores. It prints every figure and says so when a row is missed, which
-it is while signoff/pending holds a row at tt, and it still exits 0, since `make test` is the gate.
-`make corners` runs the same benches over every corner, with mismatch where a row asks for it.
-`make layout` draws the core into build/gds, redraws doc/abemux_core_layout.png and runs DRC, LVS and
-extraction through signoff, in about 15 seconds. `make crossings` runs the block benches at the crossings of
-doc/crossings.rst, in about 21 minutes with eight cores. CI runs `.ci/run`, which installs what it uses and calls
-`make test`. The layout needs KLayout's Python module in `$PYTHON_EXE`, Magic and Netgen.
+`make typ` took 737 s on 8 cores on a clean clone of 387f87f. It prints every figure and says so when a row is
+missed, which it is while signoff/pending holds a row at tt, and it still exits 0, since `make test` is the
+gate. `make corners` runs the same benches over every corner, with mismatch where a row asks for it.
+`make layout` draws the core into build/gds, redraws doc/abemux_core_layout.png and runs DRC, LVS and extraction
+through signoff, in about 20 seconds. `make crossings` runs the block benches at the crossings of
+doc/crossings.rst, in about 21 minutes with eight cores. CI runs `.ci/run`, which installs what it uses and
+calls `make test`. The layout needs KLayout's Python module in `$PYTHON_EXE`, Magic and Netgen.
 
 | Path | Contents |
 |---|---|
