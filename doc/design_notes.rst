@@ -156,8 +156,8 @@ operating point instead of two.
 Newton and gmin stepping always failed on these benches and took about 70 s of the 160 s operating point of the
 ron bench at tt, so ngspice now starts with source stepping (optran 0 0 1), and the 10 us transient follows when
 that fails too. Single runs outside CI gave the same figures to four digits on the ron bench at tt, the sfdr bench
-at tt sample 1 and fast_hot sample 3, bandwidth at slow_cold, isolation, power and wake-up at tt. The ron run
-took 91 s instead of 139 s, bandwidth 83 s instead of 113 s and isolation 83 s instead of 103 s, while the two
+at tt sample 1 and fast_hot sample 3, bandwidth at slow_cold, isolation, power and wake-up at tt. With other
+runs sharing the machine, the ron run took 91 s instead of 139 s, bandwidth 83 s instead of 113 s and isolation 83 s instead of 103 s, while the two
 sfdr runs took 195 s and 203 s against 156 s and 208 s.
 
 Shunt on while the series switches still conducted
@@ -283,8 +283,7 @@ of the replica's own source net, which for the faulted cell was vss. The redrawn
 hundreds of Metal4 pieces tied to nothing, and Magic's extraction of it had not finished after 18 minutes, where
 the core takes 6 s, so the fault check of the CI run on 4e56ad5 timed out after 60 minutes. A replica's gate now
 rides on the plate of the switch it copies. The drawing of the good netlist is unchanged (KLayout's layout diff
-finds none), and the faulted core is drawn at the same size with only the replica's source strap moved. It
-extracts in 5 s, and `signoff run signoff/abemux.toml --only faults` catches the fault, with ron_flatness at up
+finds none), and the faulted core is drawn at the same size as the good one. It extracts in 5 s, and `signoff run signoff/abemux.toml --only faults` catches the fault, with ron_flatness at up
 to 473% at slow_hot. The fault is now judged on gate_tracking instead, because the tracking bench runs in
 seconds where the ron bench takes two minutes a corner. With the fault it read 73.8 to 77.7% over the four
 corners in the CI run on 387f87f.
