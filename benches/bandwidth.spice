@@ -23,6 +23,9 @@ save outp_a outn_a outp_b outn_b
 ac dec 40 1meg 20g
 let gain_a = db(v(outp_a) - v(outn_a))
 let gain_b = db(v(outp_b) - v(outn_b))
+set wr_singlescale
+set wr_vecnames
+wrdata response.txt gain_a gain_b
 meas ac low_a find gain_a at=1meg
 meas ac low_b find gain_b at=1meg
 let edge_a = low_a - 3

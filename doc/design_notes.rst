@@ -287,3 +287,16 @@ finds none), and the faulted core is drawn at the same size as the good one. It 
 to 473% at slow_hot. The fault is now judged on gate_tracking instead, because the tracking bench runs in
 seconds where the ron bench takes two minutes a corner. With the fault it read 73.8 to 77.7% over the four
 corners in the CI run on 387f87f.
+
+The sequencer through the stock flow
+------------------------------------
+
+The first floorplan, at 40% utilisation, stopped in the power grid (PDN-0185). The stock grid's TopMetal1 straps
+need a core about 54 um wide, and that core was 48 um. At 25% the core is 61 x 60 um. With the platform's
+17.5 um core margin the pins sat 1 um from the power rings' via stacks, and the detailed router took 12 passes
+to clear one Metal3 spacing error between VDD and clk. A 25 um margin routes clean in 4 passes.
+
+The bound from the sel pin to ready first failed by 3.64 ns. OpenSTA subtracts an output's delay from a
+set_max_delay bound, so 2 ns from sel less the 5 ns output delay left -3 ns. That pair now has its own 7 ns
+bound, which leaves sel 2 ns to the ready pin, as to its synchroniser. check_setup also listed sel and rst
+without input delays until each got a zero input delay on clk.

@@ -1,0 +1,65 @@
+import os
+
+import pytest
+
+import datasheet_table
+from wave import WaveError
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def write_values(path, rows):
+    with open(path, "w") as handle:
+        handle.write("row,where,value,unit,netlist\n")
+        for where, value in rows:
+            handle.write(f"sfdr,{where},{value},dBc,schematic\n")
+    return str(path)
+
+
+def test_known_least_typical_and_greatest(tmp_path):
+    path = write_values(tmp_path / "values.csv", [("tt sample 1", 80.0), ("tt sample 2", 70.0),
+                                                  ("slow_hot sample 1", 65.0), ("fast_hot sample 1", 90.0)])
+    values = datasheet_table.row_values(datasheet_table.read_values(path), "sfdr")
+    assert datasheet_table.summary(values) == (65.0, 75.0, 90.0)
+
+
+@pytest.mark.parametrize("order", [[("tt", 2.0), ("fast_hot", 5.0)], [("fast_hot", 5.0), ("tt", 2.0)]])
+def test_extremes_in_either_order(tmp_path, order):
+    path = write_values(tmp_path / "values.csv", order)
+    values = datasheet_table.row_values(datasheet_table.read_values(path), "sfdr")
+    assert datasheet_table.summary(values) == (2.0, 2.0, 5.0)
+
+
+def test_missing_row_fails(tmp_path):
+    path = write_values(tmp_path / "values.csv", [("tt", 1.0)])
+    with pytest.raises(WaveError, match="no row bandwidth"):
+        datasheet_table.row_values(datasheet_table.read_values(path), "bandwidth")
+
+
+def test_garbled_value_fails():
+    table = datasheet_table.read_values(os.path.join(CASES, "values_garbled.csv"))
+    with pytest.raises(WaveError, match="not a number"):
+        datasheet_table.row_values(table, "bandwidth")
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(WaveError):
+        datasheet_table.read_values(str(tmp_path / "absent.csv"))
+
+
+def test_figure_printed_twice_fails(tmp_path):
+    for corner in datasheet_table.CORNERS:
+        folder = tmp_path / "spec" / "model" / corner
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text("model_bandwidth_mhz = 1000\n" * (2 if corner == "slow_hot" else 1))
+    with pytest.raises(WaveError, match="2 lines print"):
+        datasheet_table.bench_figures(str(tmp_path), "model", "model_bandwidth_mhz")
+
+
+def test_figure_from_each_corner(tmp_path):
+    for number, corner in enumerate(datasheet_table.CORNERS):
+        folder = tmp_path / "spec" / "model" / corner
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(f"other = 1\nmodel_bandwidth_mhz = {900 + number}\n")
+    values = datasheet_table.bench_figures(str(tmp_path), "model", "model_bandwidth_mhz")
+    assert values == {"tt": 900.0, "slow_cold": 901.0, "slow_hot": 902.0, "fast_hot": 903.0}
