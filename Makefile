@@ -87,6 +87,14 @@ sfdr-sweep:
 	  --out build/sfdr_sweep --table doc/sfdr_sweep.csv --revision $$revision -j 4; status=$$?; \
 	  $(PYTHON) scripts/plots.py sfdr doc/sfdr_sweep.csv doc/sfdr_sweep.png && exit $$status
 
+# The datasheet's table and curves from a finished signoff run of signoff/abemux.toml, with words that name
+# the run and revision: make datasheet SOURCE="CI run on abc1234"
+DATASHEET_RUN ?= build/signoff/abemux
+datasheet:
+	@test -n "$(SOURCE)" || { echo "make datasheet: name the run with SOURCE=..."; exit 1; }
+	$(PYTHON) scripts/datasheet_table.py $(DATASHEET_RUN) doc/characteristics.rst --source "$(SOURCE)"
+	$(PYTHON) scripts/plots.py datasheet $(DATASHEET_RUN) doc --label "extracted core, $(SOURCE)"
+
 # The sequencer through the kit's stock OpenROAD flow, in build/flow
 flow:
 	SIGNOFF_DIR= bash flow/abemux_sequencer.sh

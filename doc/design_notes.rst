@@ -300,3 +300,25 @@ The bound from the sel pin to ready first failed by 3.64 ns. OpenSTA subtracts a
 set_max_delay bound, so 2 ns from sel less the 5 ns output delay left -3 ns. That pair now has its own 7 ns
 bound, which leaves sel 2 ns to the ready pin, as to its synchroniser. check_setup also listed sel and rst
 without input delays until each got a zero input delay on clk.
+
+Bias wake-up against the wake count
+-----------------------------------
+
+The model's first fit took one wake time for the whole bias, until both vbp and vbn were within 5% of their
+step. At slow_hot that was 43.8 ns, and the logic bench with the slow_hot parameters caught four source turn-ons
+41 to 43 ns after pd fell, before it. The two lines serve different devices. vbp feeds the stack sources, which
+the sequencer turns on 40 to 50 ns after pd falls, and it settles in 15.9 to 28.0 ns over the four corners. vbn
+feeds the sinks, which turn on a clock later, and it settles in 30.5 to 43.8 ns. The model now has a wake time
+for each line and gives a source or sink no current before its own line has settled, and the logic bench checks
+each enable against its own line (`make model` on d63644a). A fourth wake clock would have added 10 ns to the
+wake-up, which reads 88.6 ns against 100 ns at slow_cold.
+
+The model of one pole
+---------------------
+
+The first model had one output pole and one gate tracking pole. The transistor AC runs showed that each side is
+a ladder of three nodes, and that the drawn n cell carries about 114 fF more at its pin and 74 fF more at its
+midpoint than the p cell. One tracking pole missed the gate's lag at 1 GHz by 40%. The model now has the pin and
+midpoint capacitance of each side, rising below 0.25 V where the sinks leave saturation, a share of Ron for each
+switch and two tracking poles. The logic bench's settling time had used the load alone and failed nine checks by
+0.4 to 2.4 mV once the ladder was in, so it now takes the model's own slowest time constant.

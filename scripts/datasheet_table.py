@@ -88,10 +88,10 @@ def ron_values(folder):
 
 
 def bench_figures(folder, bench, figure):
-    """A figure that a bench printed at every corner, from its run logs."""
+    """A figure that a command bench printed at every corner, from its logs."""
     found = {}
     for corner in CORNERS:
-        path = os.path.join(folder, "spec", bench, corner, "run.log")
+        path = os.path.join(folder, "spec", bench, corner, "command.log")
         try:
             with open(path) as handle:
                 lines = handle.read().splitlines()

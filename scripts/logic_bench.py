@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -17,7 +18,7 @@ BENCHES = [
 ]
 
 # Each bench stops itself at a limit of simulated time. The wall limit only catches a hung simulator, and is
-# many times the 15 s that the longer bench takes on one core.
+# about ten times the 65 s that the longer bench took at slow_hot on one core.
 WALL_SECONDS = 600
 SHOWN_FAILURES = 20
 
@@ -73,19 +74,24 @@ def measure(args):
         execute(["iverilog", "-g2012", "-o", str(executables[bench]), *SOURCES, source],
                 out / f"{bench}_compile.log", ROOT)
 
+    # The runs go on in parallel, and are reported in order.
+    runs = [(corner, bench, name) for corner in corners for bench, _, name in BENCHES]
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        texts = list(pool.map(lambda item: execute(
+            ["vvp", "-n", str(executables[item[1]]), f"+model_parameters={item[0].resolve()}"],
+            out / f"{item[1]}_{item[0].stem}.log", out), runs))
+
     totals = {name: 0 for _, _, name in BENCHES}
-    for corner in corners:
-        for bench, _, name in BENCHES:
-            log = out / f"{bench}_{corner.stem}.log"
-            text = execute(["vvp", "-n", str(executables[bench]), f"+model_parameters={corner.resolve()}"], log, out)
-            value = figure(text, name)
-            totals[name] += value
-            print(f"{corner.stem}, {bench} bench: {value} {name.replace('_', ' ')}")
-            failed = [line for line in text.splitlines() if line.startswith("FAIL")]
-            for line in failed[:SHOWN_FAILURES]:
-                print(f"  {line}")
-            if len(failed) > SHOWN_FAILURES:
-                print(f"  and {len(failed) - SHOWN_FAILURES} more in {log}")
+    for (corner, bench, name), text in zip(runs, texts):
+        log = out / f"{bench}_{corner.stem}.log"
+        value = figure(text, name)
+        totals[name] += value
+        print(f"{corner.stem}, {bench} bench: {value} {name.replace('_', ' ')}")
+        failed = [line for line in text.splitlines() if line.startswith("FAIL")]
+        for line in failed[:SHOWN_FAILURES]:
+            print(f"  {line}")
+        if len(failed) > SHOWN_FAILURES:
+            print(f"  and {len(failed) - SHOWN_FAILURES} more in {log}")
 
     for name, total in totals.items():
         print(f"{name} = {total}")
@@ -96,6 +102,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--corners", default=str(ROOT / "model/corners"))
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR") or str(ROOT / "build/logic_model"))
+    parser.add_argument("--jobs", type=int, default=4, help="simulations at once")
     parser.add_argument("--strict", action="store_true", help="exit 1 when a figure is not zero, as make wants")
     args = parser.parse_args(argv)
     try:

@@ -1,12 +1,21 @@
 """Figures for the documents, one subcommand each."""
 
 import argparse
+import os
 import sys
 
 from matplotlib.figure import Figure
+import numpy as np
 
+import ron
 import sfdr_sweep
-from wave import WaveError
+from wave import WaveError, read, scale
+
+CORNERS = ("tt", "slow_cold", "slow_hot", "fast_hot")
+COLOURS = {"tt": "black", "slow_cold": "tab:blue", "slow_hot": "tab:red", "fast_hot": "tab:orange"}
+
+# The wake-up bench releases pd at this time.
+PD_RELEASE = 105.1e-9
 
 
 def sfdr(table, picture):
@@ -34,15 +43,124 @@ def sfdr(table, picture):
     figure.savefig(picture)
 
 
+def bench_table(run, bench, corner, table, names=()):
+    return read(os.path.join(run, "spec", bench, corner, table), names)
+
+
+def label(figure, words):
+    figure.text(0.99, 0.005, words, ha="right", va="bottom", fontsize=7, color="grey")
+
+
+def ron_curves(run, picture, words):
+    """Series Ron of each side against the input level, from the ron bench's two tables at each corner."""
+    figure = Figure(figsize=(8, 5), dpi=100)
+    axes = figure.subplots()
+    for corner in CORNERS:
+        plus = bench_table(run, "ron", corner, "plus.txt")
+        minus = bench_table(run, "ron", corner, "minus.txt")
+        for number, side in enumerate(ron.sides(plus)):
+            ohms = ron.resistance(plus, minus, side, 100e-6)
+            axes.plot(scale(plus), ohms, color=COLOURS[corner], linewidth=1, label=corner if number == 0 else None)
+    axes.set_xlabel("Input level (V)")
+    axes.set_ylabel("Series Ron of a side (ohm)")
+    axes.set_title("Series on-resistance of each of the four sides")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=8)
+    label(figure, words)
+    figure.tight_layout()
+    figure.savefig(picture)
+
+
+def response(run, picture, words):
+    """Differential gain of both paths against frequency, relative to 1 MHz, at each corner."""
+    figure = Figure(figsize=(8, 5), dpi=100)
+    axes = figure.subplots()
+    for corner in CORNERS:
+        columns = bench_table(run, "bandwidth", corner, "response.txt", ["gain_a", "gain_b"])
+        frequency = scale(columns)
+        for number, path in enumerate(("gain_a", "gain_b")):
+            gain = columns[path] - np.interp(1e6, frequency, columns[path])
+            axes.semilogx(frequency, gain, color=COLOURS[corner], linewidth=1, label=corner if number == 0 else None)
+    axes.axhline(-3, color="grey", linestyle=":", linewidth=1)
+    axes.axvline(800e6, color="grey", linestyle="--", linewidth=1, label="specification: at least 800 MHz")
+    axes.set_xlim(10e6, 20e9)
+    axes.set_ylim(-20, 2)
+    axes.set_xlabel("Frequency (Hz)")
+    axes.set_ylabel("Gain relative to 1 MHz (dB)")
+    axes.set_title("Frequency response of both paths, 50 ohm source, 1 pF each side")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=8)
+    label(figure, words)
+    figure.tight_layout()
+    figure.savefig(picture)
+
+
+def wakeup(run, picture, words):
+    """Differential output from the release of pd at each corner."""
+    figure = Figure(figsize=(8, 5), dpi=100)
+    axes = figure.subplots()
+    for corner in CORNERS:
+        columns = bench_table(run, "wakeup", corner, "wake.txt", ["outp", "outn"])
+        time = (scale(columns) - PD_RELEASE) * 1e9
+        axes.plot(time, columns["outp"] - columns["outn"], color=COLOURS[corner], linewidth=1, label=corner)
+    axes.axvline(100, color="grey", linestyle="--", linewidth=1, label="specification: at most 100 ns")
+    axes.set_xlim(-10, 150)
+    axes.set_xlabel("Time from the release of pd (ns)")
+    axes.set_ylabel("outp - outn (V), 0.5 V at the inputs")
+    axes.set_title("Wake-up with the sequencer acting")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=8, loc="lower right")
+    label(figure, words)
+    figure.tight_layout()
+    figure.savefig(picture)
+
+
+def timing(run, picture, words):
+    """The macro bench at tt as a timing diagram."""
+    columns = bench_table(run, "macro", "tt", "macro.txt", ["pd", "sel", "ready", "outp", "outn", "on_a", "on_b"])
+    time = scale(columns) * 1e9
+    rows = [("pd", columns["pd"]), ("sel", columns["sel"]), ("ready", columns["ready"]),
+            ("A gate", columns["on_a"]), ("B gate", columns["on_b"])]
+    figure = Figure(figsize=(8, 6), dpi=100)
+    grid = figure.add_gridspec(len(rows) + 1, 1, height_ratios=[1] * len(rows) + [3], hspace=0.15)
+    for number, (name, values) in enumerate(rows):
+        axes = figure.add_subplot(grid[number])
+        axes.plot(time, values, color="black", linewidth=1)
+        axes.set_ylabel(name, rotation=0, ha="right", va="center")
+        axes.set_yticks([])
+        axes.set_xticklabels([])
+        axes.set_xlim(time[0], time[-1])
+    axes = figure.add_subplot(grid[-1])
+    axes.plot(time, columns["outp"] - columns["outn"], color="black", linewidth=1)
+    axes.set_xlim(time[0], time[-1])
+    axes.set_xlabel("Time (ns)")
+    axes.set_ylabel("outp - outn (V)")
+    axes.grid(True, alpha=0.3)
+    figure.suptitle("Macro bench at tt: wake-up on B, changeovers to A and back, a tone on B, power-down")
+    label(figure, words)
+    figure.savefig(picture)
+
+
+DATASHEET = {"ron": ron_curves, "response": response, "wakeup": wakeup, "timing": timing}
+
+
 def main(argv):
     parser = argparse.ArgumentParser()
     commands = parser.add_subparsers(dest="command", required=True)
     sweep = commands.add_parser("sfdr", help="the model's SFDR sweep")
     sweep.add_argument("table")
     sweep.add_argument("picture")
+    sheet = commands.add_parser("datasheet", help="the datasheet's curves from one signoff run of signoff/abemux.toml")
+    sheet.add_argument("run", help="the run folder, e.g. build/signoff/abemux")
+    sheet.add_argument("folder", help="where the pictures go, as datasheet_NAME.png")
+    sheet.add_argument("--label", required=True, help="words naming the netlist, run and revision")
     args = parser.parse_args(argv)
     try:
-        sfdr(args.table, args.picture)
+        if args.command == "sfdr":
+            sfdr(args.table, args.picture)
+        else:
+            for name, plot in DATASHEET.items():
+                plot(args.run, os.path.join(args.folder, f"datasheet_{name}.png"), args.label)
     except WaveError as error:
         print(f"error: {error}")
         return 1

@@ -51,7 +51,7 @@ def test_figure_printed_twice_fails(tmp_path):
     for corner in datasheet_table.CORNERS:
         folder = tmp_path / "spec" / "model" / corner
         folder.mkdir(parents=True)
-        (folder / "run.log").write_text("model_bandwidth_mhz = 1000\n" * (2 if corner == "slow_hot" else 1))
+        (folder / "command.log").write_text("model_bandwidth_mhz = 1000\n" * (2 if corner == "slow_hot" else 1))
     with pytest.raises(WaveError, match="2 lines print"):
         datasheet_table.bench_figures(str(tmp_path), "model", "model_bandwidth_mhz")
 
@@ -60,6 +60,6 @@ def test_figure_from_each_corner(tmp_path):
     for number, corner in enumerate(datasheet_table.CORNERS):
         folder = tmp_path / "spec" / "model" / corner
         folder.mkdir(parents=True)
-        (folder / "run.log").write_text(f"other = 1\nmodel_bandwidth_mhz = {900 + number}\n")
+        (folder / "command.log").write_text(f"other = 1\nmodel_bandwidth_mhz = {900 + number}\n")
     values = datasheet_table.bench_figures(str(tmp_path), "model", "model_bandwidth_mhz")
     assert values == {"tt": 900.0, "slow_cold": 901.0, "slow_hot": 902.0, "fast_hot": 903.0}
