@@ -14,9 +14,11 @@ xpath ap an quiet quiet outp outn vdd avdd bench bench 0 analog_fixture
 
 * The record starts at 20 ns, well after the gate nodes have settled, and holds four whole periods.
 * Over the 32 samples of the CI run on 4c36d64, four periods gave the SFDR of eight within 0.005 dB.
+* A 20 ps step gave the SFDR of a 10 ps step within 0.004 dB over the 16 samples at tt and fast_hot, against the
+* CI run on 6469f51, and takes a third less time.
 .control
 save outp outn
-tran 10p 61n 0 10p
+tran 20p 61n 0 20p
 linearize outp outn
 set wr_singlescale
 set wr_vecnames

@@ -310,7 +310,7 @@ step. At slow_hot that was 43.8 ns, and the logic bench with the slow_hot parame
 the sequencer turns on 40 to 50 ns after pd falls, and it settles in 15.9 to 28.0 ns over the four corners. vbn
 feeds the sinks, which turn on a clock later, and it settles in 30.5 to 43.8 ns. The model now has a wake time
 for each line and gives a source or sink no current before its own line has settled, and the logic bench checks
-each enable against its own line (`make model` on d63644a). A fourth wake clock would have added 10 ns to the
+each enable against its own line (`make model` at revision d63644a+changes). A fourth wake clock would have added 10 ns to the
 wake-up, which reads 88.6 ns against 100 ns at slow_cold.
 
 The model of one pole
@@ -322,3 +322,12 @@ midpoint than the p cell. One tracking pole missed the gate's lag at 1 GHz by 40
 midpoint capacitance of each side, rising below 0.25 V where the sinks leave saturation, a share of Ron for each
 switch and two tracking poles. The logic bench's settling time had used the load alone and failed nine checks by
 0.4 to 2.4 mV once the ladder was in, so it now takes the model's own slowest time constant.
+
+CI time with the model, the logic bench and the flow
+----------------------------------------------------
+
+The first CI run with the model bench, the logic bench, the flow and their faults took 1875 s for `make test`
+(6469f51), over the 30 minutes that CI aims at. The spec check was CPU-bound, 12,200 CPU seconds in 1560 s on
+eight cores, and the 32 SFDR samples took the largest share. The SFDR bench now takes a 20 ps step instead of
+10 ps. Over the 16 samples at tt and fast_hot that gave the figures of the CI run on 6469f51 within 0.004 dB, and
+one tt sample ran in 82 s instead of 129 s, the two run side by side.

@@ -16,6 +16,12 @@ comes on only one clock after its path's sources go off, and the gate drivers ho
 gates are down, under power-down too. Each path's sinks hang from the shared sink bias through their own
 resistor, so an unselected input cannot move the selected path's sinks.
 
+A real-number SystemVerilog model of the whole macro, model/abemux_model.sv, holds Ron against the input, the
+pin, midpoint and load capacitance of each side, the gate's tracking poles and the switching delays. The model
+bench fits it to transistor runs of the extracted core at each corner and compares its bandwidth with theirs.
+The sequencer's own bench drives the model in Icarus, and the sequencer goes through the kit's stock OpenROAD
+flow by flow/abemux_sequencer.sh. doc/datasheet.rst is the macro's datasheet.
+
 The switch core (four T-switches with their stacks) is drawn by layout/abemux_core.py with the kit's PCells.
 Each path is a row with its p and n cells placed p n n p, the switches, shunts and replicas split into halves,
 outputs between the rows and inputs on the far edges. It is 573 x 163 um (93,437 um2 in the CI run on 387f87f).
