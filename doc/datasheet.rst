@@ -1,0 +1,352 @@
+Abemux datasheet
+================
+
+Abemux is a 2:1 differential input multiplexer macro in IHP SG13G2. It passes one of two sensor pairs, each
+driven through 50 ohm, to one ADC channel whose sampling capacitors load each output side with 1 pF. The
+bandwidth is above 800 MHz at every corner, the series switches hold a constant gate-source voltage so that
+their on-resistance barely moves with the signal, and a power-down pin lets the converter sleep between bursts.
+
+Every figure here is marked by where it comes from. *Extracted* figures come from transistor benches that
+simulate the switch core as extracted from its drawn layout (capacitance only) and the other blocks as
+schematics with wire estimates. *Schematic* figures come from benches with no drawn block. *Model* figures come
+from the real-number SystemVerilog model, fitted at the same corner. Unless a figure says otherwise, it comes
+from one run of `.ci/run` on a clean clone of revision 6d32ee5 (`signoff run signoff/abemux.toml`, every bench
+at the four corners). signoff prints "schematic" beside every row of that configuration, and we mark each figure
+by the netlist that its bench held.
+
+Function
+--------
+
+Each side of each path is a T-switch, two series sg13_lv NMOS switches with a shunt to ground at their midpoint.
+A switched sg13_hv PMOS current source on avdd pushes 50 uA into each series gate. The current returns to the
+switch's source through an rppd resistor and a diode-connected replica of the switch, where a matched sink takes
+it back out, so the gate sits one replica Vgs plus 0.3 V above the source whatever the input does. A sequencer
+on kit cells turns the paths on and off in a fixed order, and ready tells the converter when the selected path
+has settled.
+
+.. code-block:: text
+
+                     S1            S2
+     inp_a  50R ---+--||--+-----+--||--+------ outp --- 1 pF
+                   | stack |    shunt  | stack
+     inp_b  50R ---+--||--+-----+--||--+                (the same for inn_a, inn_b and outn)
+
+     sel, pd, clk --> sequencer (on vdd_seq) --> always-on clamps --> shifters, drivers --> stacks, sinks, shunts
+     ibias 20 uA  --> bias mirror --> stack sources and sinks, started straight from pd
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Domain
+     - Function
+   * - inp_a, inn_a
+     - input
+     - analog, 0.2 to 0.7 V
+     - input pair A, selected by sel = 0
+   * - inp_b, inn_b
+     - input
+     - analog, 0.2 to 0.7 V
+     - input pair B, selected by sel = 1
+   * - outp, outn
+     - output
+     - analog
+     - to the converter's sampling capacitors
+   * - sel
+     - input
+     - vdd
+     - path select, synchronised inside
+   * - pd
+     - input
+     - vdd
+     - 1 powers the macro down and resets the sequencer at once, without the clock
+   * - clk
+     - input
+     - vdd
+     - 100 MHz, free-running, also during power-down release
+   * - ready
+     - output
+     - vdd
+     - 1 while the path that sel names is on and settled
+   * - ibias
+     - input
+     - analog
+     - 20 uA sourced into the pin from a mirror on a 3.3 V supply
+   * - vdd
+     - supply
+     -
+     - 1.2 V core
+   * - avdd
+     - supply
+     -
+     - 3.3 V analog
+   * - vss
+     - supply
+     -
+     - common ground and substrate
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - vdd
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - avdd
+     - 3.0
+     - 3.3
+     - 3.6
+     - V
+   * - Junction temperature
+     - -40
+     - 27
+     - 125
+     - C
+   * - Input level, each side
+     - 0.2
+     -
+     - 0.7
+     - V
+   * - Source resistance, each input
+     -
+     - 50
+     -
+     - ohm
+   * - Load, each output side
+     -
+     - 1
+     -
+     - pF
+   * - clk frequency
+     -
+     - 100
+     -
+     - MHz
+   * - ibias
+     -
+     - 20
+     -
+     - uA
+
+We judge four corners: tt (typical process, 1.2 V and 3.3 V, 27 C), slow_cold (slow process, 1.08 V and 3.0 V,
+-40 C), slow_hot (slow process, 1.08 V and 3.0 V, 125 C) and fast_hot (fast process, 1.32 V and 3.6 V, 125 C),
+with the kit's worst or best resistors and capacitors to match.
+
+Electrical characteristics
+--------------------------
+
+Minimum and maximum are taken over the four corners and, where the conditions say so, over 8 fixed-seed
+mismatch samples at each. Typical is the tt figure, or the mean of its samples. The table is written by
+scripts/datasheet_table.py from the run named below it.
+
+.. include:: characteristics.rst
+
+The table above comes from the CI run on 6d32ee5 (`make datasheet SOURCE="CI run on 6d32ee5"`).
+
+Two rows of our own are not met. The stack current into the selected sensor reaches 5.45 uA at
+fast_hot against 5 uA, because the sinks' self-cascodes lose current below a 0.3 V input at 125 C. The gate's
+tracking loss at 100 MHz against its own 1 MHz transfer is 9.25 to 9.91 % against 8 %, because the n cell's
+straps in the drawn core cross the p cell's input and midpoint plates. Both stay open after three recorded
+attempts each, and doc/design_notes.rst has the attempts. The stretch goals, 70 dBc SFDR and 1.5 GHz
+bandwidth, are not reached.
+
+The curves below come from the same run. Ron is each side's series pair with 100 uA forced both ways at its
+output, and the response is each path's differential gain from the 50 ohm sources.
+
+.. image:: datasheet_ron.png
+   :alt: Series Ron of each side against the input level at the four corners
+
+.. image:: datasheet_response.png
+   :alt: Frequency response of both paths at the four corners
+
+SFDR against frequency
+----------------------
+
+The transistor benches measure SFDR at 100 MHz only. The sweep below runs the model from 10 MHz to 1 GHz at 0.8
+Vpp differential at each corner (`make sfdr-sweep`, table in doc/sfdr_sweep.csv). At 100 MHz the model reads
+77.9, 79.2, 68.5 and 67.1 dBc at tt, slow_cold, slow_hot and fast_hot, 0.9 to 1.8 dB below the transistors'
+nominal figures in the model bench of the CI run on 6d32ee5. SFDR falls with frequency to 60.4 dBc at fast_hot
+and 300 MHz, the lowest point of the sweep, and the specification sets no limit there. The sweep recorded in
+doc/sfdr_sweep.csv (`make sfdr-sweep` at revision d63644a+changes) had no failed point.
+
+.. image:: sfdr_sweep.png
+   :alt: SFDR of the model against frequency at the four corners
+
+Switching and wake-up timing
+----------------------------
+
+The sequencer counts rising edges of clk. The table gives the edges after an event at which each step happens,
+as the RTL sets them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Step
+     - Rising clk edge after the event
+   * - pd falls
+     - bias starts
+     - at once, without the clock
+   * - pd falls
+     - sources of the selected path on, its shunts off
+     - 5th
+   * - pd falls
+     - its sinks on
+     - 6th
+   * - pd falls
+     - ready rises
+     - 7th
+   * - sel changes
+     - ready falls
+     - at once
+   * - sel changes
+     - sources and sinks of the old path off
+     - 3rd
+   * - sel changes
+     - shunts of the old path asked for, sources of the new path on, its shunts off
+     - 4th
+   * - sel changes
+     - sinks of the new path on
+     - 5th
+   * - sel changes
+     - ready rises
+     - 6th
+   * - pd rises
+     - every control off, shunts asked for, ready low
+     - at once, without the clock
+
+A change of sel that is shorter than the synchroniser's two clocks may be missed, and a change during the wake
+count is taken only once a path is on. The two paths are never on together, and a shunt conducts only once the
+gate drivers see its series gates discharged.
+
+The sequencer's RTL drives the model in a self-checking Icarus bench, with each corner's parameters in turn. It
+wakes with sel either way, changes over both ways, sees sel change at 14 phases of the clock and in pulses
+shorter than a clock, and meets pd in each state. No check failed, and the reset test, which starts every
+register unknown, left no unknown output (CI run on 6d32ee5, model). Through the kit's stock OpenROAD
+flow at 100 MHz the sequencer routes with no DRC or antenna violation. With a 5% derate its slack is 1.05 ns for
+setup and 0.25 ns for hold at the slow corner, and 1.50 ns and 0.077 ns at the fast corner, in the same run.
+Both corners use the flow's nominal parasitics, since it has one set of extraction rules.
+
+The analog delays come from the model's fit to a transistor transient at each corner, as model/corners records
+them (`make model` at revision d63644a+changes, model). A switch counts as conducting once its Vgs is within
+half the overdrive of its on value, and the bias lines as settled within 5% of their step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Delay, ns
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - Source enable to the path conducting
+     - 11.9
+     - 14.9
+     - 13.8
+     - 10.1
+   * - Source disable to the path open
+     - 4.1
+     - 5.6
+     - 5.9
+     - 3.3
+   * - Source disable to the shunt allowed
+     - 10.1
+     - 17.8
+     - 20.6
+     - 7.4
+   * - Release of pd to the source bias settled
+     - 20.7
+     - 23.4
+     - 28.0
+     - 15.9
+   * - Release of pd to the sink bias settled
+     - 30.5
+     - 30.8
+     - 43.8
+     - 34.2
+
+The sources turn on 40 to 50 ns after pd falls, after the source bias has settled at every corner. At slow_hot
+the sink bias needs 43.8 ns, and the sinks follow one clock after the sources, 50 to 60 ns after pd falls.
+
+.. image:: datasheet_timing.png
+   :alt: The macro bench at tt, controls, gate drive of both paths and the differential output
+
+.. image:: datasheet_wakeup.png
+   :alt: Wake-up transient at the four corners
+
+Power
+-----
+
+Active power is 1.16 mW from both rails at tt with the clock running, against 1.6 mW (extracted, CI run on
+6d32ee5). Under power-down the sequencer's rail is switched off by a header, and always-on clamps hold every
+control off. The macro then draws 1.59 uA from both rails at fast_hot, 125 C and the highest supplies with the
+clock stopped and the reference applied, against 2 uA (extracted, same run).
+
+Layout
+------
+
+The switch core is drawn by layout/abemux_core.py with the kit's PCells. Each path is a row with its p and n
+cells placed p n n p, the inputs on the far edges and the outputs between the rows. It is 573 x 163 um. It has
+no DRC error in the kit's KLayout deck and matches its schematic in LVS (signoff/abemux_core.toml in the CI run
+on 6d32ee5). The bias, shifters, drivers, power gate and sequencer are not drawn, and their figures come from
+schematics with wire estimates.
+
+.. image:: abemux_core_layout.png
+   :alt: Layout of the switch core
+
+Integration
+-----------
+
+Reference. ibias takes 20 uA sourced from a PMOS mirror on a 3.3 V supply. Under power-down the macro opens the
+reference input, so the pin rises toward the mirror's supply, and the mirror must stand that.
+
+Power-down and select. pd and sel are vdd-level inputs. pd acts at once and needs no clock. Keep clk running
+from the release of pd until ready rises, and during any change of sel. Hold sel for at least three clocks.
+
+Sampling. Sample only while ready is high. Between the old path's turn-off and the new path's settling the
+outputs float on the converter's capacitors and hold the last level of the old input. Our benches load each
+output with a plain 1 pF capacitor. The converter's own sampling switch and the charge it kicks back are not in
+them.
+
+Inputs. Each input sees the switch's capacitance and, while its path is on and the sink not yet on, 50 uA of
+stack current for one clock. After ready, the net stack current into the selected sensor is a few uA (see the
+table), a few hundred uV across 50 ohm.
+
+Simulation settings
+-------------------
+
+Our transistor benches run ngspice 45 with the kit's corner libraries (cornerMOSlv, cornerMOShv, cornerRES,
+cornerCAP, cornerHBT, cornerDIO) and its OSDI models, one thread a run. A top-level run needs the same options
+to find the operating point and to finish:
+
+.. code-block:: text
+
+    .option method=gear reltol=1e-4 rshunt=1e11
+    * in .spiceinit or the control block, before the analysis
+    optran 0 0 1 10n 10u 0
+
+The level shifters' latches stop ngspice's Newton and gmin stepping at some corners, so the operating point
+starts from source stepping and a 10 us transient at a 10 ns step. A failed operating point otherwise falls
+back silently to a transient one and can leave the latches metastable. The series switches and replicas carry
+their constant Vgs between gate and substrate by design, above the kit model's 1.6 V gate-bulk warning.
+
+For logic and system simulation, model/abemux_model.sv has the macro's pins with the analog ones as reals. Each
+analog input is the open-circuit voltage of a sensor behind 50 ohm. It runs in Icarus
+(`iverilog -g2012 rtl/abemux_sequencer.sv model/abemux_model.sv ...`) and reads one corner's parameters from
+model/corners/CORNER.txt, named by `+model_parameters=FILE`. It holds Ron against the input, the output pole,
+the gate tracking pole and the switching delays, and leaves out isolation, noise and the stack current's
+mismatch. Its bandwidth is within 0.31 to 0.61% of the transistors' at the four corners (`make model` at
+revision d63644a+changes), against the specification's 10%.

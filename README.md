@@ -53,7 +53,7 @@ outputs between the rows and inputs on the far edges. It is 573 x 163 um (93,437
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of revision 387f87f with an empty HOME
+The figures below come from one run of `.ci/run` on a clean clone of revision 6d32ee5 with an empty HOME
 (`signoff run signoff/abemux.toml`, every bench at the four locked corners). Every bench that holds the switch
 core simulated its extraction from the drawn layout (capacitance only), so those figures are marked extracted,
 although signoff prints "on the schematic" beside every row of this configuration (tool item figure_labels in
@@ -72,6 +72,12 @@ fixed-seed mismatch samples at each corner.
 | Active power, mW | at most 1.6 at tt | 1.16 | | | | extracted | met |
 | Power-down current, uA | at most 2 at fast_hot | | | | 1.59 | extracted | met |
 | Whole macro, failed checkpoints | 0 | 0 | 0 | 0 | 0 | extracted | met |
+| Model bandwidth against the transistors', % | at most 10 | 0.49 | 0.61 | 0.37 | 0.31 | model | met |
+| Sequencer bench around the model, failed checks | 0 | 0 over the four corners' parameters | | | | model | met |
+| Reset test, unknown outputs | 0 | 0 over the four corners' parameters | | | | model | met |
+| Stock flow, routing and antenna violations | 0 | 0 | | | | routed sequencer | met |
+| Stock flow, setup and hold slack at slow, ns | at least 0 | 1.048 and 0.252 | | | | routed sequencer | met |
+| Stock flow, setup and hold slack at fast, ns | at least 0 | 1.503 and 0.077 | | | | routed sequencer | met |
 
 Rows of our own, for the design reviews' findings:
 
@@ -87,6 +93,7 @@ Rows of our own, for the design reviews' findings:
 | Isolation with one unselected side driven, dB | at least 45 | 70.5 | 69.9 | 68.2 | 69.2 | extracted | met |
 | Shifter margin above 0.9 avdd while supplies ramp, V | at least 0 | 0.197 | 0.197 | 0.197 | 0.197 | schematic | met |
 | Sequencer rail at reset release, % of vdd | at least 90 | 99.9 | 99.9 | 99.9 | 99.8 | schematic | met |
+| Bandwidth of the model, MHz | at least 800 | 1031 | 1071 | 977 | 949 | model | met |
 
 The macro bench stops B's tone 55 ns before the power-down, so that the peak current out of a deselected
 sensor is what each turn-off draws and not the tone's own charging of the load, which an ideal switch carries
@@ -97,27 +104,41 @@ signoff/abemux_core.toml judges the drawn core alone: zero DRC errors in the kit
 and the capacitance from an unselected input to either output, 0.42 to 1.49 fF against 5 fF, in the same CI
 run. Its planted fault, a replica strapped to the cell input (tests/faults/replica_source_on_input.patch), is
 caught by LVS. The replica fault of signoff/abemux.toml, a replica source on vss, which redraws the core, is
-caught by gate tracking, at 73.8 to 77.7% against 8% over the four corners in that run.
+caught by gate tracking, at 73.8 to 77.7% against 8% over the four corners in that run. The model fault, S1
+typed a decade narrow (tests/faults/switch_width_decade.patch), which also redraws the core, is caught by the
+model's own bandwidth, 243.9 to 315.0 MHz against 800. The logic fault, the new path's sources turned on in the
+clock that turns the old path's off (tests/faults/new_path_same_clock.patch), is caught by the sequencer's bench
+around the model, with 160 failed checks over the four corners' parameters.
+
+The model bench (scripts/model_fit.py) fits the model at each corner from one operating point of abemux_analog
+with the extracted core: AC runs at ten input levels, Ron sweeps, a transient of power-down, wake-up and turn-on,
+and a 100 MHz tone. It then runs the model in Icarus. The model's SFDR at 100 MHz reads 77.9, 79.2, 68.5 and
+67.1 dBc at tt, slow_cold, slow_hot and fast_hot, against 79.2, 81.0, 69.4 and 68.3 dBc for the nominal
+transistors in the same bench. `make sfdr-sweep` records the model's SFDR from 10 MHz to 1 GHz in
+doc/sfdr_sweep.csv, with no failed point and 60.4 dBc at fast_hot and 300 MHz as its lowest. The flow times the
+routed sequencer with the flow's one set of nominal parasitics at both corners.
 
 The stretch rows miss: SFDR reaches 67.6 dBc against 70 at fast_hot and 68.7 at slow_hot, and bandwidth is
 952 to 1078 MHz against 1500. The extraction is capacitance only. doc/crossings.rst has the block benches at ten
 crossings of the supply, temperature and process ranges, all passing (`make crossings JOBS=8` on a clean
 clone of ca115c9). signoff/pending lists every open item with its reason.
 
-The whole `.ci/run` of that revision took 23 minutes on an 8-core machine. Its `make test` took 1366 s, of
-which the spec check of signoff/abemux.toml took 1330 s and its fault check 10 s. The mismatch samples of the
-sfdr and ron benches on the extracted core and the macro bench at four corners take most of it. To fit in 25
-minutes the SFDR is taken from four periods instead of eight (the same figures within 0.005 dB over the 32
-samples of the CI run on 4c36d64), the macro bench runs 740 ns instead of 1000 ns, ngspice starts its
-operating point with source stepping, and the replica fault is judged on the tracking bench. Each Ron run
-finds its operating point once for both current directions, and the power and wake-up benches limit ngspice's
-step to 50 ps. The CI run on 4c36d64, before the shorter SFDR record, the fault on the tracking bench and the
-present order of the rows, took 32 minutes.
+The whole `.ci/run` of that revision took 29 minutes on an 8-core machine. Its `make test` took 1746 s, of
+which the spec check of signoff/abemux.toml took 1428 s and its fault check 246 s. The mismatch samples of the
+sfdr and ron benches on the extracted core and the macro bench at four corners take most of it, and the model
+bench at four corners, the logic bench and the flow add about 150 s. To fit in 30 minutes the SFDR bench takes
+a 20 ps step and four periods (the figures of a 10 ps step within 0.004 dB over 16 samples, and of eight periods
+within 0.005 dB over 32), the macro bench runs 740 ns instead of 1000 ns, ngspice starts its operating point with
+source stepping, and the replica fault is judged on the tracking bench. Each Ron run finds its operating point
+once for both current directions, and the power and wake-up benches limit ngspice's step to 50 ps. The CI run
+on 6469f51, with the model, the logic bench and the flow but the SFDR bench at 10 ps, took 1875 s for
+`make test`.
 
 ## Using it
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, Yosys, Icarus Verilog, KLayout, Magic,
-Netgen, Python 3 with NumPy and pytest, and the sign-off command `signoff`. `signoff` is the project's sign-off: only its last line,
+Netgen, OpenROAD with its flow scripts in `$FLOW_HOME`, Python 3 with NumPy, pytest and matplotlib, and the
+sign-off command `signoff`. `signoff` is the project's sign-off: only its last line,
 `SIGNOFF PASS`, means signed off. `SIGNOFF OPEN` means that everything that failed is on the list of open items
 in signoff/pending.
 
@@ -136,14 +157,24 @@ through signoff, in about 20 seconds. `make crossings` runs the block benches at
 doc/crossings.rst, in about 21 minutes with eight cores. CI runs `.ci/run`, which installs what it uses and
 calls `make test`. The layout needs KLayout's Python module in `$PYTHON_EXE`, Magic and Netgen.
 
+`make model` runs the model bench at the four corners and writes the fitted parameters to model/corners, in
+about 2 minutes on four cores. `make sfdr-sweep` runs the model at each corner's parameters from 10 MHz to
+1 GHz and writes doc/sfdr_sweep.csv and doc/sfdr_sweep.png, in about 3 minutes on four cores. Both are recorded
+with the revision that made them. `make logic` runs the sequencer's RTL bench and then its bench and reset test
+around the model, `make flow` takes the sequencer through the stock OpenROAD flow into build/flow in about a
+minute, and `make datasheet SOURCE="CI run on REVISION"` writes the datasheet's table and curves from a finished
+signoff run in build/signoff/abemux.
+
 | Path | Contents |
 |---|---|
 | spice/ | one block a file, hand-written SPICE on the kit's devices |
 | rtl/, synth/ | the sequencer and the Yosys script that maps it to sg13g2_stdcell |
-| benches/ | the ngspice benches of the specification's rows, and block benches under benches/blocks |
-| scripts/ | measurements on the benches' waveforms (spectrum, Ron, settling, checkpoints, device stress) |
+| model/ | the real-number SystemVerilog model, its bench, and its fitted parameters at each corner |
+| flow/ | the script, settings and constraints that take the sequencer through the stock OpenROAD flow |
+| benches/ | the ngspice benches of the specification's rows, block benches under benches/blocks, and the sequencer's benches around the model under benches/logic |
+| scripts/ | measurements on the benches' waveforms (spectrum, Ron, settling, checkpoints, device stress), the model's fit and sweep, the logic bench's runner, and the datasheet's table and plots |
 | layout/ | the klayout.db script that draws the switch core |
 | crossings/ | the configuration of the crossings, run by make crossings |
-| signoff/ | the configurations (the macro's rows and the drawn core), the copy of the locked limits, and the list of open items |
-| tests/ | tests of the measurements, and the sequencer's Icarus bench |
-| doc/ | the design review table, the design notes, the crossings and the layout picture |
+| signoff/ | the configurations (the macro's rows and the drawn core) with their parts, the copy of the locked limits, and the list of open items |
+| tests/ | tests of the measurements, the sequencer's Icarus bench, and the planted faults |
+| doc/ | the datasheet with its table and curves, the design review table, the design notes, the crossings, the SFDR sweep and the layout picture |
