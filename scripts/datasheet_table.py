@@ -51,12 +51,13 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
 def row_values(table, name):
-    """{place: value} of one row in values.csv, where place is a corner or 'corner sample N'."""
+    """{place: [values]} of one row in values.csv, where place is a corner or 'corner sample N'. A bench that
+    prints a figure twice, once for each path, gives a place two values."""
     found = {}
     for entry in table:
         if entry["row"] == name:
             try:
-                found[entry["where"]] = float(entry["value"])
+                found.setdefault(entry["where"], []).append(float(entry["value"]))
             except ValueError:
                 raise WaveError(f"row {name} at {entry['where']}: {entry['value']!r} is not a number") from None
     if not found:
@@ -83,7 +84,7 @@ def ron_values(folder):
         plus, minus = read(os.path.join(bench, "plus.txt")), read(os.path.join(bench, "minus.txt"))
         for side in ron.sides(plus):
             ohms = ron.resistance(plus, minus, side, 100e-6)
-            found[f"{corner} {side}"] = float(np.interp(0.45, scale(plus), ohms))
+            found.setdefault(corner, []).append(float(np.interp(0.45, scale(plus), ohms)))
     return found
 
 
@@ -101,16 +102,17 @@ def bench_figures(folder, bench, figure):
         if len(values) != 1:
             raise WaveError(f"{path}: {len(values)} lines print {figure}, not one")
         try:
-            found[corner] = float(values[0])
+            found[corner] = [float(values[0])]
         except ValueError:
             raise WaveError(f"{path}: {figure} = {values[0]!r} is not a number") from None
     return found
 
 
 def summary(values):
-    """Least, typical and greatest. Typical is tt, or the mean of the tt samples."""
-    typical = [value for place, value in values.items() if place == "tt" or place.startswith("tt ")]
-    return min(values.values()), (float(np.mean(typical)) if typical else None), max(values.values())
+    """Least, typical and greatest. Typical is the mean of the tt values, its samples or its paths."""
+    every = [value for place in values.values() for value in place]
+    typical = [value for place, found in values.items() if place == "tt" or place.startswith("tt ") for value in found]
+    return min(every), (float(np.mean(typical)) if typical else None), max(every)
 
 
 def number(value):

@@ -30,6 +30,12 @@ def test_extremes_in_either_order(tmp_path, order):
     assert datasheet_table.summary(values) == (2.0, 2.0, 5.0)
 
 
+def test_two_values_at_one_place_both_count(tmp_path):
+    path = write_values(tmp_path / "values.csv", [("tt", 78.4), ("tt", 78.7), ("slow_hot", 75.5)])
+    values = datasheet_table.row_values(datasheet_table.read_values(path), "sfdr")
+    assert datasheet_table.summary(values) == (75.5, pytest.approx(78.55), 78.7)
+
+
 def test_missing_row_fails(tmp_path):
     path = write_values(tmp_path / "values.csv", [("tt", 1.0)])
     with pytest.raises(WaveError, match="no row bandwidth"):
@@ -62,4 +68,4 @@ def test_figure_from_each_corner(tmp_path):
         folder.mkdir(parents=True)
         (folder / "command.log").write_text(f"other = 1\nmodel_bandwidth_mhz = {900 + number}\n")
     values = datasheet_table.bench_figures(str(tmp_path), "model", "model_bandwidth_mhz")
-    assert values == {"tt": 900.0, "slow_cold": 901.0, "slow_hot": 902.0, "fast_hot": 903.0}
+    assert values == {"tt": [900.0], "slow_cold": [901.0], "slow_hot": [902.0], "fast_hot": [903.0]}
