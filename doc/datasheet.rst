@@ -175,12 +175,12 @@ output, and the response is each path's differential gain from the 50 ohm source
 SFDR against frequency
 ----------------------
 
-The transistor benches measure SFDR at 100 MHz only. The sweep below runs the model from 10 MHz to 1 GHz at 0.8
-Vpp differential at each corner (`make sfdr-sweep`, table in doc/sfdr_sweep.csv). At 100 MHz the model reads
+The transistor benches measure SFDR at 100 MHz only. The sweep below runs the model from 10 MHz to 1 GHz at
+0.8 Vpp differential at each corner (`make sfdr-sweep`, table in doc/sfdr_sweep.csv). At 100 MHz the model reads
 77.9, 79.2, 68.5 and 67.1 dBc at tt, slow_cold, slow_hot and fast_hot, 0.9 to 1.8 dB below the transistors'
 nominal figures in the model bench of the CI run on 6d32ee5. SFDR falls with frequency to 60.4 dBc at fast_hot
 and 300 MHz, the lowest point of the sweep, and the specification sets no limit there. The sweep recorded in
-doc/sfdr_sweep.csv (`make sfdr-sweep` at revision d63644a+changes) had no failed point.
+doc/sfdr_sweep.csv (`make sfdr-sweep` on a clean clone of 6d32ee5, after `make model`) had no failed point.
 
 .. image:: sfdr_sweep.png
    :alt: SFDR of the model against frequency at the four corners
@@ -241,7 +241,7 @@ setup and 0.25 ns for hold at the slow corner, and 1.50 ns and 0.077 ns at the f
 Both corners use the flow's nominal parasitics, since it has one set of extraction rules.
 
 The analog delays come from the model's fit to a transistor transient at each corner, as model/corners records
-them (`make model` at revision d63644a+changes, model). A switch counts as conducting once its Vgs is within
+them (`make model` on a clean clone of 6d32ee5, model). A switch counts as conducting once its Vgs is within
 half the overdrive of its on value, and the bias lines as settled within 5% of their step.
 
 .. list-table::
@@ -348,5 +348,5 @@ analog input is the open-circuit voltage of a sensor behind 50 ohm. It runs in I
 (`iverilog -g2012 rtl/abemux_sequencer.sv model/abemux_model.sv ...`) and reads one corner's parameters from
 model/corners/CORNER.txt, named by `+model_parameters=FILE`. It holds Ron against the input, the output pole,
 the gate tracking pole and the switching delays, and leaves out isolation, noise and the stack current's
-mismatch. Its bandwidth is within 0.31 to 0.61% of the transistors' at the four corners (`make model` at
-revision d63644a+changes), against the specification's 10%.
+mismatch. Its bandwidth is within 0.31 to 0.61% of the transistors' at the four corners (`make model` on
+a clean clone of 6d32ee5), against the specification's 10%.
