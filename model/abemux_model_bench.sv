@@ -1,17 +1,17 @@
 // Drives the real-number model with path A selected and records its outputs, for the model's bandwidth and
-// SFDR. After power-up at rest, path A's pair gets either a differential tone or a differential step at
-// +start_ns, and the outputs are written from +record_ns on, every +sample_ps, for +length_ns.
+// SFDR. After power-up at rest around +centre volts, path A's pair gets either a differential tone or a
+// differential step at +start_ns, and the outputs are written from +record_ns on, every +sample_ps, for +length_ns.
 `timescale 1ns / 1fs
 
 module abemux_model_bench;
 
     parameter real STEP_NS = 0.002;
 
-    localparam real CENTRE = 0.45;
     localparam real PERIOD = 10.0;
     localparam real PI = 3.141592653589793;
 
-    real  inp_a = CENTRE, inn_a = CENTRE, inp_b = CENTRE, inn_b = CENTRE;
+    real  centre = 0.45;
+    real  inp_a = 0.45, inn_a = 0.45, inp_b = 0.45, inn_b = 0.45;
     real  vdd = 1.2, avdd = 3.3, ibias = 20.0e-6, vss = 0.0;
     real  outp, outn;
     logic clk = 1'b0;
@@ -49,8 +49,10 @@ module abemux_model_bench;
     initial begin
         #(STEP_NS / 2);
         forever begin
-            inp_a = CENTRE + drive($realtime + STEP_NS / 2);
-            inn_a = CENTRE - drive($realtime + STEP_NS / 2);
+            inp_a = centre + drive($realtime + STEP_NS / 2);
+            inn_a = centre - drive($realtime + STEP_NS / 2);
+            inp_b = centre;
+            inn_b = centre;
             #(STEP_NS);
         end
     end
@@ -70,7 +72,9 @@ module abemux_model_bench;
         void'($value$plusargs("sample_ps=%f", sample_ps));
         void'($value$plusargs("vdd=%f", vdd));
         void'($value$plusargs("avdd=%f", avdd));
+        void'($value$plusargs("centre=%f", centre));
         if (mode != "tone" && mode != "step") $fatal(1, "abemux_model_bench: mode %s is neither tone nor step", mode);
+        if (centre < 0.2 || centre > 0.7) $fatal(1, "abemux_model_bench: the centre %f V is outside the input range", centre);
         if (sample_ps < 1.0e3 * STEP_NS || length_ns <= 0.0 || start_ns < 60.0)
             $fatal(1, "abemux_model_bench: the stimulus must start after power-up and the record be sampled no finer than the model");
 

@@ -19,26 +19,32 @@ PD_RELEASE = 105.1e-9
 
 
 def sfdr(table, picture):
-    """SFDR in dBc against frequency, one curve a corner, with the specification's 60 dBc at 100 MHz marked."""
+    """SFDR in dBc against frequency, one curve a corner and common mode, with the specification's 60 dBc at
+    100 MHz marked."""
     rows = sfdr_sweep.read_table(table)
     figure = Figure(figsize=(8, 5), dpi=100)
     axes = figure.subplots()
+    centres = sorted({row[1] for row in rows})
+    styles = dict(zip(centres, ("--", "-", ":", "-.")))
     for corner in dict.fromkeys(row[0] for row in rows):
-        points = sorted((row[1], row[2]) for row in rows if row[0] == corner and row[2] is not None)
-        if points:
-            axes.plot(*zip(*points), marker="o", label=corner)
-        failed = [row[1] for row in rows if row[0] == corner and row[2] is None]
-        if failed:
-            axes.plot(failed, [sfdr_sweep.SPEC_DBC - 5] * len(failed), "x", color="red", label=f"{corner}, failed")
+        for centre in centres:
+            chosen = [row for row in rows if row[0] == corner and row[1] == centre]
+            points = sorted((row[2], row[3]) for row in chosen if row[3] is not None)
+            if points:
+                axes.plot(*zip(*points), marker="o", markersize=3, linestyle=styles.get(centre, "-"),
+                          color=COLOURS.get(corner), label=f"{corner}, {centre:.2f} V")
+            failed = [row[2] for row in chosen if row[3] is None]
+            if failed:
+                axes.plot(failed, [sfdr_sweep.SPEC_DBC - 5] * len(failed), "x", color="red", label=f"{corner}, {centre:.2f} V, failed")
     axes.plot([sfdr_sweep.SPEC_MHZ], [sfdr_sweep.SPEC_DBC], marker="v", markersize=12, color="black", linestyle="none",
               label=f"specification: {sfdr_sweep.SPEC_DBC} dBc at {sfdr_sweep.SPEC_MHZ} MHz")
     axes.axhline(sfdr_sweep.SPEC_DBC, color="black", linewidth=0.8, linestyle=":")
     axes.set_xscale("log")
     axes.set_xlabel("Tone frequency (MHz)")
     axes.set_ylabel("SFDR (dBc)")
-    axes.set_title("Model SFDR, 0.8 Vpp differential")
+    axes.set_title("Model SFDR, 0.8 Vpp differential, around each common mode")
     axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=8)
+    axes.legend(fontsize=7, ncol=2)
     figure.tight_layout()
     figure.savefig(picture)
 

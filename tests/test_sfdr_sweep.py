@@ -69,27 +69,35 @@ def test_tone_without_a_coherent_record_fails():
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_worst_corner_in_either_order(order):
-    rows = [[("tt", 100.0, 78.0, ""), ("slow_hot", 100.0, 68.4, "")][index] for index in order]
-    rows.append(("tt", 10.0, 50.0, ""))
-    assert sfdr_sweep.worst_at(rows, 100) == (68.4, "slow_hot")
+    rows = [[("tt", 0.45, 100.0, 78.0, ""), ("slow_hot", 0.45, 100.0, 68.4, "")][index] for index in order]
+    rows.append(("tt", 0.45, 10.0, 50.0, ""))
+    assert sfdr_sweep.worst_at(rows, 100) == (68.4, "slow_hot", 0.45)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worst_common_mode_in_either_order(order):
+    rows = [[("fast_hot", 0.40, 100.0, 61.2, ""), ("fast_hot", 0.50, 100.0, 79.0, "")][index] for index in order]
+    rows.append(("fast_hot", 0.45, 100.0, 67.1, ""))
+    assert sfdr_sweep.worst_at(rows, 100) == (61.2, "fast_hot", 0.40)
 
 
 def test_failed_point_is_the_worst():
-    rows = [("tt", 100.0, 78.0, ""), ("slow_hot", 100.0, None, "the model's bench failed")]
-    assert sfdr_sweep.worst_at(rows, 100) == (None, "slow_hot")
+    rows = [("tt", 0.45, 100.0, 78.0, ""), ("slow_hot", 0.40, 100.0, None, "the model's bench failed")]
+    assert sfdr_sweep.worst_at(rows, 100) == (None, "slow_hot", 0.40)
 
 
 def test_table_keeps_failures(tmp_path):
-    rows = [("tt", 100, 78.04, ""), ("slow_hot", 100, None, "the model's bench failed: no, it did not")]
+    rows = [("tt", 0.45, 100, 78.04, ""), ("slow_hot", 0.4, 100, None, "the model's bench failed: no, it did not")]
     sfdr_sweep.write_table(tmp_path / "sweep.csv", rows, "generated for a test")
     assert (tmp_path / "sweep.csv").read_text().startswith("# generated for a test\n")
-    assert sfdr_sweep.read_table(tmp_path / "sweep.csv") == [("tt", 100.0, 78.04, ""), ("slow_hot", 100.0, None, rows[1][3])]
+    assert sfdr_sweep.read_table(tmp_path / "sweep.csv") == [("tt", 0.45, 100.0, 78.04, ""), ("slow_hot", 0.4, 100.0, None, rows[1][4])]
     text = sfdr_sweep.markdown(sfdr_sweep.read_table(tmp_path / "sweep.csv"), "generated for a test")
-    assert "failed at slow_hot" in text
-    assert "| 100 | 78.0 | failed |" in text
+    assert "failed at slow_hot around 0.40 V" in text
+    assert "| 100 | 78.0 |  |" in text
+    assert "| 100 |  | failed |" in text
 
 
-@pytest.mark.parametrize("case", ["sfdr_sweep_garbled.csv", "no_such_sweep.csv", "garbled_table.txt"])
+@pytest.mark.parametrize("case", ["sfdr_sweep_garbled.csv", "sfdr_sweep_old_columns.csv", "no_such_sweep.csv", "garbled_table.txt"])
 def test_garbled_or_missing_table_fails(case):
     with pytest.raises(WaveError):
         sfdr_sweep.read_table(ROOT / "tests/cases" / case)
@@ -106,11 +114,13 @@ def test_plot(tmp_path):
 def test_failed_point_stays_in_the_table(tmp_path, capsys):
     table = tmp_path / "sweep.csv"
     code = sfdr_sweep.main([str(ROOT / "tests/cases/model_linear.txt"), str(ROOT / "tests/cases/model_parameters_garbled.txt"),
-                            "--frequencies", "1000", "--out", str(tmp_path), "--table", str(table), "--revision", "test", "-j", "2"])
+                            "--frequencies", "1000", "--common-modes", "0.4", "0.5", "--out", str(tmp_path), "--table", str(table),
+                            "--revision", "test", "-j", "2"])
     assert code != 0
     rows = sfdr_sweep.read_table(table)
-    assert [(row[0], row[1]) for row in rows] == [("model_linear", 1000.0), ("model_parameters_garbled", 1000.0)]
-    assert rows[0][2] > 100 and rows[1][2] is None and "model's bench failed" in rows[1][3]
+    assert [(row[0], row[1], row[2]) for row in rows] == [("model_linear", 0.4, 1000.0), ("model_linear", 0.5, 1000.0),
+                                                          ("model_parameters_garbled", 0.4, 1000.0), ("model_parameters_garbled", 0.5, 1000.0)]
+    assert rows[0][3] > 100 and rows[1][3] > 100 and rows[2][3] is None and "model's bench failed" in rows[2][4]
     assert (tmp_path / "sfdr_sweep.md").is_file()
     assert "error:" in capsys.readouterr().out
 
@@ -118,3 +128,8 @@ def test_failed_point_stays_in_the_table(tmp_path, capsys):
 def test_missing_parameter_file_fails(tmp_path):
     assert sfdr_sweep.main([str(ROOT / "tests/cases/no_such_parameters.txt"), "--out", str(tmp_path),
                             "--table", str(tmp_path / "sweep.csv"), "--revision", "test"]) != 0
+
+
+def test_centre_outside_the_input_range_fails(tmp_path):
+    rows = sfdr_sweep.sweep([ROOT / "tests/cases/model_linear.txt"], tmp_path, 1, (100,), (0.1,))
+    assert rows[0][3] is None and "outside the input range" in rows[0][4]
