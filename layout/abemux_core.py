@@ -500,7 +500,9 @@ class Row:
                 slots.append(draw_slot(canvas, named, down, self.wide, {rename(net) for net in ride}))
         p_a, p_b, n_a, n_b = slots
         widths = [max(p_a[1], p_b[1]), max(n_a[1], n_b[1])]
-        order = [(p_a, widths[0], False), (n_a, widths[1], False), (n_b, widths[1], True), (p_b, widths[0], True)]
+        # Each cell keeps its two halves side by side, so that no strap of one cell passes under the other's
+        # plates, and the p and n cells are drawn alike
+        order = [(p_a, widths[0], False), (p_b, widths[0], True), (n_a, widths[1], False), (n_b, widths[1], True)]
         bottom = min(min(b[2] for b in s[0].boxes) for s in slots) - RING_MARGIN - RING
         top = max(max(b[4] for b in s[0].boxes) for s in slots) + RING_MARGIN + RING
         for number, (placed, _) in enumerate(slots):
@@ -531,7 +533,7 @@ class Row:
         Each cell's gate and replica nets come first. They ride on Metal4 over a Metal3 plate of the node
         their switch's source sits on (the input for the first switch, the midpoint for the second), so
         what they see below and beside them moves with them, and the plates carry those nodes across the
-        row. A vss shield on Metal3 and Metal4 follows each plate and keeps an input off the midpoints.
+        cell. A vss shield on Metal3 and Metal4 follows each plate and keeps an input off the midpoints.
         The nets inside one half follow and share levels where they do not overlap. Then come the row's
         own ports and the nets shared by both rows.
         """
@@ -541,7 +543,7 @@ class Row:
                 low, high = spans.get(net, (x, x))
                 spans[net] = (min(low, x), max(high, x))
         # A net that joins the two halves of a cell is drawn as long as the longest of its kind, so the
-        # p and n cells see the same wire although the n halves sit closer together
+        # p and n cells see the same wire wherever their halves sit
         joining = [net for net, (low, high) in spans.items()
                    if net not in {*inputs, *row_ports, *self.shared} and any(low < edge < high for edge in self.edges)]
         longest = {}
@@ -551,9 +553,11 @@ class Row:
         for net in joining:
             centre, half = sum(spans[net]) / 2, longest[net.split(".")[-1]] / 2
             spans[net] = (max(0.0, centre - half), min(self.width, centre + half))
+        # Each input runs out to the nearer edge of the row, where its pin is
         for net in inputs:
             if net in spans:
-                spans[net] = (0.0, self.width)
+                low, high = spans[net]
+                spans[net] = (0.0, high) if low < self.width - high else (low, self.width)
         grouped = {self.rename[name](net) for name in self.names for net in (*ride, *ride.values())}
         local = sorted((net for net in spans if net not in {*inputs, *row_ports, *self.shared, *joining, *grouped}),
                        key=lambda net: spans[net][0])
@@ -568,11 +572,21 @@ class Row:
 
         # Plates and the tracks riding on them, cell by cell, next to the devices so that the riders' straps
         # stay short. Each plate carries a Metal4 guard of its own net on either side of its riders, because
-        # a plate alone leaves most of a Metal4 edge's fringe on the substrate.
-        self.tracks, self.plates, self.guards, self.shields, self.upper, y = {}, [], [], [], set(), self.ring_top + 1.0
+        # a plate alone leaves most of a Metal4 edge's fringe on the substrate. Cells that lie apart along the
+        # row share levels, and a cell that overlaps another goes further out.
+        self.tracks, self.plates, self.guards, self.shields, self.upper = {}, [], [], [], set()
         rank = lambda net: signal_order.index(net) if net in signal_order else len(signal_order)
+        base, bands = self.ring_top + 1.0, []
         for name in self.names:
             rename = self.rename[name]
+            own = [rename(net) for net in (*ride, *ride.values()) if rename(net) in spans]
+            own += [net for net in joining if net.startswith(name + ".")]
+            reach = (min(spans[net][0] for net in own) - 1.0, max(spans[net][1] for net in own) + 1.0)
+            start = base
+            for low, high, y0, y1 in bands:
+                if low - 2.0 < reach[1] and reach[0] < high + 2.0:
+                    start = max(start, y1)
+            y = start
             for plate in dict.fromkeys(ride.values()):
                 riders = sorted((net for net in ride if ride[net] == plate), key=rank)
                 low, high = spans[rename(plate)]
@@ -587,13 +601,15 @@ class Row:
                 self.guards.append((rename(plate), y, low - 0.5, high + 0.5))
                 y += GUARD_OFFSET
                 self.plates.append((rename(plate), bottom, y, low - 0.5, high + 0.5, name))
-                self.shields.append(y + SHIELD_SPACE + SHIELD / 2)
+                self.shields.append((y + SHIELD_SPACE + SHIELD / 2, *reach))
                 y += 2 * SHIELD_SPACE + SHIELD
             for net in sorted((n for n in joining if n.startswith(name + ".") and n not in self.tracks), key=lambda n: rank(n.split(".")[-1])):
                 width = WIDE_TRACK if net in self.wide else SIGNAL_TRACK
                 self.tracks[net] = (y + width / 2, width, spans[net][0] - 0.5, spans[net][1] + 0.5)
                 self.upper.add(net)
                 y += width + TRACK_SPACE
+            bands.append((*reach, start, y))
+        y = max([base] + [band[3] for band in bands])
 
         for level in levels:
             width = max(TRACK_WIDTH.get(net, SIGNAL_TRACK) for net in level)
@@ -679,7 +695,7 @@ def draw_core(core_path, switch_path):
             if net not in {plate[0] for plate in row.plates}:
                 drawn("metal4" if net in row.upper else "metal3", low, place(y - width / 2), high, place(y + width / 2))
             if net in ports and (net not in shared or number == 0):
-                label(net, low + 0.3, place(y))
+                label(net, high - 0.3 if high >= row.width and low > 0.0 else low + 0.3, place(y))
         for net, bottom, plate_top, low, high, _ in row.plates:
             plate = region(low, place(bottom), high, place(plate_top))
             for x, y in (point for points in holes.values() for point in points):
@@ -695,9 +711,11 @@ def draw_core(core_path, switch_path):
                     y = (row.ring_top + first) / 2
                     drawn("via1", x - VIA / 2, place(y) - VIA / 2, x + VIA / 2, place(y) + VIA / 2)
         # Shields, opened where the straps of an outer cell's riders pass under them
-        vias = [x for net, x, _, _ in row.straps if net == shield]
-        for y in row.shields:
-            line = region(0.0, place(y - SHIELD / 2), row.width, place(y + SHIELD / 2))
+        for y, left, right in dict.fromkeys(row.shields):
+            line = region(left, place(y - SHIELD / 2), right, place(y + SHIELD / 2))
+            vias = [x for strap_net, x, _, _ in row.straps if strap_net == shield and left + 0.5 < x < right - 0.5]
+            if not vias:
+                raise ValueError(f"no {shield} strap reaches the shield at {y:.2f} um")
             for x, rider_y in (point for points in holes.values() for point in points):
                 if rider_y > y and all(abs(x - other) > 1.2 for other in vias):
                     line -= region(x - 0.5, place(y - SHIELD), x + 0.5, place(y + SHIELD))
