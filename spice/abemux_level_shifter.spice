@@ -67,10 +67,10 @@ XMPCL1 x_off_l g_off off_l off_l sg13_hv_pmos w=24u l=0.4u ng=4 ; clamps off_l
 XMPCL2 x_on_l g_on on_l on_l sg13_hv_pmos w=24u l=0.4u ng=4 ; clamps on_l, matches XMPCL1
 
 * Outputs
-XMPO1 off_h on_l avdd avdd sg13_hv_pmos w=8u l=0.4u ng=2 ; 190 fF load within 1 ns at slow_cold
-XMPO2 on_h off_l avdd avdd sg13_hv_pmos w=8u l=0.4u ng=2 ; 190 fF load within 1 ns at slow_cold
-XMNO1 x_off vdd s_off vss sg13_hv_nmos w=40u l=0.45u ng=8 ; 190 fF load within 1 ns at slow_cold
-XMNO2 x_on vdd s_on vss sg13_hv_nmos w=40u l=0.45u ng=8 ; 190 fF load within 1 ns at slow_cold
+XMPO1 off_h on_l avdd avdd sg13_hv_pmos w=8u l=0.4u ng=2 ; raises four stack enables and their wire in 2.1 ns at slow_cold
+XMPO2 on_h off_l avdd avdd sg13_hv_pmos w=8u l=0.4u ng=2 ; matches XMPO1
+XMNO1 x_off vdd s_off vss sg13_hv_nmos w=40u l=0.45u ng=8 ; lowers four stack enables and their wire in 4.3 ns at slow_cold
+XMNO2 x_on vdd s_on vss sg13_hv_nmos w=40u l=0.45u ng=8 ; matches XMNO1
 * While an output pull-down fights its pull-up, until the latch has flipped, these
 * resistors keep the cascode's source some 0.1 V up from vss.
 XRO1 in_n s_off vss rppd w=2u l=4u b=0 ; 550 ohm
@@ -93,8 +93,8 @@ XMKO2 on_h off_h vdd vss sg13_hv_nmos w=0.3u l=4u ng=1 ; matches XMKL1
 * avdd devices above it see less than 3.3 V, and stay off once the node is near vdd.
 XMFL1 avdd vdd off_l vss sg13_hv_nmos w=0.3u l=0.45u ng=1 ; floor only, off at rest
 XMFL2 avdd vdd on_l vss sg13_hv_nmos w=0.3u l=0.45u ng=1 ; floor only, off at rest
-XMFO1 avdd vdd off_h vss sg13_hv_nmos w=1u l=0.45u ng=1 ; lifts 190 fF within 0.2 us
-XMFO2 avdd vdd on_h vss sg13_hv_nmos w=1u l=0.45u ng=1 ; lifts 190 fF within 0.2 us
+XMFO1 avdd vdd off_h vss sg13_hv_nmos w=1u l=0.45u ng=1 ; floor only, lifts its load while the supplies ramp
+XMFO2 avdd vdd on_h vss sg13_hv_nmos w=1u l=0.45u ng=1 ; matches XMFO1
 
 * Rest state while vdd is low
 * With vdd at 0 V no branch pulls down, so this always-on pull-up (3 uA with vdd
