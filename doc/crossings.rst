@@ -62,7 +62,11 @@ Results
 The run below is ``make crossings JOBS=8`` on a clean clone of revision ca115c9, 21 minutes. Every bench passed at
 every crossing: tswitch_dc, tracking, bias_settle, stack_stress, level_shifter, supply_ramp, gate_driver,
 power_gate and sequencer (0 of 90 runs failed or missed a row). The tracking bench drives path A differentially
-and prints the worse of its p and n cells. The rows these benches carry read as follows.
+and prints the worse of its p and n cells. The shifter's column is from a later run of its bench alone,
+``python3 scripts/crossings.py --bench level_shifter -j 2`` on revision e41719f, where the bench loads the
+shifters as the macro does: a path's shifter drives the four stack enables of its two cells (50 by 0.45 um
+sg13_hv gates) and 142 fF of wire from off_h, and the bias shifter drives the bias's pin switch and clamps from
+on_h. It passed at every crossing. The rows these benches carry read as follows.
 
 .. list-table::
    :header-rows: 1
@@ -86,7 +90,7 @@ and prints the worse of its p and n cells. The rows these benches carry read as 
      - 0.197
      - 99.87
    * - fast_hot_low
-     - 2.584
+     - 2.573
      - 2.50
      - 7.18
      - 4.06
@@ -95,7 +99,7 @@ and prints the worse of its p and n cells. The rows these benches carry read as 
      - 0.198
      - 99.65
    * - sf_cold
-     - 3.270
+     - 3.272
      - 3.10
      - 6.78
      - 3.53
@@ -104,7 +108,7 @@ and prints the worse of its p and n cells. The rows these benches carry read as 
      - 0.198
      - 99.89
    * - fs_cold
-     - 3.213
+     - 3.214
      - 3.10
      - 6.96
      - 3.50
@@ -113,7 +117,7 @@ and prints the worse of its p and n cells. The rows these benches carry read as 
      - 0.197
      - 99.60
    * - sf_hot
-     - 3.223
+     - 3.230
      - 3.10
      - 6.86
      - 3.69
@@ -122,7 +126,7 @@ and prints the worse of its p and n cells. The rows these benches carry read as 
      - 0.197
      - 99.82
    * - fs_hot
-     - 3.165
+     - 3.170
      - 3.10
      - 7.06
      - 3.66
@@ -131,7 +135,7 @@ and prints the worse of its p and n cells. The rows these benches carry read as 
      - 0.197
      - 99.70
    * - low_vdd_high_avdd
-     - 3.297
+     - 3.298
      - 3.10
      - 6.71
      - 3.36
@@ -158,7 +162,7 @@ and prints the worse of its p and n cells. The rows these benches carry read as 
      - 0.197
      - 99.24
    * - ff_slow_passives
-     - 3.090
+     - 3.130
      - 3.10
      - 6.95
      - 3.67
@@ -167,8 +171,10 @@ and prints the worse of its p and n cells. The rows these benches carry read as 
      - 0.197
      - 99.85
 
-The tightest figure is the shifter's cascode at low_vdd_high_avdd, 3.297 V against the 3.3 V stress rule.
-Before the shifter was mended it read 3.31 to 3.38 V at ss, sf and fs with vdd 1.08 V and avdd 3.6 V at -40 C
-(design notes). The gate driver's discharge waits 2.9 to 5.1 ns after src_en falls. The shunt waits 9.8 to
-18.7 ns, since it now follows a copy of the gate discharge, which is slowest at ss and -40 C. The bias line vbn
-settles in 36 to 57 ns and vbp in 21 to 25 ns.
+The tightest figure is the output cascode of a path's shifter at low_vdd_high_avdd, 3.298 V against the 3.3 V
+stress rule. The latch cascode, which the load does not reach, read 3.297 V there in a run of the same bench that
+printed each pair of nodes, and with the earlier 190 fF load the bench read 3.297 V. Before the shifter was mended
+it read 3.31 to 3.38 V at ss, sf and fs with vdd 1.08 V and avdd 3.6 V at -40 C (design notes). The gate driver's
+discharge waits 2.9 to 5.1 ns after src_en falls. The shunt waits 9.8 to 18.7 ns, since it now follows a copy of
+the gate discharge, which is slowest at ss and -40 C. The bias line vbn settles in 36 to 57 ns and vbp in 21 to
+25 ns.

@@ -331,3 +331,76 @@ The first CI run with the model bench, the logic bench, the flow and their fault
 eight cores, and the 32 SFDR samples took the largest share. The SFDR bench now takes a 20 ps step instead of
 10 ps. Over the 16 samples at tt and fast_hot that gave the figures of the CI run on 6469f51 within 0.004 dB, and
 one tt sample ran in 82 s instead of 129 s, the two run side by side.
+
+Cells side by side in each row
+------------------------------
+
+Each row held its cells p n n p, so the n cell's halves sat between the p cell's, and the p cell's input and
+midpoint plates ran the length of the row under the n cell's riders. Every strap from an n gate or replica up to
+its rider crossed both p plates, and with path A driven differentially, as in use, that coupling works against
+the n gate. gate_tracking_dynamic read 9.25 to 9.91% on the n cell and 7.30 to 7.79% on the p cell in the CI run
+on b731775. Each row now holds the halves of a cell side by side, p p n n, so each cell's plates, riders and
+shields lie over its own devices, and the two cells share their track levels. No strap of one cell crosses the
+other's plates, the p and n cells are drawn alike, and each input leaves its row at the nearer end, inp on the
+left and inn on the right. The plates are half as long, and the core is 573 x 142 um (81,363 um2) instead of
+573 x 163 um. This first redrawing met the row. The figures below are from `signoff sim` runs of single benches on
+revision 61356fd, tracking at each corner with the worse of the p and n cells first.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - Gate tracking against its 1 MHz transfer, n and p cell, %
+     - 6.60, 6.51
+     - 6.51, 6.42
+     - 6.97, 6.88
+     - 6.91, 6.82
+   * - Gate tracking against the input, %
+     - 6.05
+     - 5.60
+     - 5.74
+     - 6.62
+   * - Bandwidth, MHz
+     -
+     -
+     - 1122
+     - 1084
+   * - Isolation at 500 MHz, dB
+     - 76.0
+     - 75.7
+     - 73.2
+     - 74.3
+   * - Isolation with one unselected side driven, dB
+     - 71.6
+     - 71.1
+     - 69.1
+     - 70.1
+   * - Core coupling, largest, fF
+     - 1.18
+     - 1.25
+     - 1.34
+     - 1.23
+
+Before, the same benches read 952 and 981 MHz of bandwidth at fast_hot and slow_hot, 75.5 to 78.4 dB of isolation
+and 68.2 to 70.5 dB with one side driven (CI run on 6d32ee5). The sfdr bench without mismatch reads 68.4 dBc at
+fast_hot (`--samples 0`, revision 61356fd). The three planted faults that redraw the core still draw it at
+573.4 x 141.9 um, it extracts in 3 to 10 s, and LVS refuses the replica strapped to the cell input. With the
+replica source on vss the tracking bench reads 82.4% against the input at tt and 81.2% at fast_hot (revision
+e41719f).
+
+Level shifter bench load
+------------------------
+
+The shifter's block bench loaded each output with 190 fF, while a path's shifter drives the four stack enables of
+its two cells, 50 by 0.45 um sg13_hv gates, from off_h, and the bias shifter drives the bias's pin switch and two
+clamps from en_h. The bench now holds one shifter of each kind with those devices as kit devices, 142 fF of wire
+on a path's off_h (112 fF of src_off_a in the drawn core's extraction and 30 fF to the shifter) and 20 fF on en_h.
+At tt off_h now falls in 3.1 ns and rises in 1.5 ns (revision e41719f), against 1.9 and 1.0 ns with the old load
+(revision 83cc7c4), and at slow_cold in 4.3 and 2.1 ns. The worst sg13_hv stress over the ten crossings is 3.298 V
+at low_vdd_high_avdd, against 3.297 V with the old load, so the shifter is unchanged
+(`python3 scripts/crossings.py --bench level_shifter -j 2` on revision e41719f). The margin of 2 mV there is set
+by the output and latch cascodes, and the load does not move the latch cascode.
