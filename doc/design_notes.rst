@@ -390,7 +390,8 @@ and 68.2 to 70.5 dB with one side driven (CI run on 6d32ee5). The sfdr bench wit
 fast_hot (`--samples 0`, revision 61356fd). The three planted faults that redraw the core still draw it at
 573.4 x 141.9 um, it extracts in 3 to 10 s, and LVS refuses the replica strapped to the cell input. With the
 replica source on vss the tracking bench reads 82.4% against the input at tt and 81.2% at fast_hot (revision
-e41719f).
+e41719f). The macro bench at tt and fast_hot found no failed checkpoint, with 3.19 and 3.28 V on sg13_hv devices,
+1.42 and 1.48 V on sg13_lv devices and 0.093 and 0.111 mA out of a deselected sensor (revision 1f17227).
 
 Level shifter bench load
 ------------------------
