@@ -500,17 +500,18 @@ class Row:
                 slots.append(draw_slot(canvas, named, down, self.wide, {rename(net) for net in ride}))
         p_a, p_b, n_a, n_b = slots
         widths = [max(p_a[1], p_b[1]), max(n_a[1], n_b[1])]
-        # Each cell keeps its two halves side by side, so that no strap of one cell passes under the other's
-        # plates, and the p and n cells are drawn alike
-        order = [(p_a, widths[0], False), (p_b, widths[0], True), (n_a, widths[1], False), (n_b, widths[1], True)]
+        # The n cell's halves sit between the p cell's, so that each path's two sides share one centroid
+        order = [(p_a, widths[0], False, 0), (n_a, widths[1], False, 1), (n_b, widths[1], True, 1), (p_b, widths[0], True, 0)]
         bottom = min(min(b[2] for b in s[0].boxes) for s in slots) - RING_MARGIN - RING
         top = max(max(b[4] for b in s[0].boxes) for s in slots) + RING_MARGIN + RING
         for number, (placed, _) in enumerate(slots):
             rename = net_namer(*cells[number // 2])
             draw_floors(placed, {rename(net): rename(plate) for net, plate in ride.items()}, top - RING - FLOOR_GAP)
-        x = 0.0
-        for (placed, _), width, mirrored in order:
+        x, self.parts = 0.0, {}
+        for (placed, _), width, mirrored, cell in order:
             draw_ring(placed, 0, bottom, width, top)
+            low, high = self.parts.get(cells[cell][0], (x, x + width))
+            self.parts[cells[cell][0]] = (min(low, x), max(high, x + width))
             flip = (lambda u, w=width, o=x: o + w - u) if mirrored else (lambda u, o=x: o + u)
             for layer, x0, y0, x1, y1 in placed.boxes:
                 self.boxes.append((layer, min(flip(x0), flip(x1)), y0, max(flip(x0), flip(x1)), y1))
@@ -534,16 +535,18 @@ class Row:
         their switch's source sits on (the input for the first switch, the midpoint for the second), so
         what they see below and beside them moves with them, and the plates carry those nodes across the
         cell. A vss shield on Metal3 and Metal4 follows each plate and keeps an input off the midpoints.
-        The nets inside one half follow and share levels where they do not overlap. Then come the row's
-        own ports and the nets shared by both rows.
+        The nets inside one half of the cell follow and share levels where they do not overlap. Then come
+        the row's own ports and the nets shared by both rows.
         """
         spans = {}
         for net, x, _, _ in self.straps:
             if net not in outputs:
                 low, high = spans.get(net, (x, x))
                 spans[net] = (min(low, x), max(high, x))
-        # A net that joins the two halves of a cell is drawn as long as the longest of its kind, so the
-        # p and n cells see the same wire wherever their halves sit
+        owner = lambda net: next(name for name in self.names if net.startswith(name + ".") or net == self.rename[name]("in"))
+        # A net that joins the two halves of a cell is drawn as long as the longest of its kind, so the p and
+        # n cells see the same wire, but never beyond its own cell's part of the row, where the other cell's
+        # straps rise
         joining = [net for net, (low, high) in spans.items()
                    if net not in {*inputs, *row_ports, *self.shared} and any(low < edge < high for edge in self.edges)]
         longest = {}
@@ -552,44 +555,53 @@ class Row:
             longest[kind] = max(longest.get(kind, 0.0), spans[net][1] - spans[net][0])
         for net in joining:
             centre, half = sum(spans[net]) / 2, longest[net.split(".")[-1]] / 2
-            spans[net] = (max(0.0, centre - half), min(self.width, centre + half))
-        # Each input runs out to the nearer edge of the row, where its pin is
+            part = self.parts[owner(net)]
+            spans[net] = (max(part[0], centre - half), min(part[1], centre + half))
+
+        # Each input runs out to the nearer edge of the row, where its pin is. An input whose way there
+        # passes another cell's part stays over its own cell and leaves on a Metal2 riser to a track
+        # outside every other level, so that it never runs under the other cell's gate straps.
+        self.exits = {}
         for net in inputs:
             if net in spans:
                 low, high = spans[net]
-                spans[net] = (0.0, high) if low < self.width - high else (low, self.width)
+                left = low < self.width - high
+                way = (0.0, low) if left else (high, self.width)
+                others = [self.parts[name] for name in self.names if name != owner(net)]
+                if all(part[1] <= way[0] or part[0] >= way[1] for part in others):
+                    spans[net] = (0.0, high) if left else (low, self.width)
+                else:
+                    self.exits[net] = (low, 0.0) if left else (high, self.width)
         grouped = {self.rename[name](net) for name in self.names for net in (*ride, *ride.values())}
         local = sorted((net for net in spans if net not in {*inputs, *row_ports, *self.shared, *joining, *grouped}),
                        key=lambda net: spans[net][0])
-        levels = []
-        for net in local:
-            for level in levels:
-                if all(spans[other][1] + 2.0 < spans[net][0] for other in level):
-                    level.append(net)
-                    break
-            else:
-                levels.append([net])
 
         # Plates and the tracks riding on them, cell by cell, next to the devices so that the riders' straps
         # stay short. Each plate carries a Metal4 guard of its own net on either side of its riders, because
         # a plate alone leaves most of a Metal4 edge's fringe on the substrate. Cells that lie apart along the
-        # row share levels, and a cell that overlaps another goes further out.
+        # row share levels. A cell whose part lies inside another's takes the levels nearest the devices, so
+        # that its straps end below the outer cell's plates, and a vss shield closes its levels off.
         self.tracks, self.plates, self.guards, self.shields, self.upper = {}, [], [], [], set()
         rank = lambda net: signal_order.index(net) if net in signal_order else len(signal_order)
-        base, bands = self.ring_top + 1.0, []
+        base, bands, reaches = self.ring_top + 1.0, [], {}
         for name in self.names:
             rename = self.rename[name]
             own = [rename(net) for net in (*ride, *ride.values()) if rename(net) in spans]
             own += [net for net in joining if net.startswith(name + ".")]
-            reach = (min(spans[net][0] for net in own) - 1.0, max(spans[net][1] for net in own) + 1.0)
+            reaches[name] = (min(spans[net][0] for net in own) - 1.0, max(spans[net][1] for net in own) + 1.0)
+        for name in sorted(self.names, key=lambda name: reaches[name][1] - reaches[name][0]):
+            rename, reach = self.rename[name], reaches[name]
             start = base
             for low, high, y0, y1 in bands:
                 if low - 2.0 < reach[1] and reach[0] < high + 2.0:
                     start = max(start, y1)
-            y = start
+                    self.shields.append((y1 + SHIELD / 2, low, high))
+            y = start + SHIELD + SHIELD_SPACE if start > base else start
             for plate in dict.fromkeys(ride.values()):
                 riders = sorted((net for net in ride if ride[net] == plate), key=rank)
-                low, high = spans[rename(plate)]
+                # A plate reaches as far as its riders, so no rider runs on over the bare substrate
+                low = min(spans[net][0] for net in (rename(plate), *map(rename, riders)))
+                high = max(spans[net][1] for net in (rename(plate), *map(rename, riders)))
                 bottom, y = y, y + GUARD_OFFSET
                 self.tracks[rename(plate)] = (y, GATE_TRACK, low, high)
                 self.guards.append((rename(plate), y, low - 0.5, high + 0.5))
@@ -608,20 +620,33 @@ class Row:
                 self.tracks[net] = (y + width / 2, width, spans[net][0] - 0.5, spans[net][1] + 0.5)
                 self.upper.add(net)
                 y += width + TRACK_SPACE
+            levels = []
+            for net in (net for net in local if net.startswith(name + ".")):
+                for level in levels:
+                    if all(spans[other][1] + 2.0 < spans[net][0] for other in level):
+                        level.append(net)
+                        break
+                else:
+                    levels.append([net])
+            for level in levels:
+                width = max(TRACK_WIDTH.get(net, SIGNAL_TRACK) for net in level)
+                for net in level:
+                    low, high = spans[net]
+                    self.tracks[net] = (y + width / 2, width, low - 0.5, high + 0.5)
+                y += width + TRACK_SPACE
             bands.append((*reach, start, y))
         y = max([base] + [band[3] for band in bands])
-
-        for level in levels:
-            width = max(TRACK_WIDTH.get(net, SIGNAL_TRACK) for net in level)
-            for net in level:
-                low, high = spans[net]
-                self.tracks[net] = (y + width / 2, width, low - 0.5, high + 0.5)
-            y += width + TRACK_SPACE
+        stray = [net for net in local if net not in self.tracks]
+        if stray:
+            raise ValueError(f"nets of no cell: {', '.join(stray)}")
 
         for net in [*sorted(n for n in spans if n in row_ports), *sorted(n for n in spans if n in self.shared)]:
             width = TRACK_WIDTH.get(net, SIGNAL_TRACK)
             self.tracks[net] = (y + width / 2, width, -0.5, self.width + 0.5)
             y += width + TRACK_SPACE
+        for net, (x, edge) in sorted(self.exits.items()):
+            self.exits[net] = (x, self.tracks[net][0], y + SIGNAL_TRACK / 2, edge)
+            y += SIGNAL_TRACK + TRACK_SPACE
         self.top = y - TRACK_SPACE
 
 
@@ -694,7 +719,7 @@ def draw_core(core_path, switch_path):
                 drawn("via3", risers[net] - VIA / 2, place(y) - VIA / 2, risers[net] + VIA / 2, place(y) + VIA / 2)
             if net not in {plate[0] for plate in row.plates}:
                 drawn("metal4" if net in row.upper else "metal3", low, place(y - width / 2), high, place(y + width / 2))
-            if net in ports and (net not in shared or number == 0):
+            if net in ports and net not in row.exits and (net not in shared or number == 0):
                 label(net, high - 0.3 if high >= row.width and low > 0.0 else low + 0.3, place(y))
         for net, bottom, plate_top, low, high, _ in row.plates:
             plate = region(low, place(bottom), high, place(plate_top))
@@ -723,6 +748,13 @@ def draw_core(core_path, switch_path):
                 top.shapes(canvas.index[layer]).insert(line)
             for x in vias:
                 via_up(x, place(y), True)
+        # Inputs that leave over the other cell, on Metal2 under its plates
+        for net, (x, plate_y, y, edge) in row.exits.items():
+            drawn("metal2", x - STRAP / 2, place(plate_y), x + STRAP / 2, place(y + 0.145))
+            via_up(x, place(y), False)
+            outward = 1 if edge > x else -1
+            drawn("metal3", x - 0.4 * outward, place(y - SIGNAL_TRACK / 2), edge + 0.5 * outward, place(y + SIGNAL_TRACK / 2))
+            label(net, edge - 0.3 * outward, place(y))
         for net, y, low, high in row.guards:
             drawn("metal4", low, place(y) - GATE_TRACK / 2, high, place(y) + GATE_TRACK / 2)
             vias = [x for strap_net, x, _, _ in row.straps if strap_net == net]
