@@ -339,12 +339,15 @@ Each row held its cells p n n p, so the n cell's halves sat between the p cell's
 midpoint plates ran the length of the row under the n cell's riders. Every strap from an n gate or replica up to
 its rider crossed both p plates, and with path A driven differentially, as in use, that coupling works against
 the n gate. gate_tracking_dynamic read 9.25 to 9.91% on the n cell and 7.30 to 7.79% on the p cell in the CI run
-on b731775. Each row now holds the halves of a cell side by side, p p n n, so each cell's plates, riders and
-shields lie over its own devices, and the two cells share their track levels. No strap of one cell crosses the
-other's plates, the p and n cells are drawn alike, and each input leaves its row at the nearer end, inp on the
-left and inn on the right. The plates are half as long, and the core is 573 x 142 um (81,363 um2) instead of
-573 x 163 um. This first redrawing met the row. The figures below are from `signoff sim` runs of single benches on
-revision 61356fd, tracking at each corner with the worse of the p and n cells first.
+on b731775.
+
+The first redrawing placed the halves of each cell side by side, p p n n, so each cell's plates, riders and
+shields lay over its own devices and the two cells shared their track levels. No strap of one cell crossed the
+other's plates, and each input left its row at the nearer end. The plates were half as long, and the core was
+573 x 142 um (81,363 um2) instead of 573 x 163 um. This drawing met the row, but the two sides of a path no
+longer shared a centroid, which the specification asks of the layout, so it was dropped. The entry on the inner
+cell's tracks has the drawing that replaced it. The figures below are from `signoff sim` runs of single benches on revision
+61356fd, tracking at each corner with the worse of the p and n cells first.
 
 .. list-table::
    :header-rows: 1
@@ -386,10 +389,10 @@ revision 61356fd, tracking at each corner with the worse of the p and n cells fi
      - 1.23
 
 Before, the same benches read 952 and 981 MHz of bandwidth at fast_hot and slow_hot, 75.5 to 78.4 dB of isolation
-and 68.2 to 70.5 dB with one side driven (CI run on 6d32ee5). The sfdr bench without mismatch reads 68.4 dBc at
-fast_hot (`--samples 0`, revision 61356fd). The three planted faults that redraw the core still draw it at
-573.4 x 141.9 um, it extracts in 3 to 10 s, and LVS refuses the replica strapped to the cell input. With the
-replica source on vss the tracking bench reads 82.4% against the input at tt and 81.2% at fast_hot (revision
+and 68.2 to 70.5 dB with one side driven (CI run on 6d32ee5). The sfdr bench without mismatch read 68.4 dBc at
+fast_hot (`--samples 0`, revision 61356fd). The three planted faults that redraw the core drew it at
+573.4 x 141.9 um, it extracted in 3 to 10 s, and LVS refused the replica strapped to the cell input. With the
+replica source on vss the tracking bench read 82.4% against the input at tt and 81.2% at fast_hot (revision
 e41719f). The macro bench at tt and fast_hot found no failed checkpoint, with 3.19 and 3.28 V on sg13_hv devices,
 1.42 and 1.48 V on sg13_lv devices and 0.093 and 0.111 mA out of a deselected sensor (revision 1f17227).
 
@@ -405,3 +408,76 @@ At tt off_h now falls in 3.1 ns and rises in 1.5 ns (revision e41719f), against 
 at low_vdd_high_avdd, against 3.297 V with the old load, so the shifter is unchanged
 (`python3 scripts/crossings.py --bench level_shifter -j 2` on revision e41719f). The margin of 2 mV there is set
 by the output and latch cascodes, and the load does not move the latch cascode.
+
+Inner cell's tracks nearest the devices
+---------------------------------------
+
+Each row again holds its cells p n n p, so each path's two sides share one centroid. The n cell, whose halves sit
+together in the middle, now takes the track levels nearest the devices, and its plates, riders and internal
+nets span only its own part of the row. A vss shield closes its levels off, and the p cell's plates and riders
+run the length of the row above it. Every n strap therefore ends below the p plates, and the p straps rise in
+the p cell's own parts, where the n cell has no plate. The n input cannot run along its own level to the row's
+edge without passing under the p cell's gate straps, so it leaves on a Metal2 riser at the plate's outer end,
+under the p plates, to a track outside every other level, next to the vss track, and runs on it to the left
+edge. That riser couples an input to an input and not to a gate. In the extraction it adds 0.32 fF from inn_a to
+inp_a and 0.47 fF to the p cell's midpoint, and at most 0.013 fF to a p replica and nothing to a p gate.
+
+The first drawing of this kind read 7.42 to 8.00% on the n cell against the 1 MHz transfer, worst at slow_hot,
+and 6.87 to 7.37% on the p cell (`signoff sim signoff/abemux.toml tracking` at the four corners, on revision
+c9793f2+changes). It met the row by 3 thousandths of a point. The n input plate spanned only the n cell's input
+straps, 150 to 310 um along the row, while the n riders run the whole n part, 141 to 425 um, so 115 um of each
+rider lay over the bare substrate, and the n cell's gate1 had 10.7 fF to vss against 7.7 fF on the p cell's. A
+plate now reaches as far as its riders, which brought the n cell's gate1 to 6.8 fF and the row to the figures
+below, with the p cell now the worse one. They are from `signoff sim` runs of single benches on revision
+cbdf95e, tracking at each corner with the worse of the p and n cells first.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - Gate tracking against its 1 MHz transfer, p and n cell, %
+     - 6.96, 6.47
+     - 6.87, 6.36
+     - 7.37, 6.86
+     - 7.29, 6.82
+   * - Gate tracking against the input, %
+     - 5.97
+     - 5.56
+     - 5.67
+     - 6.48
+   * - Bandwidth, MHz
+     -
+     -
+     - 1042
+     - 1009
+   * - Isolation at 500 MHz, dB
+     - 75.8
+     - 75.4
+     - 72.9
+     - 74.0
+   * - Isolation with one unselected side driven, dB
+     - 71.7
+     - 71.2
+     - 69.1
+     - 70.3
+   * - Core coupling, largest, fF
+     - 1.14
+     - 1.22
+     - 1.32
+     - 1.19
+
+The core is 573 x 177 um (101,460 um2), DRC-clean with an LVS match (`make layout JOBS=2`). It is 14 um taller
+than the p n n p drawing before, because the two cells no longer share levels in the middle of the row. Since
+the n cell's wire cannot reach into the p cell's parts, its nets are shorter than the p cell's, and the two
+sides of a path no longer carry the same wire. In the extraction inp_a has 578 fF and inn_a 402 fF, and the p
+midpoint 617 fF against 439 fF on the n midpoint. The sfdr bench without mismatch reads 69.5 dBc at slow_hot and
+68.4 dBc at fast_hot (`--samples 0`, revision c9793f2+changes, the drawing of cbdf95e). The macro bench at tt and
+fast_hot found no failed checkpoint, with 3.19 and 3.28 V on sg13_hv devices, 1.42 and 1.48 V on sg13_lv devices
+and 0.118 and 0.116 mA out of a deselected sensor (same drawing). The three planted faults that redraw the core
+draw it at 572.9 x 177.1 um, DRC, LVS and extraction take 11 to 20 s with extraction at 3 to 4 s, and LVS refuses
+the replica strapped to the cell input. With the replica source on vss, gate_tracking reads 75.6 to 79.7% over the
+four corners (copies of revision cbdf95e with each patch applied).
