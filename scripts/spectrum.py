@@ -1,4 +1,4 @@
-"""SFDR of a differential tone from a transient record, and the single-ended HD2 of its first side."""
+"""SFDR of a differential tone from transient records, and the single-ended HD2 of its first side."""
 
 import argparse
 import sys
@@ -65,22 +65,36 @@ def main(argv):
     parser.add_argument("--periods", type=int, required=True)
     parser.add_argument("--top", type=float, default=1.6e9)
     parser.add_argument("--settled", type=float, default=5e-5, help="largest change between the first and last period, volts")
+    parser.add_argument("--record", action="append", default=[], type=named_start, metavar="NAME=START",
+                        help="a further record of the same length from START, printed with NAME in its figures")
     return run(measure, parser.parse_args(argv))
+
+
+def named_start(text):
+    name, equals, start = text.partition("=")
+    if not equals or not name.isidentifier():
+        raise argparse.ArgumentTypeError(f"{text!r} is not NAME=START")
+    return name, float(start)
 
 
 def measure(args):
     columns = read(args.table, [args.positive, args.negative])
     time = scale(columns)
-    period = 1 / args.frequency
-    positive, step = record(time, columns[args.positive.lower()], args.start, period, args.periods)
-    negative, _ = record(time, columns[args.negative.lower()], args.start, period, args.periods)
-    difference = positive - negative
-    drift = settling(difference, args.periods)
-    print(f"drift_mv = {drift * 1e3:.4f}")
-    if drift > args.settled:
-        raise WaveError(f"the output still moves by {drift * 1e3:.3f} mV from the first period to the last; start later")
-    print(f"sfdr_dbc = {sfdr(difference, step, args.frequency, args.top):.3f}")
-    print(f"hd2_single_dbc = {harmonic(positive, step, args.frequency, 2):.3f}")
+    names = [name for name, _ in args.record]
+    if len(set(names)) != len(names):
+        raise WaveError("two records have the same name")
+    for name, start in [("", args.start), *args.record]:
+        suffix = f"_{name}" if name else ""
+        positive, step = record(time, columns[args.positive.lower()], start, 1 / args.frequency, args.periods)
+        negative, _ = record(time, columns[args.negative.lower()], start, 1 / args.frequency, args.periods)
+        difference = positive - negative
+        drift = settling(difference, args.periods)
+        print(f"drift{suffix}_mv = {drift * 1e3:.4f}")
+        if drift > args.settled:
+            raise WaveError(f"the output still moves by {drift * 1e3:.3f} mV from the first period to the last "
+                            f"of the record from {start:g} s; start later")
+        print(f"sfdr{suffix}_dbc = {sfdr(difference, step, args.frequency, args.top):.3f}")
+        print(f"hd2_single{suffix}_dbc = {harmonic(positive, step, args.frequency, 2):.3f}")
 
 
 if __name__ == "__main__":

@@ -35,7 +35,7 @@ XPD d_cas vbp d_top avdd sg13_hv_pmos w=40u l=1u ng=10 ; twice the stack source,
 XPCD d_prot vbpc d_cas avdd sg13_hv_pmos w=20u l=0.5u ng=10 ; twice the stack cascode
 XPUD d_cas d_cas avdd avdd sg13_hv_pmos w=0.3u l=2u ng=1 ; nA pull-up, holds the node while the bias is off
 XPRD vbn vss d_prot avdd sg13_hv_pmos w=20u l=0.45u ng=10 ; guards the cascode when vbn is clamped
-XDT vbn vbn d_s vss sg13_lv_nmos w=320u l=0.5u ng=10 ; ten sink units at 100 uA
+XDT vbn vbn d_s vss sg13_lv_nmos w=320u l=0.25u ng=10 ; ten sink units at 100 uA
 XDB d_s vbn d_e vss sg13_lv_nmos w=40u l=1u ng=10 ; ten sink units at 100 uA
 XDE d_e vdd vss vss sg13_lv_nmos w=20u l=0.13u ng=10 ; copies the sink enable drop
 

@@ -23,7 +23,7 @@ XPC1 cas1 cas1 avdd avdd sg13_hv_pmos w=0.3u l=2u ng=1 ; nA pull-up, holds the n
 XR1 gate1 rep1 vss rppd w=0.5u l=11.4u ; 6 kohm, 0.3 V at 50 uA
 XCR1 gate1 rep1 cap_cmim w=14u l=14u ; 290 fF, shorts the resistor for the gate's AC current
 XREP1 rep1 rep1 in vss sg13_lv_nmos w=4u l=0.13u ng=2 ; 0.1 V overdrive at 50 uA
-XSKT1 in vbn sink1 vss sg13_lv_nmos w=160u l=0.5u ng=5 ; self-cascode top, five units, wide so the sink keeps its current down to 0.2 V
+XSKT1 in vbn sink1 vss sg13_lv_nmos w=160u l=0.25u ng=5 ; self-cascode top, five units, short so little channel charge moves onto the drain below 0.3 V
 XSKB1 sink1 vbn sinken1 vss sg13_lv_nmos w=20u l=1u ng=5 ; self-cascode bottom, five units, 20 um2 keeps its offset under 1 mV
 XSKE1 sinken1 sink_en vss vss sg13_lv_nmos w=10u l=0.13u ng=5 ; 3 mV drop, same as in the bias
 XDIS1 gate1 discharge vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ; empties the gate once the source is off
@@ -39,7 +39,7 @@ XPC2 cas2 cas2 avdd avdd sg13_hv_pmos w=0.3u l=2u ng=1 ; nA pull-up, holds the n
 XR2 gate2 rep2 vss rppd w=0.5u l=11.4u ; 6 kohm, 0.3 V at 50 uA
 XCR2 gate2 rep2 cap_cmim w=14u l=14u ; 290 fF, shorts the resistor for the gate's AC current
 XREP2 rep2 rep2 mid vss sg13_lv_nmos w=4u l=0.13u ng=2 ; 0.1 V overdrive at 50 uA
-XSKT2 mid vbn sink2 vss sg13_lv_nmos w=160u l=0.5u ng=5 ; self-cascode top, five units, wide so the sink keeps its current down to 0.2 V
+XSKT2 mid vbn sink2 vss sg13_lv_nmos w=160u l=0.25u ng=5 ; self-cascode top, five units, short so little channel charge moves onto the drain below 0.3 V
 XSKB2 sink2 vbn sinken2 vss sg13_lv_nmos w=20u l=1u ng=5 ; self-cascode bottom, five units, 20 um2 keeps its offset under 1 mV
 XSKE2 sinken2 sink_en vss vss sg13_lv_nmos w=10u l=0.13u ng=5 ; 3 mV drop, same as in the bias
 XDIS2 gate2 discharge vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ; empties the gate once the source is off

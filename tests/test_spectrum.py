@@ -76,3 +76,63 @@ def test_unsettled_record_fails(tmp_path, capsys):
     code, _, printed = run(tmp_path, lambda t: tone(t, {1: 0.2}) + tail(t), lambda t: -tone(t, {1: 0.2}), capsys)
     assert code != 0
     assert "still moves" in printed
+
+
+def stepped(first, second, step_at=70e-9):
+    """A tone whose parts change at step_at, as when the bench moves the common mode between records."""
+    return lambda t: np.where(t < step_at, tone(t, first), tone(t, second))
+
+
+def run_records(tmp_path, positive, negative, capsys, records, length=130e-9):
+    time = np.arange(0, length, STEP)
+    path = write_table(tmp_path / "tone.txt", ["time", "outp", "outn"], [time, positive(time), negative(time)])
+    code = spectrum.main([path, "--start", "20e-9", "--periods", "4", *(f"--record={r}" for r in records)])
+    printed = capsys.readouterr().out
+    return code, dict(line.split(" = ") for line in printed.splitlines() if " = " in line), printed
+
+
+@pytest.mark.parametrize("first, second", [(-70, -62), (-62, -70)])
+def test_each_record_reads_its_own_spur(tmp_path, capsys, first, second):
+    # The common mode moves from 0.45 to 0.40 V at 70 ns, and the HD3 changes with it.
+    def parts(dc, hd3, sign):
+        return {0: dc, 1: sign * 0.2, 3: sign * 0.4 * 10 ** (hd3 / 20) / 2}
+    code, values, _ = run_records(tmp_path, stepped(parts(0.45, first, 1), parts(0.40, second, 1)),
+                                  stepped(parts(0.45, first, -1), parts(0.40, second, -1)), capsys, ["low=80e-9"])
+    assert code == 0
+    assert float(values["sfdr_dbc"]) == pytest.approx(-first, abs=0.05)
+    assert float(values["sfdr_low_dbc"]) == pytest.approx(-second, abs=0.05)
+    assert "hd2_single_low_dbc" in values and "drift_low_mv" in values
+
+
+def test_record_past_the_end_fails(tmp_path, capsys):
+    code, _, printed = run_records(tmp_path, lambda t: tone(t, {1: 0.2}), lambda t: -tone(t, {1: 0.2}), capsys,
+                                   ["low=80e-9", "high=100e-9"])
+    assert code != 0
+    assert "ends before" in printed
+
+
+def test_unsettled_later_record_fails(tmp_path, capsys):
+    # A 1 mV step at 70 ns that decays over 30 ns still moves the record from 80 ns.
+    def tail(t):
+        return np.where(t < 70e-9, 0, 1e-3 * np.exp(-(t - 70e-9) / 30e-9))
+    code, values, printed = run_records(tmp_path, lambda t: tone(t, {1: 0.2}) + tail(t), lambda t: -tone(t, {1: 0.2}),
+                                        capsys, ["low=80e-9"])
+    assert code != 0
+    assert "sfdr_dbc" in values and "sfdr_low_dbc" not in values
+    assert "still moves" in printed
+
+
+def test_two_records_of_one_name_fail(tmp_path, capsys):
+    code, _, printed = run_records(tmp_path, lambda t: tone(t, {1: 0.2}), lambda t: -tone(t, {1: 0.2}), capsys,
+                                   ["low=60e-9", "low=80e-9"])
+    assert code != 0
+    assert "same name" in printed
+
+
+@pytest.mark.parametrize("record", ["low", "low=", "=80e-9", "low=later", "two words=80e-9"])
+def test_garbled_record_fails(tmp_path, record):
+    time = np.arange(0, 130e-9, STEP)
+    path = write_table(tmp_path / "tone.txt", ["time", "outp", "outn"], [time, tone(time, {1: 0.2}), -tone(time, {1: 0.2})])
+    with pytest.raises(SystemExit) as stop:
+        spectrum.main([path, "--start", "20e-9", "--periods", "4", f"--record={record}"])
+    assert stop.value.code != 0
