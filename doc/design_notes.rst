@@ -331,3 +331,64 @@ The first CI run with the model bench, the logic bench, the flow and their fault
 eight cores, and the 32 SFDR samples took the largest share. The SFDR bench now takes a 20 ps step instead of
 10 ps. Over the 16 samples at tt and fast_hot that gave the figures of the CI run on 6469f51 within 0.004 dB, and
 one tt sample ran in 82 s instead of 129 s, the two run side by side.
+
+Sinks out of saturation at 125 C
+--------------------------------
+
+A 0.8 Vpp differential tone at a 0.40 V common mode, where each side swings down to 0.2 V, read 58.5 dBc at
+fast_hot with nominal devices, against 68.3 dBc at 0.45 V and 77.0 dBc at 0.50 V (`signoff sim
+signoff/abemux.toml sfdr --corner fast_hot --samples 0`, with the three-record bench of the next entry on
+83cc7c4+changes). The sinks were the cause. We put one stack sink of five units against the bias's ten-unit
+reference in a scratch ngspice deck with nominal devices, fed it 100 uA and swept its drain. At slow_hot the
+self-cascode's middle node sat at 0.161 V with the drain at 0.2 V, so its 0.5 um top device was in triode, and
+the capacitance seen at the drain at 100 MHz was 363 fF at 0.2 V against 144 fF at 0.45 V (360 and 142 fF at
+fast_hot). That channel charge moving onto the input and the midpoint with the signal made the distortion.
+
+We first tried a low-voltage cascode with a second gate line, the top device's gate about 0.1 V above the
+reference's drain through an rppd in the reference branch. In the same scratch deck its drain capacitance stayed
+near 70 fF down to 0.25 V, but its current still rose by 2.1 uA from 0.2 to 0.7 V at slow_hot and by 2.3 uA at
+fast_hot (top 16 by 0.5 um and bottom 16 by 2 um a unit). The top device's DIBL lifts the middle node by about
+35 mV over that range, and at 125 C the bottom device needs about 4 kT/q, 0.14 V, to saturate, so two saturated
+devices do not fit under 0.2 V. It would also have brought a new line into every cell, so we did not take it
+further. A scan of 192 self-cascode proportions in the scratch deck (top 8 to 48 um by 0.25 to 0.7 um, bottom 4
+to 32 um by 1 to 3 um a unit) showed the same trade. A shorter or wider top keeps the drain capacitance flat but
+lowers the output resistance, and no size kept the current within 3.3 uA over 0.2 to 0.7 V at both slow_hot and
+fast_hot with less than 70 fF of capacitance rise at 0.2 V.
+
+The top device is now 0.25 um long, with the same width, and so is the reference's. In the scratch deck the
+drain capacitance at 0.2 V fell to 197 fF at slow_hot and 208 fF at fast_hot, with 144 fF at 0.45 V, and the
+gate area on vbn fell from 100 to 60 um2 a sink. With nominal devices the SFDR bench now reads 69.4, 76.8 and
+76.9 dBc at fast_hot at common modes 0.40, 0.45 and 0.50 V, and 71.9, 78.7 and 78.9 dBc at slow_hot. The
+bandwidth at a 0.2 V input level is 920.6 MHz at fast_hot and 960.0 MHz at slow_hot, against 826 and 862 MHz in
+the design review, and 955.8 and 985.3 MHz at 0.45 V (`signoff sim signoff/abemux.toml bandwidth`, one corner
+at a time, on ae1e437). The bias block bench settles vbn_a within 1% in 68.7 ns at slow_hot instead of 95.4 ns,
+with the same wake-up push. A 0.35 um top gave 63.6 dBc at a 0.40 V common mode at fast_hot (on
+ae1e437+changes), too little margin for mismatch, so we kept 0.25 um.
+
+SFDR at three common modes in one run
+-------------------------------------
+
+The SFDR rows at common modes 0.40 and 0.50 V share the run of the locked rows at 0.45 V. The bench's common mode
+stays at 0.45 V for the first record, from 20 ns, then moves to 0.40 V and to 0.50 V in 2 ns ramps, each 18 ns
+before its record. The tone itself is unchanged, and scripts/spectrum.py reads each record as before and checks
+that each has settled to 0.05 mV. One operating point serves all three. The drift over the later records was
+0.009 to 0.025 mV at fast_hot and slow_hot with nominal devices, and the figures at 0.45 V were the same as those
+of the single-record bench to 0.001 dB. A separate run at 0.40 V gave 58.45 dBc on 83cc7c4 where the stepped
+record gave 58.50 dBc.
+
+One fast_hot sample of the single-record bench took 40 s of CPU on 83cc7c4, and the three-record bench takes
+101 to 122 s, two runs side by side. Over the 32 samples of CI that adds about 2,300 CPU seconds, about
+5 minutes of wall time on eight cores. Three separate benches would have tripled the operating points as well.
+
+Stack current into the selected sensor with the short sink top
+--------------------------------------------------------------
+
+The ron bench with 8 mismatch samples at fast_hot read 4.34 to 6.32 uA with the 0.25 um top, against 5 uA,
+and 4.05 uA with nominal devices (`signoff sim signoff/abemux.toml ron --corner fast_hot -j 2` on ae1e437). With
+nominal devices the net current runs from -2.6 uA at 0.2 V to +4.1 uA at 0.7 V, so it is the sinks' output
+resistance and not their matching that sets it. A 0.35 um top gave 3.42 to 5.64 uA (on ae1e437+changes), and the
+0.5 um top of 83cc7c4 gave up to 5.45 uA in CI. With the low-voltage cascode and the 192 self-cascode sizes of
+the entry above, these are the attempts on this row since the sinks' headroom was raised. A self-cascode at
+50 uA cannot hold its current within 1 uA over 0.2 to 0.7 V at 125 C without the drain capacitance that breaks
+SFDR at a 0.40 V common mode. A lower stack current, which scales the error with it, would be the next step, but
+it moves the gate tracking, the wake-up and the on-resistance with it.
