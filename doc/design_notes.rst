@@ -362,7 +362,9 @@ gate area on vbn fell from 100 to 60 um2 a sink. With nominal devices the SFDR b
 bandwidth at a 0.2 V input level is 920.6 MHz at fast_hot and 960.0 MHz at slow_hot, against 826 and 862 MHz in
 the design review, and 955.8 and 985.3 MHz at 0.45 V (`signoff sim signoff/abemux.toml bandwidth`, one corner
 at a time, on ae1e437). The bias block bench settles vbn_a within 1% in 68.7 ns at slow_hot instead of 95.4 ns,
-with the same wake-up push. A 0.35 um top gave 63.6 dBc at a 0.40 V common mode at fast_hot (on
+with the same wake-up push. With 8 mismatch samples the worst reads 68.9, 75.0 and 75.1 dBc at fast_hot and 71.5, 76.8 and 76.9 dBc
+at slow_hot at common modes 0.40, 0.45 and 0.50 V (`signoff sim signoff/abemux.toml sfdr --corner CORNER -j 2` on
+9fe9666). A 0.35 um top gave 63.6 dBc at a 0.40 V common mode at fast_hot (on
 ae1e437+changes), too little margin for mismatch, so we kept 0.25 um.
 
 SFDR at three common modes in one run
