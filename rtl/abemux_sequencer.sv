@@ -1,8 +1,9 @@
 // Power-up and path sequencing of the Abemux switch paths.
 // After the synchronised release of rst, a wake count lets the bias settle, and then the path named by the
-// synchronised sel turns on: shunt off with sources on, sinks one clock later, ready one clock after that.
+// synchronised sel turns on: shunt off with sources on, sinks one clock later, ready two clocks after that.
 // A later change of sel turns the old path off for one clock before the new one starts, so the two paths are
-// never on together, and ready is masked straight from the sel pin so it never stands for the wrong path.
+// never on together. ready is masked straight from the sel pin and from the first synchroniser stage, so it
+// falls at once on a change of sel and stays low while that change is still on its way to the path logic.
 // A path's shunt is asked for one clock after its source goes off, and rst asks for both shunts at once. Each
 // gate driver then holds its shunt off until a copy of its gate discharge is done, which at slow corners takes
 // about two clocks (20.7 ns at slow_hot in the deselect bench).
@@ -30,9 +31,9 @@ module abemux_sequencer #(
     logic                   release_meta, released;
     logic                   sel_meta, sel_sync;
     logic [COUNT_WIDTH-1:0] count;
-    logic                   ready_q;
+    logic                   settled, ready_q;
 
-    logic on_a, on_b, change, idle, wake_done;
+    logic on_a, on_b, change, idle, wake_done, holding;
     logic src_next_a, src_next_b;
 
     // Reset release synchroniser
@@ -66,6 +67,10 @@ module abemux_sequencer #(
     assign src_next_a = (idle & wake_done & ~sel_sync) | (src_en_a & ~change);
     assign src_next_b = (idle & wake_done & sel_sync) | (src_en_b & ~change);
 
+    // sel_meta reaches only ready and its flip-flops, never a path control, so a first stage caught in the
+    // middle of a sel edge can at worst delay or shorten a rise of ready.
+    assign holding = (on_a & ~sel_sync & ~sel_meta) | (on_b & sel_sync & sel_meta);
+
     // Wake count
     // The count saturates, so a changeover, which passes one clock with both paths off, restarts at once.
     always_ff @(posedge clk or posedge rst) begin
@@ -77,6 +82,9 @@ module abemux_sequencer #(
 
     // Path enables, shunts and ready
     // A shunt falls on the edge that raises its source, and rises one clock after the source fell.
+    // ready waits two clocks after the sinks. Each path's sink gate line is kicked as the path turns on and
+    // settles through its 5 kohm resistor with a time constant of about 12 ns, and with one clock the outputs
+    // were still 2.4 to 2.6 mV from their sources at slow_cold.
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
             src_en_a  <= 1'b0;
@@ -85,6 +93,7 @@ module abemux_sequencer #(
             sink_en_b <= 1'b0;
             shunt_a   <= 1'b1;
             shunt_b   <= 1'b1;
+            settled   <= 1'b0;
             ready_q   <= 1'b0;
         end else begin
             src_en_a  <= src_next_a;
@@ -93,11 +102,15 @@ module abemux_sequencer #(
             sink_en_b <= src_en_b & ~change;
             shunt_a   <= ~src_en_a & ~src_next_a;
             shunt_b   <= ~src_en_b & ~src_next_b;
-            ready_q   <= (on_a | on_b) & ~change;
+            settled   <= holding;
+            ready_q   <= holding & settled;
         end
     end
 
-    // The sel pin reaches the path only through its synchroniser, so ready is masked by the pin itself.
-    assign ready = ready_q & (sel ? src_en_b : src_en_a);
+    // ready masked by the pin and by sel_meta
+    // A sel pulse that a clock edge caught in sel_meta will turn the path off two clocks later, even if the pin
+    // has gone back. The mask on sel_meta holds ready low until ready_q, which waits for both stages to agree
+    // with the path, has fallen. A pulse that no edge caught never reaches the path, and ready returns with it.
+    assign ready = ready_q & (sel ? src_en_b : src_en_a) & (sel_meta ? src_en_b : src_en_a);
 
 endmodule

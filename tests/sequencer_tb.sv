@@ -37,8 +37,14 @@ module sequencer_tb;
     realtime shunt_a_rise = -1.0e9, shunt_b_rise = -1.0e9;
     int output_events = 0;
 
+    realtime sel_change = -1.0e9, rst_rise = -1.0e9;
+
     always @(negedge rst) rst_fall = $realtime;
-    always @(posedge rst) reset_seen = 1'b1;
+    always @(posedge rst) begin
+        reset_seen = 1'b1;
+        rst_rise = $realtime;
+    end
+    always @(sel) sel_change = $realtime;
     always @(posedge ready) ready_rise = $realtime;
     always @(posedge shunt_a) shunt_a_rise = $realtime;
     always @(posedge shunt_b) shunt_b_rise = $realtime;
@@ -75,6 +81,14 @@ module sequencer_tb;
         src_b_fall = $realtime;
         if (reset_seen && !rst && sink_b_rise < src_b_rise)
             fail("src_en_b fell before its sink turned on");
+    end
+
+    // ready, once high, falls only together with a change of sel or the rise of rst
+    always @(negedge ready) if (reset_seen) begin
+        #0.001;
+        if ($realtime - sel_change > 0.01 && $realtime - rst_rise > 0.01)
+            fail($sformatf("ready fell %0.3f ns after sel last changed, with no change of sel or rst",
+                           $realtime - 0.001 - sel_change));
     end
 
     // Sink turn-on exactly one clock after its source
@@ -181,7 +195,7 @@ module sequencer_tb;
         #(100.0);
         expect_between({name, ": rst fall to source on"},
                        sel_level ? src_b_rise - released : src_a_rise - released, 40.0, 50.0);
-        expect_between({name, ": rst fall to ready"}, ready_rise - released, 60.0, 70.0);
+        expect_between({name, ": rst fall to ready"}, ready_rise - released, 70.0, 80.0);
         if (sel_level && src_a_rise > released) fail({name, ": path a turned on during wake-up"});
         if (!sel_level && src_b_rise > released) fail({name, ": path b turned on during wake-up"});
         expect_on(name, sel_level);
@@ -200,7 +214,7 @@ module sequencer_tb;
         new_sink_rise = to_b ? sink_b_rise : sink_a_rise;
         expect_between({name, ": sel to old source off"}, old_fall - changed, 20.0, 30.0);
         expect_between({name, ": old source off to new source on"}, new_rise - old_fall, PERIOD, PERIOD);
-        expect_between({name, ": new sink on to ready"}, ready_rise - new_sink_rise, PERIOD, PERIOD);
+        expect_between({name, ": new sink on to ready"}, ready_rise - new_sink_rise, 2.0 * PERIOD, 2.0 * PERIOD);
         expect_between({name, ": old source off to old shunt on"}, (to_b ? shunt_a_rise : shunt_b_rise) - old_fall, PERIOD, PERIOD);
         expect_on(name, to_b);
     endtask
@@ -265,13 +279,17 @@ module sequencer_tb;
         #(200.0);
         expect_on("sel 1-0-1 from a", 1'b1);
 
-        $display("case: sel pulses of one and two clocks");
+        $display("case: sel pulses under one clock, of one and of two clocks");
         pulse("one-clock pulse on b", PERIOD, 1.0);
         pulse("two-clock pulse on b", 2.0 * PERIOD, 8.0);
+        pulse("short pulse on b across an edge", 0.3 * PERIOD, 8.5);
+        pulse("short pulse on b between edges", 0.3 * PERIOD, 3.0);
+        pulse("1.5-clock pulse on b", 1.5 * PERIOD, 2.0);
         changeover("select a for pulses", 1'b0, 5.0);
         pulse("one-clock pulse on a", PERIOD, 9.0);
         pulse("two-clock pulse on a", 2.0 * PERIOD, 0.5);
         pulse("short pulse on a", 0.4 * PERIOD, 4.5);
+        pulse("short pulse on a across an edge", 0.2 * PERIOD, 9.0);
 
         $display("case: pd during the off clock of a changeover");
         at_phase(3.0);

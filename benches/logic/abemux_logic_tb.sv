@@ -79,7 +79,10 @@ module abemux_logic_tb;
 
     realtime ready_rise = 0.0;
 
+    realtime pd_rise = 0.0;
+
     always @(negedge pd) pd_fall = $realtime;
+    always @(posedge pd) pd_rise = $realtime;
     always @(sel) sel_change = $realtime;
     always @(posedge ready) ready_rise = $realtime;
 
@@ -204,6 +207,16 @@ module abemux_logic_tb;
     always @(posedge ready) if (armed) begin
         #(1.0e-6);
         check_settled();
+    end
+
+    // Ready held
+    // Once ready has risen it stays high until sel changes or pd rises, since a converter starts to sample on
+    // its rise. The check waits 1 fs so that the change that lowered ready counts in the same time step.
+    always @(negedge ready) if (armed) begin
+        #(1.0e-6);
+        if ($realtime - sel_change > 2.0e-6 && $realtime - pd_rise > 2.0e-6)
+            fail($sformatf("ready fell %0.3f ns after sel last changed and %0.3f ns after pd last rose",
+                           $realtime - sel_change, $realtime - pd_rise));
     end
 
     // Ready within a bound
@@ -440,6 +453,15 @@ module abemux_logic_tb;
         sel_pulse("sel pulse of 4 ns across a clock edge", 4.0, 8.0);
         sel_pulse("sel pulse of 9.9 ns across a clock edge", 9.9, 0.02);
         sel_pulse("sel pulse of 0.5 ns between clock edges", 0.5, 6.0);
+
+        $display("case: sel pulses of one and two clocks");
+        sel_pulse("sel pulse of one clock", PERIOD, 2.0);
+        sel_pulse("sel pulse of one clock from just before an edge", PERIOD, 9.93);
+        sel_pulse("sel pulse of 15 ns", 1.5 * PERIOD, 4.0);
+        sel_pulse("sel pulse of two clocks", 2.0 * PERIOD, 7.0);
+        changeover("changeover for pulses of one and two clocks on the other path", 1.4);
+        sel_pulse("sel pulse of one clock on the other path", PERIOD, 5.5);
+        sel_pulse("sel pulse of two clocks on the other path", 2.0 * PERIOD, 0.3);
 
         $display("case: sel back during the changeover's off clock");
         at_phase(4.0);
