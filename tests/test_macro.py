@@ -15,9 +15,10 @@ def between(start, stop):
 def ideal(**changes):
     """An ideal macro: B after wake, A after sel falls, B after sel rises, a tone on B, then power-down."""
     plan = dict(b_on=[(155, 243.3), (393.8, 655.2)], a_on=[(253.4, 383.8)],
-                ready=[(175, 243.2), (275, 383.8), (415, 655.2)], unselected=0.0, offset=0.0) | changes
+                ready=[(175, 243.2), (275, 383.8), (415, 655.2)], unselected=0.0, offset=0.0, pulses=[]) | changes
     vdd = 1.2
-    columns = {"sel": np.where(between(243.1, 383.7), 0.0, vdd), "pd": np.where(between(105.1, 655.1), 0.0, vdd)}
+    low = between(243.1, 383.7) & ~np.any([between(*span) for span in plan["pulses"]] + [TIME < 0], axis=0)
+    columns = {"sel": np.where(low, 0.0, vdd), "pd": np.where(between(105.1, 655.1), 0.0, vdd)}
     tone = np.where(between(500, 600), 0.2 * np.sin(2 * np.pi * 100e6 * (TIME - 500 * NS)), 0.0)
     columns |= {"src_ap": 0.6 + 0 * TIME, "src_an": 0.3 + 0 * TIME, "src_bp": 0.4 + tone, "src_bn": 0.5 - tone}
     a_on = np.any([between(*span) for span in plan["a_on"]], axis=0)
@@ -50,7 +51,7 @@ def test_ideal_macro_passes(tmp_path, capsys):
 
 @pytest.mark.parametrize("changes, missed", [
     (dict(b_on=[(155, 255), (393.8, 655.2)]), {"overlap"}),
-    (dict(ready=[(175, 246), (275, 383.8), (415, 655.2)]), {"select_a_ready_fall", "wrong_ready"}),
+    (dict(ready=[(175, 246), (275, 383.8), (415, 655.2)]), {"select_a_ready_fall", "ready_held", "wrong_ready"}),
     (dict(unselected=3e-6), {"unselected_current"}),
     (dict(offset=2e-3), {"wake_output", "select_a_output", "select_b_output"}),
     (dict(ready=[(175, 243.2), (275, 383.8)]), {"select_b_ready", "sleep_ready_fall"}),
@@ -127,3 +128,110 @@ def test_deselect_current_needs_every_input(tmp_path, capsys):
     assert code != 0
     assert "no column in_bn" in printed
     assert "deselect_current_ma" not in values
+
+
+# A macro whose sel pulses high three times while A is selected. The first pulse falls between clock edges and
+# ready only dips under it. The other two restart A, and ready comes back once A is on again.
+PULSES = [(300, 303), (310, 320), (340, 355)]
+PULSED_READY = [(175, 243.2), (275, 300), (303, 310), (330, 340), (365, 383.8), (415, 655.2)]
+
+
+def test_pulses_keep_ready_held(tmp_path, capsys):
+    code, printed, values = run(tmp_path, capsys, ideal(pulses=PULSES, ready=PULSED_READY))
+    assert code == 0, printed
+    assert values["failures"] == 0, printed
+    assert values["ready_held_falls"] == 0
+
+
+def test_ready_back_too_early_after_a_pulse_misses(tmp_path, capsys):
+    # ready comes back as sel returns, then falls 7 ns later as the sequencer turns A off.
+    ready = [(175, 243.2), (275, 310), (320.3, 327), (330, 340), (365, 383.8), (415, 655.2)]
+    _, printed, values = run(tmp_path, capsys, ideal(pulses=PULSES, ready=ready))
+    assert values["ready_held_falls"] == 1
+    assert "missed: ready_held" in printed
+
+
+def test_pulse_out_of_place_fails(tmp_path, capsys):
+    columns = ideal()
+    columns["sel"] = np.where(between(120, 130), 0.0, columns["sel"])
+    code, printed, _ = run(tmp_path, capsys, columns)
+    assert code != 0
+    assert "error:" in printed
+
+
+def bump(columns, name, at_ns, amplitude):
+    """An output error of amplitude over 3 ns around one moment."""
+    columns[name] = columns[name] + np.where(between(at_ns - 1, at_ns + 2), amplitude, 0.0)
+    return columns
+
+
+def test_ready_error_reads_the_output_at_ready(tmp_path, capsys):
+    # ready rises at 275 ns with A selected. The error is gone 10 ns later, where the checkpoints look.
+    _, printed, values = run(tmp_path, capsys, bump(ideal(), "outn", 275, -1.5e-3))
+    assert values["ready_error_mv"] == pytest.approx(1.5, abs=0.01)
+    assert values["failures"] == 0, printed
+
+
+def test_ready_error_of_a_settled_macro(tmp_path, capsys):
+    _, _, values = run(tmp_path, capsys, ideal(offset=0.4e-3))
+    assert values["ready_error_mv"] == pytest.approx(0.4, abs=0.01)
+
+
+def test_ready_error_ignores_the_ready_fall(tmp_path, capsys):
+    # ready falls at 243.2 ns, where the output has not moved yet but a bump sits.
+    _, _, values = run(tmp_path, capsys, bump(ideal(), "outp", 243.2, 3e-3))
+    assert values["ready_error_mv"] == pytest.approx(0.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("first, second", [(1.5e-3, 0.7e-3), (0.7e-3, 1.5e-3)])
+def test_ready_error_takes_the_worst(tmp_path, capsys, first, second):
+    columns = bump(bump(ideal(), "outp", 175, first), "outn", 415, -second)
+    _, _, values = run(tmp_path, capsys, columns)
+    assert values["ready_error_mv"] == pytest.approx(1.5, abs=0.01)
+
+
+def test_ready_error_against_the_selected_source(tmp_path, capsys):
+    # After each pulse A is selected again, so the output is held to A's sources and not B's.
+    columns = ideal(pulses=PULSES, ready=PULSED_READY)
+    _, _, values = run(tmp_path, capsys, bump(columns, "outp", 365, 0.9e-3))
+    assert values["ready_error_mv"] == pytest.approx(0.9, abs=0.01)
+
+
+def test_ready_error_needs_a_ready(tmp_path, capsys):
+    code, printed, values = run(tmp_path, capsys, ideal(ready=[(0, 0)]))
+    assert code != 0
+    assert "ready never rose" in printed
+    assert "ready_error_mv" not in values
+
+
+def test_ready_error_needs_the_ready_column(tmp_path, capsys):
+    columns = ideal()
+    code, printed, values = run(tmp_path, capsys, columns, [name for name in columns if name != "ready"])
+    assert code != 0
+    assert "no column ready" in printed
+    assert "ready_error_mv" not in values
+
+
+# ready falls 0.5 ns after each change of sel: six short stretches, 3 ns in all, none over the 1 ns bound.
+LATE_READY = [(175, 243.6), (275, 300.5), (303, 310.5), (330, 340.5), (365, 384.2), (415, 655.6)]
+
+
+def test_wrong_ready_takes_the_longest_stretch(tmp_path, capsys):
+    _, printed, values = run(tmp_path, capsys, ideal(pulses=PULSES, ready=LATE_READY))
+    assert values["wrong_ready_ns"] == pytest.approx(0.5, abs=0.06)
+    assert values["failures"] == 0, printed
+
+
+def test_selected_current_under_a_falling_ready_is_not_unselected(tmp_path, capsys):
+    # A is on and carries its own stack current while ready still stands after sel rose.
+    columns = spike(ideal(pulses=PULSES, ready=LATE_READY), "in_ap", 299.8, 3e-6)
+    _, printed, values = run(tmp_path, capsys, columns)
+    assert values["unselected_current_ua"] == pytest.approx(0.0, abs=1e-6)
+    assert values["failures"] == 0, printed
+
+
+def test_unselected_current_while_ready(tmp_path, capsys):
+    columns = spike(ideal(pulses=PULSES, ready=PULSED_READY), "in_bn", 370, -3e-6)
+    _, printed, values = run(tmp_path, capsys, columns)
+    assert values["unselected_current_ua"] == pytest.approx(3.0, rel=0.01)
+    assert "missed: unselected_current" in printed
