@@ -9,7 +9,7 @@ rbp src_bp inp_b 50
 rbn src_bn inn_b 50
 cloadp outp 0 1p
 cloadn outn 0 1p
-xreference ibias bench_reference
+xreference ibias avdd bench_reference
 
 * Digital pins
 xclk clk clk_source bench 0 sg13g2_buf_2

@@ -99,7 +99,7 @@ rbp quiet inp_b 50
 rbn quiet inn_b 50
 cloadp outp 0 1p
 cloadn outn 0 1p
-xreference ibias bench_reference
+xreference ibias avdd bench_reference
 
 * Controls through kit buffers
 * Power-down drops the sources and sinks, asks for the shunt and stops the bias at once, as the clamps do.

@@ -2,7 +2,7 @@ Abemux bias settling after power-down release
 
 * Bench reference
 .include ../reference.spice
-xreference ibias bench_reference
+xreference ibias avdd bench_reference
 
 * Supplies, en rises at 10 ns, the level shifter output with it
 vvdd vdd 0 {vdd}

@@ -4,7 +4,7 @@ Abemux core coupling from an unselected input to each output at 500 MHz
 .include ../reference.spice
 .include ../../spice/abemux_bias.spice
 .param vcm=0.45
-xreference ibias bench_reference
+xreference ibias avdd bench_reference
 
 vvdd vdd 0 {vdd}
 vavdd avdd 0 {avdd}

@@ -16,7 +16,7 @@ rbp src_bp inp_b 50
 rbn src_bn inn_b 50
 cloadp outp 0 1p
 cloadn outn 0 1p
-xreference ibias bench_reference
+xreference ibias avdd bench_reference
 
 * Sequencer outputs through the power gate's clamp cells
 * A is on at the start. At 20 ns the sequencer drops A's source and sink, one clock later it raises A's

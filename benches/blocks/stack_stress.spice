@@ -2,7 +2,7 @@ Abemux stack device stress while one path turns on, off, powers down and wakes
 
 * Bench reference
 .include ../reference.spice
-xreference ibias bench_reference
+xreference ibias avdd bench_reference
 
 * Supplies and control edges of 100 ps
 * The source enables go to 0.5 V, the lowest level of the shifter, where the enable

@@ -2,7 +2,7 @@ Abemux T-switch DC: Ron, flatness, switch Vgs and net input current
 
 * Bench reference
 .include ../reference.spice
-xreference ibias bench_reference
+xreference ibias avdd bench_reference
 
 * Supplies and controls, side on
 vvdd vdd 0 {vdd}
