@@ -331,3 +331,53 @@ The first CI run with the model bench, the logic bench, the flow and their fault
 eight cores, and the 32 SFDR samples took the largest share. The SFDR bench now takes a 20 ps step instead of
 10 ps. Over the 16 samples at tt and fast_hot that gave the figures of the CI run on 6469f51 within 0.004 dB, and
 one tt sample ran in 82 s instead of 129 s, the two run side by side.
+
+ready for a state the sequencer was about to leave
+--------------------------------------------------
+
+ready was the registered ready_q masked by the sel pin alone. With sel pulsed high for 15 ns and back, on the
+whole macro at tt and slow_cold, ready fell at once and rose again 0.3 ns after sel returned, since path A was
+still on. In the RTL the same pulse then turned A off 7 ns later, turned B's sources on for 20 ns and brought A
+and ready back 67 ns after sel returned, so a converter that started to sample on ready lost its input within
+10 ns. ready is now also masked by the first synchroniser stage, and ready_q rises only while both stages agree
+with the path that is on. A pulse that a clock edge caught holds ready low until the restarted path is ready
+again. A pulse that no edge caught never reaches the path, and ready comes back as sel returns.
+
+The sequencer's bench and the logic bench now fail whenever ready falls without a change of sel or a rise of
+rst (pd in the logic bench), and both drive sel pulses under one clock, of one clock and of two clocks. The RTL
+before this change failed that check eight times in the sequencer's bench. The macro bench pulses sel high three
+times while A is ready: for 4 ns between two clock edges, for one clock and for two clocks. In `signoff sim
+signoff/abemux.toml macro --corner tt,slow_cold` on revision 83cc7c4+changes, ready fell only at the seven
+changes of sel and at the power-down, and came back 59.6 and 79.6 ns after the end of the two caught pulses.
+
+ready before the outputs had settled
+------------------------------------
+
+In the CI run on 83cc7c4 ready rose one clock after the sinks, 80.5 to 80.8 ns after pd at tt and the slow
+corners, while the outputs were still 1.31, 2.66, 1.65 and 0.84 mV from their final values (tt, slow_cold,
+slow_hot, fast_hot), and 2.4 to 2.6 mV from their sources at each changeover at slow_cold. A copy of the wake-up
+bench that also saved the bias lines showed the cause at slow_hot. As a path turns on, its sink gate line vbn_a
+is kicked 0.09 V above vbn, and it relaxes through its 5 kohm resistor with a time constant of about 12 ns, while
+vbp carries a smaller kick from the four sources. The reference had settled by then. The line and the sinks are
+part of the sink rework, so here the sequencer raises ready two clocks after the sinks instead of one, and the
+wake-up's own figure (outputs within 1 mV) is unchanged by it.
+
+scripts/macro.py now reads both outputs against the selected sources at every rise of ready (ready_error_mv,
+row ready_settled). In `signoff sim signoff/abemux.toml macro` on revision 83cc7c4+changes it reads 0.60 mV at tt
+and 0.76 mV at slow_cold, the worst at the restart of A after a caught sel pulse. The wake-up copy read 0.91 mV
+at slow_hot, so the margin is about 0.1 mV there, and a faster sink line would widen it.
+
+Reference pin charge at wake-up
+-------------------------------
+
+The bench reference is now a mirror on avdd with 0.5 pF on its pin. Under power-down the open pin charges to
+avdd, and at wake-up that charge went into the reference diode and held vna high for up to 60 ns. A copy of the
+wake-up bench on revision 83cc7c4+changes read 98.9 ns at slow_hot and 86.8 ns at tt. The bias now empties ref_c
+into vss while an hv detector sees it above its working level. In a copy of the bias_settle bench at slow_hot
+vbn then settled in 32.3 ns instead of 93.5 ns and vbp in 46.7 ns instead of 79.8 ns, and the wake-up copy read
+88.5 ns at slow_hot and 72.2 ns at fast_hot. Three attempts failed on the way. A pull-up switched by en_b kicked
+the detector's output to 1.59 V at the power-down (device_stress_lv at tt), so its gate is now at vss with a
+switch under the detector. A detector twice as long left the pin at 1.1 V at slow_cold, and vbpc took 102 ns.
+With the dump in place the macro bench at fast_hot still read 3.36 V across XOPC, since XOPN pulled ref_c to
+0.2 V while XOPC's gate was low and the pin at 3.6 V. XOPN, XOPU and the dump now wait about 2.4 ns for the
+bias shifter. That last change had not been run through the macro bench when this note was written.
