@@ -379,5 +379,6 @@ vbn then settled in 32.3 ns instead of 93.5 ns and vbp in 46.7 ns instead of 79.
 the detector's output to 1.59 V at the power-down (device_stress_lv at tt), so its gate is now at vss with a
 switch under the detector. A detector twice as long left the pin at 1.1 V at slow_cold, and vbpc took 102 ns.
 With the dump in place the macro bench at fast_hot still read 3.36 V across XOPC, since XOPN pulled ref_c to
-0.2 V while XOPC's gate was low and the pin at 3.6 V. XOPN, XOPU and the dump now wait about 2.4 ns for the
-bias shifter. That last change had not been run through the macro bench when this note was written.
+0.2 V while XOPC's gate was low and the pin at 3.6 V. Making XOPN, XOPU and the dump wait about 2.4 ns for the
+bias shifter made it worse, 3.39 V on the sg13_hv side and 1.73 V on the sg13_lv side (macro bench at fast_hot),
+so it was taken out, and device_stress_hv stays missed at fast_hot at 3.36 V.

@@ -5,26 +5,12 @@
 XIN1 en_b en vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XIP1 en_b en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
-* Late enable of the reference input
-* XOPN, XOPU and the dump wait for the bias shifter to raise en_h. When XOPN joined ref_c to the empty vna
-* at once, ref_c fell to 0.2 V while XOPC's gate was still low and the pin at 3.6 V, which put 3.36 V across
-* XOPC at fast_hot. The delay resets at once under power-down.
-XLIN late_n en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XLIP late_n en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XLR late_n late_rc vss rppd w=0.5u l=29u b=0 ; 15 kohm
-XLC late_rc vss cap_cmim w=9.5u l=9.5u ; 0.15 pF, about 2.4 ns to mid-rail at tt
-XLS late_rc en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; resets the delay within 0.2 ns when en falls
-XLB1N en_late late_rc vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; drives XOPN's 20 um gate
-XLB1P en_late late_rc vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
-XLB2N en_late_b en_late vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XLB2P en_late_b en_late vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-
 * Reference input, opened under power-down
 * The hv device takes its gate from en_h, so with the pin open near 3.3 V it holds
 * the node below it under 1.3 V for the thin-oxide switch.
 XOPC ref_c en_h ibias vss sg13_hv_nmos w=4u l=0.45u ng=1 ; 3 V of gate drive when on
-XOPN vna en_late ref_c vss sg13_lv_nmos w=20u l=0.13u ng=4 ; 0.6 V of gate drive at slow_cold, keeps the pin low
-XOPU ref_c en_late vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; holds the node at vdd while the pin is open
+XOPN vna en ref_c vss sg13_lv_nmos w=20u l=0.13u ng=4 ; 0.6 V of gate drive at slow_cold, keeps the pin low
+XOPU ref_c en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; holds the node at vdd while the pin is open
 XAT vna vna ref_s vss sg13_lv_nmos w=8u l=0.5u ng=2 ; two reference units at 20 uA
 XAB ref_s vna ref_e vss sg13_lv_nmos w=4u l=1u ng=2 ; two reference units at 20 uA
 XAE ref_e vdd vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ; copies the sink enable drop
@@ -35,12 +21,12 @@ XAC vna en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; clamps the reference off
 * wake-up that charge went into the reference diode and held vna high for up to 60 ns. While ref_c stands
 * above an hv threshold a dump device empties it into vss, and it stops once the pin is near its working level.
 XDD det_n ref_c det_s vss sg13_hv_nmos w=1u l=0.45u ng=1 ; detector, about an hv threshold
-XDS det_s en_late vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; opens the detector under power-down
+XDS det_s en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; opens the detector under power-down
 * The pull-up's gate stays at vss. Switched by en_b, its gate kicked det_n to 1.59 V at the power-down.
 XDP det_n vss vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 ; weak pull-up
-XDN1 dump en_late_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XDN1 dump en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XDN2 dump det_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XDP1 dump_p en_late_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XDP1 dump_p en_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XDP2 dump det_n dump_p vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XDUMP ref_c dump vss vss sg13_hv_nmos w=10u l=0.45u ng=2 ; empties 0.5 pF from 3.6 V within a few ns
 
@@ -98,5 +84,4 @@ C3 vbn vss 20f ; wire estimate
 C4 vna vss 5f ; wire estimate
 C5 timer vss 2f ; wire estimate
 C6 det_n vss 2f ; wire estimate
-C7 en_late vss 5f ; wire estimate
 .ends
