@@ -16,6 +16,20 @@ XAB ref_s vna ref_e vss sg13_lv_nmos w=4u l=1u ng=2 ; two reference units at 20 
 XAE ref_e vdd vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ; copies the sink enable drop
 XAC vna en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; clamps the reference off
 
+* Pin charge dump
+* Under power-down the open pin charges its reference line toward the reference's supply, up to 3.6 V. At
+* wake-up that charge went into the reference diode and held vna high for up to 60 ns. While ref_c stands
+* above an hv threshold a dump device empties it into vss, and it stops once the pin is near its working level.
+XDD det_n ref_c det_s vss sg13_hv_nmos w=1u l=0.45u ng=1 ; detector, about an hv threshold
+XDS det_s en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; opens the detector under power-down
+* The pull-up's gate stays at vss. Switched by en_b, its gate kicked det_n to 1.59 V at the power-down.
+XDP det_n vss vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 ; weak pull-up
+XDN1 dump en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XDN2 dump det_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XDP1 dump_p en_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XDP2 dump det_n dump_p vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XDUMP ref_c dump vss vss sg13_hv_nmos w=10u l=0.45u ng=2 ; empties 0.5 pF from 3.6 V within a few ns
+
 * Source branch: vbp from a wide-swing cascode, vbpc from the resistor below it
 XENB b_top vdd avdd avdd sg13_hv_pmos w=40u l=0.45u ng=4 ; 4/5 of the stack enable, gate at vdd
 XPB b_cas vbp b_top avdd sg13_hv_pmos w=16u l=1u ng=4 ; 4/5 of the stack source
@@ -69,4 +83,5 @@ C2 vbpc vss 20f ; wire estimate
 C3 vbn vss 20f ; wire estimate
 C4 vna vss 5f ; wire estimate
 C5 timer vss 2f ; wire estimate
+C6 det_n vss 2f ; wire estimate
 .ends
