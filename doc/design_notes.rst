@@ -571,9 +571,9 @@ corners, while the outputs were still 1.31, 2.66, 1.65 and 0.84 mV from their fi
 slow_hot, fast_hot), and 2.4 to 2.6 mV from their sources at each changeover at slow_cold. A copy of the wake-up
 bench that also saved the bias lines showed the cause at slow_hot. As a path turns on, its sink gate line vbn_a
 is kicked 0.09 V above vbn, and it relaxes through its 5 kohm resistor with a time constant of about 12 ns, while
-vbp carries a smaller kick from the four sources. The reference had settled by then. The line and the sinks are
-part of the sink rework, so here the sequencer raises ready two clocks after the sinks instead of one, and the
-wake-up's own figure (outputs within 1 mV) is unchanged by it.
+vbp carries a smaller kick from the four sources. The reference had settled by then. The sequencer now raises
+ready two clocks after the sinks instead of one. The wake-up's own figure (outputs within 1 mV) does not depend on
+ready, so it is unchanged by that.
 
 scripts/macro.py now reads both outputs against the selected sources at every rise of ready (ready_error_mv,
 row ready_settled). In `signoff sim signoff/abemux.toml macro` on revision 83cc7c4+changes it reads 0.60 mV at tt

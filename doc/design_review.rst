@@ -189,3 +189,67 @@ These cases were found by reading the netlists and the waveforms of the first la
      - medium
      - A sink reference of ten units and stack sinks with four times the bottom area and twice the top width.
      - selected_input_current row, open after three recorded attempts with 5.45 uA at worst on the drawn core
+
+Review of the second landing
+----------------------------
+
+These cases were found by reading the netlists, the sequencer and the measurement scripts of the second landing,
+and by benches run beside its CI run on 83cc7c4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - ready rose before the outputs had settled. At ready's rising edge after wake-up the outputs were 1.31,
+       2.66, 1.65 and 0.84 mV from their final values (tt, slow_cold, slow_hot, fast_hot), and 2.4 to 2.6 mV
+       from their sources at each changeover at slow_cold. The macro bench compared them 10 ns after ready.
+     - high
+     - ready rises two clocks after the sinks instead of one, since each path's sink gate line relaxes through
+       its 5 kohm resistor with a time constant of about 12 ns after the path turns on.
+     - ready_settled row on the macro bench (output against its source at every rise of ready, at most 1 mV)
+   * - M2
+     - SFDR fell to 59.4 and 58.5 dBc at slow_hot and fast_hot for a tone at a 0.40 V common mode, and the
+       bandwidth at a 0.2 V input was 826 MHz at fast_hot. Every SFDR and bandwidth bench ran at 0.45 V only.
+       The self-cascode sinks left saturation below about 0.25 to 0.3 V at 125 C.
+     - high
+     - The sinks' top devices are 0.25 um long instead of 0.5 um, in the stacks and in the bias's sink
+       reference, so the sink stays saturated down to a 0.2 V source at 125 C with less drain capacitance.
+     - sfdr_low and sfdr_high rows (0.40 and 0.50 V, 8 samples, at least 60 dBc) beside the locked sfdr row, in
+       one run of the sfdr bench. The bandwidth bench prints every path at 0.2, 0.45 and 0.7 V.
+   * - M3
+     - The shunt interlock's margin with mismatch and the outgoing inputs at the ends of the range.
+     - checked
+     - None needed. The deselect bench with 8 samples at each corner gave 0.070 to 0.136 mA at a changeover
+       and 0.071 to 0.189 mA at power-down, against 0.3 mA.
+     - deselect_current row on the macro bench, the deselect block bench
+   * - M4
+     - Every bench fed ibias from a mirror on its own 3.3 V with only junction capacitance on the pin. With
+       0.5 pF on the pin and the mirror on 3.6 V the charge collected under pd went into the reference diode at
+       wake-up, and wake-up took 102.7 ns at slow_hot.
+     - medium
+     - The bench reference is a mirror on avdd with 0.5 pF on its pin in every bench. The bias empties the
+       pin's charge into vss at wake-up while an hv detector sees ref_c above its working level, and the
+       reference switch closes over about 0.5 ns so that ref_c does not fall below 0.3 V while the pin still
+       stands at avdd.
+     - wakeup row at every corner with the loaded reference, device_stress_hv row on the macro bench
+   * - M5
+     - The level shifter's block bench loaded each output with 190 fF, while a path's shifter drives four
+       50 by 0.45 um sg13_hv gates, and its stress margin at 1.08 V and 3.6 V was 3 mV.
+     - low
+     - The bench holds the real loads as kit devices with the extracted wire capacitance. The worst stress over
+       the ten crossings is 3.298 V, so the shifter is unchanged.
+     - level_shifter bench at every crossing (make crossings, doc/crossings.rst)
+   * - M6
+     - With sel pulsed high for 15 ns, ready fell and rose again 0.3 ns after sel returned while the sequencer
+       was about to turn path A off and restart it.
+     - medium
+     - ready is also masked by the first synchroniser stage, and rises only while both stages agree with the
+       path that is on.
+     - tests/sequencer_tb.sv and the logic bench around the model (ready never falls without a change of the
+       request or pd, sel pulses under one, one and two clocks), macro bench with three sel pulses

@@ -7,6 +7,7 @@ import sys
 from matplotlib.figure import Figure
 import numpy as np
 
+import datasheet_table
 import ron
 import sfdr_sweep
 from wave import WaveError, read, scale
@@ -147,7 +148,43 @@ def timing(run, picture, words):
     figure.savefig(picture)
 
 
-DATASHEET = {"ron": ron_curves, "response": response, "wakeup": wakeup, "timing": timing}
+# The sfdr bench's three records and the rows that judge them
+COMMON_MODE_ROWS = (("sfdr_low", 0.40), ("sfdr", 0.45), ("sfdr_high", 0.50))
+
+
+def common_mode_points(table):
+    """{corner: [(common mode, lowest SFDR over its samples)]} from a signoff values table."""
+    points = {}
+    for corner in CORNERS:
+        for name, centre in COMMON_MODE_ROWS:
+            values = [value for where, found in datasheet_table.row_values(table, name).items()
+                      if where.split()[0] == corner for value in found]
+            if not values:
+                raise WaveError(f"row {name} has no value at {corner}")
+            points.setdefault(corner, []).append((centre, min(values)))
+    return points
+
+
+def common_mode(run, picture, words):
+    """The worst mismatch sample's SFDR at 100 MHz against the tone's common mode, one curve a corner."""
+    points = common_mode_points(datasheet_table.read_values(os.path.join(run, "spec", "values.csv")))
+    figure = Figure(figsize=(8, 5), dpi=100)
+    axes = figure.subplots()
+    for corner in CORNERS:
+        axes.plot(*zip(*points[corner]), marker="o", color=COLOURS[corner], label=corner)
+    axes.axhline(60, color="grey", linestyle="--", linewidth=1, label="specification: at least 60 dBc")
+    axes.set_xticks([centre for _, centre in COMMON_MODE_ROWS])
+    axes.set_xlabel("Common mode of the tone (V)")
+    axes.set_ylabel("SFDR, worst of 8 samples (dBc)")
+    axes.set_title("SFDR at 100 MHz, 0.8 Vpp differential, against the common mode")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=8)
+    label(figure, words)
+    figure.tight_layout()
+    figure.savefig(picture)
+
+
+DATASHEET = {"ron": ron_curves, "response": response, "common_mode": common_mode, "wakeup": wakeup, "timing": timing}
 
 
 def main(argv):

@@ -9,8 +9,11 @@ XIP1 en_b en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 * The hv device takes its gate from en_h, so with the pin open near 3.3 V it holds
 * the node below it under 1.3 V for the thin-oxide switch.
 XOPC ref_c en_h ibias vss sg13_hv_nmos w=4u l=0.45u ng=1 ; 3 V of gate drive when on
-XOPN vna en ref_c vss sg13_lv_nmos w=20u l=0.13u ng=4 ; 0.6 V of gate drive at slow_cold, keeps the pin low
-XOPU ref_c en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; holds the node at vdd while the pin is open
+XOPN vna en_slow ref_c vss sg13_lv_nmos w=20u l=0.13u ng=4 ; 0.6 V of gate drive at slow_cold, keeps the pin low
+XOPU ref_c en_slow vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; holds the node at vdd while the pin is open
+* XOPN and XOPU switch over about 0.5 ns. On a sharp edge, ref_c fell to 0.25 V by charge sharing with the
+* empty vna while the pin still stood at 3.6 V, which put 3.35 V across XOPC at fast_hot.
+XRE en en_slow vss rppd w=0.5u l=19.3u b=0 ; 10 kohm into XOPN's 20 um gate
 XAT vna vna ref_s vss sg13_lv_nmos w=8u l=0.5u ng=2 ; two reference units at 20 uA
 XAB ref_s vna ref_e vss sg13_lv_nmos w=4u l=1u ng=2 ; two reference units at 20 uA
 XAE ref_e vdd vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ; copies the sink enable drop

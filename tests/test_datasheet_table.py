@@ -69,3 +69,34 @@ def test_figure_from_each_corner(tmp_path):
         (folder / "command.log").write_text(f"other = 1\nmodel_bandwidth_mhz = {900 + number}\n")
     values = datasheet_table.bench_figures(str(tmp_path), "model", "model_bandwidth_mhz")
     assert values == {"tt": [900.0], "slow_cold": [901.0], "slow_hot": [902.0], "fast_hot": [903.0]}
+
+
+def write_common_modes(path, low_first, skip=None):
+    """Three SFDR rows at every corner, two samples each. The 0.40 V row's second sample is the lower."""
+    rows = [("sfdr_low", 64.0, 61.5), ("sfdr", 75.0, 77.0), ("sfdr_high", 79.0, 78.0)]
+    with open(path, "w") as handle:
+        handle.write("row,where,value,unit,netlist\n")
+        for name, first, second in rows:
+            for corner in datasheet_table.CORNERS:
+                if (name, corner) == skip:
+                    continue
+                pairs = [(1, first), (2, second)] if low_first else [(2, second), (1, first)]
+                for sample, value in pairs:
+                    handle.write(f"{name},{corner} sample {sample},{value},dBc,schematic\n")
+    return str(path)
+
+
+@pytest.mark.parametrize("low_first", [True, False])
+def test_common_mode_curve_takes_each_row_worst_sample(tmp_path, low_first):
+    import plots
+    table = datasheet_table.read_values(write_common_modes(tmp_path / "values.csv", low_first))
+    points = plots.common_mode_points(table)
+    assert points["slow_hot"] == [(0.40, 61.5), (0.45, 75.0), (0.50, 78.0)]
+    assert set(points) == set(datasheet_table.CORNERS)
+
+
+def test_common_mode_curve_without_a_corner_fails(tmp_path):
+    import plots
+    table = datasheet_table.read_values(write_common_modes(tmp_path / "values.csv", True, skip=("sfdr_high", "fast_hot")))
+    with pytest.raises(WaveError, match="sfdr_high has no value at fast_hot"):
+        plots.common_mode_points(table)
