@@ -10,7 +10,7 @@ Every figure here is marked by where it comes from. *Extracted* figures come fro
 simulate the switch core as extracted from its drawn layout (capacitance only) and the other blocks as
 schematics with wire estimates. *Schematic* figures come from benches with no drawn block. *Model* figures come
 from the real-number SystemVerilog model, fitted at the same corner. Unless a figure says otherwise, it comes
-from one run of `.ci/run` on a clean clone of revision 6d32ee5 (`signoff run signoff/abemux.toml`, every bench
+from one run of `.ci/run` on a clean clone of revision 7b01d95 (`signoff run signoff/abemux.toml`, every bench
 at the four corners). signoff prints "schematic" beside every row of that configuration, and we mark each figure
 by the netlist that its bench held.
 
@@ -154,16 +154,15 @@ scripts/datasheet_table.py from the run named below it.
 
 .. include:: characteristics.rst
 
-The table above comes from the CI run on 6d32ee5 (`make datasheet SOURCE="CI run on 6d32ee5"`).
+The table above comes from the CI run on 7b01d95 (`make datasheet SOURCE="CI run on 7b01d95"`).
 
-Two rows of our own are not met. The stack current into the selected sensor reaches 5.45 uA at
-fast_hot against 5 uA, because the sinks' self-cascodes lose current below a 0.3 V input at 125 C. The gate's
-tracking loss at 100 MHz against its own 1 MHz transfer is 9.25 to 9.91 % against 8 %, because the n cell's
-straps in the drawn core cross the p cell's input and midpoint plates. Both stay open after three recorded
-attempts each, and doc/design_notes.rst has the attempts. The stretch goals, 70 dBc SFDR and 1.5 GHz
-bandwidth, are not reached.
+One row of our own is not met. The stack current into the selected sensor reaches 6.67 uA at fast_hot against
+5 uA, because the sinks' short top devices, which keep SFDR above 60 dBc at the bottom of the input range, give
+them less output resistance. It stays open after the attempts in doc/design_notes.rst. The stretch goals are met
+for SFDR at 0.45 and 0.50 V, but not at 0.40 V (69.2 dBc at fast_hot against 70), nor for bandwidth (975 MHz at
+worst against 1.5 GHz).
 
-The curves below come from the same run. Ron is each side's series pair with 100 uA forced both ways at its
+The curves below come from the same run. SFDR against common mode is the worst of the 8 samples of each record. Ron is each side's series pair with 100 uA forced both ways at its
 output, and the response is each path's differential gain from the 50 ohm sources.
 
 .. image:: datasheet_ron.png
@@ -172,15 +171,19 @@ output, and the response is each path's differential gain from the 50 ohm source
 .. image:: datasheet_response.png
    :alt: Frequency response of both paths at the four corners
 
+.. image:: datasheet_common_mode.png
+   :alt: SFDR at 100 MHz against the tone's common mode at the four corners
+
 SFDR against frequency
 ----------------------
 
 The transistor benches measure SFDR at 100 MHz only. The sweep below runs the model from 10 MHz to 1 GHz at
-0.8 Vpp differential at each corner (`make sfdr-sweep`, table in doc/sfdr_sweep.csv). At 100 MHz the model reads
-77.9, 79.2, 68.5 and 67.1 dBc at tt, slow_cold, slow_hot and fast_hot, 0.9 to 1.8 dB below the transistors'
-nominal figures in the model bench of the CI run on 6d32ee5. SFDR falls with frequency to 60.4 dBc at fast_hot
-and 300 MHz, the lowest point of the sweep, and the specification sets no limit there. The sweep recorded in
-doc/sfdr_sweep.csv (`make sfdr-sweep` on a clean clone of 6d32ee5, after `make model`) had no failed point.
+0.8 Vpp differential around 0.40, 0.45 and 0.50 V at each corner (`make sfdr-sweep`, table in
+doc/sfdr_sweep.csv). Around 0.45 V at 100 MHz the model reads 87.9, 88.3, 82.0 and 79.6 dBc at tt, slow_cold,
+slow_hot and fast_hot, against 83.5, 83.9, 79.4 and 78.3 dBc for the nominal transistors in the model bench of
+the same make model run. Its lowest figure at 100 MHz is 70.0 dBc, at fast_hot around 0.40 V, and SFDR falls
+with frequency to 62.9 dBc there at 500 MHz, where the specification sets no limit. The sweep (`make sfdr-sweep`
+on a clean clone of 77ca6ba, after `make model`) had no failed point.
 
 .. image:: sfdr_sweep.png
    :alt: SFDR of the model against frequency at the four corners
@@ -208,7 +211,7 @@ as the RTL sets them.
      - 6th
    * - pd falls
      - ready rises
-     - 7th
+     - 8th
    * - sel changes
      - ready falls
      - at once
@@ -223,25 +226,30 @@ as the RTL sets them.
      - 5th
    * - sel changes
      - ready rises
-     - 6th
+     - 7th
    * - pd rises
      - every control off, shunts asked for, ready low
      - at once, without the clock
 
-A change of sel that is shorter than the synchroniser's two clocks may be missed, and a change during the wake
-count is taken only once a path is on. The two paths are never on together, and a shunt conducts only once the
-gate drivers see its series gates discharged.
+ready rises two clocks after the sinks, since each path's sink gate line settles through its resistor for about
+a clock after the path turns on. It falls within a gate delay of any change of sel, and stays low while that
+change is in either stage of the synchroniser. A pulse of sel that no clock edge catches never reaches the
+paths, and ready comes back as sel returns. A pulse that an edge catches turns the path off and on again, and
+ready stays low until the restarted path is ready. A change during the wake count is taken only once a path is
+on. The two paths are never on together, and a shunt conducts only once the gate drivers see its series gates
+discharged.
 
 The sequencer's RTL drives the model in a self-checking Icarus bench, with each corner's parameters in turn. It
 wakes with sel either way, changes over both ways, sees sel change at 14 phases of the clock and in pulses
-shorter than a clock, and meets pd in each state. No check failed, and the reset test, which starts every
-register unknown, left no unknown output (CI run on 6d32ee5, model). Through the kit's stock OpenROAD
-flow at 100 MHz the sequencer routes with no DRC or antenna violation. With a 5% derate its slack is 1.05 ns for
-setup and 0.25 ns for hold at the slow corner, and 1.50 ns and 0.077 ns at the fast corner, in the same run.
+shorter than one clock, of one clock and of two clocks, and meets pd in each state. It fails whenever ready falls
+without a change of sel or a rise of pd. No check failed, and the reset test, which starts every
+register unknown, left no unknown output (CI run on 7b01d95, model). Through the kit's stock OpenROAD
+flow at 100 MHz the sequencer routes with no DRC or antenna violation. With a 5% derate its slack is 1.02 ns for
+setup and 0.24 ns for hold at the slow corner, and 1.53 ns and 0.073 ns at the fast corner, in the same run.
 Both corners use the flow's nominal parasitics, since it has one set of extraction rules.
 
 The analog delays come from the model's fit to a transistor transient at each corner, as model/corners records
-them (`make model` on a clean clone of 6d32ee5, model). A switch counts as conducting once its Vgs is within
+them (`make model` on a clean clone of 77ca6ba, model). A switch counts as conducting once its Vgs is within
 half the overdrive of its on value, and the bias lines as settled within 5% of their step.
 
 .. list-table::
@@ -253,14 +261,14 @@ half the overdrive of its on value, and the bias lines as settled within 5% of t
      - slow_hot
      - fast_hot
    * - Source enable to the path conducting
-     - 11.9
-     - 14.9
-     - 13.8
-     - 10.1
+     - 12.0
+     - 15.0
+     - 13.9
+     - 10.2
    * - Source disable to the path open
-     - 4.1
-     - 5.6
-     - 5.9
+     - 4.0
+     - 5.5
+     - 5.8
      - 3.3
    * - Source disable to the shunt allowed
      - 10.1
@@ -268,18 +276,18 @@ half the overdrive of its on value, and the bias lines as settled within 5% of t
      - 20.6
      - 7.4
    * - Release of pd to the source bias settled
-     - 20.7
-     - 23.4
-     - 28.0
-     - 15.9
+     - 19.9
+     - 19.8
+     - 13.8
+     - 27.3
    * - Release of pd to the sink bias settled
-     - 30.5
-     - 30.8
-     - 43.8
-     - 34.2
+     - 9.2
+     - 24.8
+     - 20.4
+     - 31.8
 
-The sources turn on 40 to 50 ns after pd falls, after the source bias has settled at every corner. At slow_hot
-the sink bias needs 43.8 ns, and the sinks follow one clock after the sources, 50 to 60 ns after pd falls.
+The sources turn on 40 to 50 ns after pd falls, after both bias lines have settled at every corner, and the sinks
+follow one clock later.
 
 .. image:: datasheet_timing.png
    :alt: The macro bench at tt, controls, gate drive of both paths and the differential output
@@ -290,18 +298,18 @@ the sink bias needs 43.8 ns, and the sinks follow one clock after the sources, 5
 Power
 -----
 
-Active power is 1.16 mW from both rails at tt with the clock running, against 1.6 mW (extracted, CI run on
-6d32ee5). Under power-down the sequencer's rail is switched off by a header, and always-on clamps hold every
-control off. The macro then draws 1.59 uA from both rails at fast_hot, 125 C and the highest supplies with the
+Active power is 1.17 mW from both rails at tt with the clock running, against 1.6 mW (extracted, CI run on
+7b01d95). Under power-down the sequencer's rail is switched off by a header, and always-on clamps hold every
+control off. The macro then draws 1.61 uA from both rails at fast_hot, 125 C and the highest supplies with the
 clock stopped and the reference applied, against 2 uA (extracted, same run).
 
 Layout
 ------
 
 The switch core is drawn by layout/abemux_core.py with the kit's PCells. Each path is a row with its p and n
-cells placed p n n p, the inputs on the far edges and the outputs between the rows. It is 573 x 163 um. It has
-no DRC error in the kit's KLayout deck and matches its schematic in LVS (signoff/abemux_core.toml in the CI run
-on 6d32ee5). The bias, shifters, drivers, power gate and sequencer are not drawn, and their figures come from
+cells placed p n n p, so the two sides of a path are common-centroid, with the inputs on the left edge and the
+outputs between the rows. It is 567.9 x 177.1 um. It has no DRC error in the kit's KLayout deck and matches its
+schematic in LVS (signoff/abemux_core.toml in the CI run on 7b01d95). The bias, shifters, drivers, power gate and sequencer are not drawn, and their figures come from
 schematics with wire estimates.
 
 .. image:: abemux_core_layout.png
@@ -348,5 +356,5 @@ analog input is the open-circuit voltage of a sensor behind 50 ohm. It runs in I
 (`iverilog -g2012 rtl/abemux_sequencer.sv model/abemux_model.sv ...`) and reads one corner's parameters from
 model/corners/CORNER.txt, named by `+model_parameters=FILE`. It holds Ron against the input, the output pole,
 the gate tracking pole and the switching delays, and leaves out isolation, noise and the stack current's
-mismatch. Its bandwidth is within 0.31 to 0.61% of the transistors' at the four corners (`make model` on
-a clean clone of 6d32ee5), against the specification's 10%.
+mismatch. Its bandwidth is within 0.38 to 0.73% of the transistors' at the four corners (`make model` on
+a clean clone of 77ca6ba), against the specification's 10%.

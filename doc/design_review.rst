@@ -182,13 +182,13 @@ These cases were found by reading the netlists and the waveforms of the first la
      - A 290 fF MIM capacitor across each stack resistor. The tracking bench now holds the whole core, drives
        path A differentially and prints the error against the input and against the gate's own 1 MHz transfer.
        In the drawn core the gate and replica tracks ride over plates of their own switch's input or midpoint.
-     - gate_tracking row on the extracted core (met), gate_tracking_dynamic (open after three attempts, the n
-       cell at 9.3 to 9.9%), sfdr_stretch (open, 67.6 dBc at fast_hot)
+     - gate_tracking and gate_tracking_dynamic rows on the extracted core, both met once each cell's straps
+       stopped crossing the other cell's plates (design notes), sfdr_stretch
    * - L5
      - The stack current into the selected sensor reached 5.3 to 11.4 uA with mismatch against 5 uA.
      - medium
      - A sink reference of ten units and stack sinks with four times the bottom area and twice the top width.
-     - selected_input_current row, open after three recorded attempts with 5.45 uA at worst on the drawn core
+     - selected_input_current row, open after the recorded attempts (signoff/pending has its figure)
 
 Review of the second landing
 ----------------------------

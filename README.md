@@ -14,7 +14,11 @@ and the thin oxide never sees more than about 1 V. A SystemVerilog sequencer, sy
 break-before-make and wake-up sequencing. It runs on a rail that a header removes under power-down. A shunt
 comes on only one clock after its path's sources go off, and the gate drivers hold it off until the series
 gates are down, under power-down too. Each path's sinks hang from the shared sink bias through their own
-resistor, so an unselected input cannot move the selected path's sinks.
+resistor, so an unselected input cannot move the selected path's sinks. Each sink is a self-cascode whose short
+top device keeps it saturated down to a 0.2 V source at 125 C, so SFDR holds at the bottom of the input range.
+ready rises two clocks after a path's sinks turn on, once the outputs have settled, and it stays low while a change
+of sel is still in the synchroniser. At wake-up the bias empties the charge that the open ibias pin collected
+under power-down, so the wake-up does not depend on the reference line's capacitance.
 
 A real-number SystemVerilog model of the whole macro, model/abemux_model.sv, holds Ron against the input, the
 pin, midpoint and load capacitance of each side, the gate's tracking poles and the switching delays. The model
@@ -23,8 +27,10 @@ The sequencer's own bench drives the model in Icarus, and the sequencer goes thr
 flow by flow/abemux_sequencer.sh. doc/datasheet.rst is the macro's datasheet.
 
 The switch core (four T-switches with their stacks) is drawn by layout/abemux_core.py with the kit's PCells.
-Each path is a row with its p and n cells placed p n n p, the switches, shunts and replicas split into halves,
-outputs between the rows and inputs on the far edges. It is 573 x 163 um (93,437 um2 in the CI run on 387f87f).
+Each path is a row with its p and n cells placed p n n p, so that the two sides of a path are common-centroid,
+with the switches, shunts and replicas split into halves, the outputs between the rows and the inputs on the left
+edge. The inner cell's gate and replica tracks lie nearest the devices, so no strap of one cell crosses the other
+cell's input and midpoint plates. It is 567.9 x 177.1 um as `make layout` draws it on 7b01d95.
 
 ![Switch core](doc/abemux_core_layout.png)
 
@@ -53,86 +59,88 @@ outputs between the rows and inputs on the far edges. It is 573 x 163 um (93,437
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of revision 6d32ee5 with an empty HOME
+The figures below come from one run of `.ci/run` on a clean clone of revision 7b01d95 with an empty HOME
 (`signoff run signoff/abemux.toml`, every bench at the four locked corners). Every bench that holds the switch
 core simulated its extraction from the drawn layout (capacitance only), so those figures are marked extracted,
 although signoff prints "on the schematic" beside every row of this configuration (tool item figure_labels in
-signoff/pending). That run ended `SIGNOFF OPEN` for signoff/abemux.toml, with every failure on the pending
-list, and `SIGNOFF PASS` for signoff/abemux_core.toml. SFDR and the selected input's current are the worst of 8
-fixed-seed mismatch samples at each corner.
+signoff/pending). The other blocks are schematics with wire estimates. That run ended `SIGNOFF OPEN` for
+signoff/abemux.toml, with every failure on the pending list, and `SIGNOFF PASS` for signoff/abemux_core.toml.
+Rows with mismatch give the worst of 8 fixed-seed samples at each corner.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_hot | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| Bandwidth, MHz | at least 800 | 1036 | 1078 | 981 | 952 | extracted | met |
-| SFDR at 100 MHz, 0.8 Vpp, dBc | at least 60 | 77.7 | 79.4 | 68.7 | 67.6 | extracted | met |
-| Ron flatness over 0.2 to 0.7 V, % | at most 10 | 3.22 | 3.58 | 2.60 | 2.55 | extracted | met |
+| Bandwidth, worst of 0.2, 0.45 and 0.7 V inputs, MHz | at least 800 | 1102 | 1148 | 1018 | 975 | extracted | met |
+| SFDR at 100 MHz, 0.8 Vpp at 0.45 V, dBc | at least 60 | 82.1 | 82.3 | 79.2 | 78.0 | extracted | met |
+| Ron flatness over 0.2 to 0.7 V, % | at most 10 | 3.21 | 3.58 | 2.56 | 2.52 | extracted | met |
 | Largest switch Vgs, V | at most 1.25 | 0.92 | 1.01 | 0.95 | 0.81 | extracted | met |
-| Isolation at 500 MHz, dB | at least 45 | 78.4 | 78.0 | 75.5 | 76.6 | extracted | met |
-| Wake-up to 1 mV, ns | at most 100 | 82.1 | 88.6 | 84.6 | 67.1 | extracted | met |
-| Active power, mW | at most 1.6 at tt | 1.16 | | | | extracted | met |
-| Power-down current, uA | at most 2 at fast_hot | | | | 1.59 | extracted | met |
+| Isolation at 500 MHz, dB | at least 45 | 75.8 | 75.4 | 72.6 | 74.0 | extracted | met |
+| Wake-up to 1 mV, ns | at most 100 | 73.0 | 80.1 | 78.0 | 61.5 | extracted | met |
+| Active power, mW | at most 1.6 at tt | 1.17 | | | | extracted | met |
+| Power-down current, uA | at most 2 at fast_hot | | | | 1.61 | extracted | met |
 | Whole macro, failed checkpoints | 0 | 0 | 0 | 0 | 0 | extracted | met |
-| Model bandwidth against the transistors', % | at most 10 | 0.49 | 0.61 | 0.37 | 0.31 | model | met |
+| Model bandwidth against the transistors', % | at most 10 | 0.60 | 0.73 | 0.42 | 0.38 | model | met |
 | Sequencer bench around the model, failed checks | 0 | 0 over the four corners' parameters | | | | model | met |
 | Reset test, unknown outputs | 0 | 0 over the four corners' parameters | | | | model | met |
 | Stock flow, routing and antenna violations | 0 | 0 | | | | routed sequencer | met |
-| Stock flow, setup and hold slack at slow, ns | at least 0 | 1.048 and 0.252 | | | | routed sequencer | met |
-| Stock flow, setup and hold slack at fast, ns | at least 0 | 1.503 and 0.077 | | | | routed sequencer | met |
+| Stock flow, setup and hold slack at slow, ns | at least 0 | 1.018 and 0.242 | | | | routed sequencer | met |
+| Stock flow, setup and hold slack at fast, ns | at least 0 | 1.527 and 0.073 | | | | routed sequencer | met |
 
 Rows of our own, for the design reviews' findings:
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_hot | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| Largest sg13_hv voltage over the macro bench, V | at most 3.3 | 3.19 | 3.13 | 3.10 | 3.28 | extracted | met |
+| SFDR at a 0.40 V common mode, dBc | at least 60 | 82.5 | 82.9 | 71.8 | 69.2 | extracted | met |
+| SFDR at a 0.50 V common mode, dBc | at least 60 | 81.6 | 81.6 | 81.5 | 80.9 | extracted | met |
+| Output against its source at each rise of ready, mV | at most 1 | 0.52 | 0.68 | 0.67 | 0.40 | extracted | met |
+| Largest sg13_hv voltage over the macro bench, V | at most 3.3 | 3.14 | 3.13 | 2.74 | 3.29 | extracted | met |
 | Largest sg13_lv voltage, switches and replicas aside, V | at most 1.5 | 1.42 | 1.36 | 1.27 | 1.48 | extracted | met |
-| Peak current out of a deselected sensor, mA | at most 0.3 | 0.117 | 0.067 | 0.074 | 0.135 | extracted | met |
-| Stack current into the selected sensor, with mismatch, uA | at most 5 | 4.59 | 4.40 | 4.34 | 5.45 | extracted | missed, open after three attempts |
-| Settled output against its source after wake-up, mV | at most 1 | 0.08 | 0.07 | 0.20 | 0.19 | extracted | met |
-| Gate tracking against the input at 100 MHz, % | at most 8 | 6.09 | 5.68 | 6.06 | 6.67 | extracted | met |
-| Gate tracking against its 1 MHz transfer, % | at most 8 | 9.45 | 9.25 | 9.88 | 9.91 | extracted | missed, open after three attempts |
-| Isolation with one unselected side driven, dB | at least 45 | 70.5 | 69.9 | 68.2 | 69.2 | extracted | met |
+| Peak current out of a deselected sensor, mA | at most 0.3 | 0.118 | 0.101 | 0.102 | 0.120 | extracted | met |
+| Stack current into the selected sensor, with mismatch, uA | at most 5 | 5.77 | 5.66 | 5.36 | 6.67 | extracted | missed, open after the recorded attempts |
+| Settled output against its source after wake-up, mV | at most 1 | 0.17 | 0.23 | 0.23 | 0.28 | extracted | met |
+| Gate tracking against the input at 100 MHz, % | at most 8 | 5.97 | 5.56 | 5.67 | 6.49 | extracted | met |
+| Gate tracking against its 1 MHz transfer, % | at most 8 | 6.96 | 6.87 | 7.37 | 7.29 | extracted | met |
+| Isolation with one unselected side driven, dB | at least 45 | 72.1 | 71.4 | 69.3 | 70.6 | extracted | met |
 | Shifter margin above 0.9 avdd while supplies ramp, V | at least 0 | 0.197 | 0.197 | 0.197 | 0.197 | schematic | met |
 | Sequencer rail at reset release, % of vdd | at least 90 | 99.9 | 99.9 | 99.9 | 99.8 | schematic | met |
-| Bandwidth of the model, MHz | at least 800 | 1031 | 1071 | 977 | 949 | model | met |
+| Bandwidth of the model, MHz | at least 800 | 1102 | 1148 | 1041 | 1009 | model | met |
 
-The macro bench stops B's tone 55 ns before the power-down, so that the peak current out of a deselected
-sensor is what each turn-off draws and not the tone's own charging of the load, which an ideal switch carries
-as well (0.294 mA at slow_hot in the CI run on b731775). The tracking rows are measured on path A driven
-differentially, and the n cell is the worse one.
+The sfdr bench runs one operating point and three records: the tone at 0.45 V for the locked rows, then at 0.40
+and 0.50 V. The sinks' short top devices keep them saturated down to a 0.2 V input at 125 C, which raised the
+worst SFDR at a 0.40 V common mode from 58.5 to 69.2 dBc at fast_hot. The same change raised the stack current
+into the selected sensor, since the short top gives the sink less output resistance. That row stays open with
+its attempts in doc/design_notes.rst. The macro bench pulses sel three times while A is ready (under one clock,
+one clock and two clocks), checks that ready never falls without a change of sel or pd, and reads both outputs
+against their sources at every rise of ready. Every bench feeds ibias from a mirror on avdd with 0.5 pF on its
+pin. The tracking rows are measured on path A driven differentially, and the p cell is now the worse one.
 
 signoff/abemux_core.toml judges the drawn core alone: zero DRC errors in the kit's KLayout deck, an LVS match,
-and the capacitance from an unselected input to either output, 0.42 to 1.49 fF against 5 fF, in the same CI
-run. Its planted fault, a replica strapped to the cell input (tests/faults/replica_source_on_input.patch), is
-caught by LVS. The replica fault of signoff/abemux.toml, a replica source on vss, which redraws the core, is
-caught by gate tracking, at 73.8 to 77.7% against 8% over the four corners in that run. The model fault, S1
-typed a decade narrow (tests/faults/switch_width_decade.patch), which also redraws the core, is caught by the
-model's own bandwidth, 243.9 to 315.0 MHz against 800. The logic fault, the new path's sources turned on in the
-clock that turns the old path's off (tests/faults/new_path_same_clock.patch), is caught by the sequencer's bench
-around the model, with 160 failed checks over the four corners' parameters.
+and the capacitance from an unselected input to either output against 5 fF, in the same CI run. Its planted
+fault, a replica strapped to the cell input (tests/faults/replica_source_on_input.patch), is caught by LVS. The
+replica fault of signoff/abemux.toml, a replica source on vss, which redraws the core, is caught by gate
+tracking. The model fault, S1 typed a decade narrow (tests/faults/switch_width_decade.patch), is caught by the
+model's own bandwidth. The logic fault, the new path's sources turned on in the clock that turns the old path's
+off (tests/faults/new_path_same_clock.patch), is caught by the sequencer's bench around the model. All four were
+caught in that run.
 
 The model bench (scripts/model_fit.py) fits the model at each corner from one operating point of abemux_analog
-with the extracted core: AC runs at ten input levels, Ron sweeps, a transient of power-down, wake-up and turn-on,
-and a 100 MHz tone. It then runs the model in Icarus. The model's SFDR at 100 MHz reads 77.9, 79.2, 68.5 and
-67.1 dBc at tt, slow_cold, slow_hot and fast_hot, against 79.2, 81.0, 69.4 and 68.3 dBc for the nominal
-transistors in the same bench. `make sfdr-sweep` records the model's SFDR from 10 MHz to 1 GHz in
-doc/sfdr_sweep.csv, with no failed point and 60.4 dBc at fast_hot and 300 MHz as its lowest. The flow times the
-routed sequencer with the flow's one set of nominal parasitics at both corners.
+with the extracted core. `make model` and `make sfdr-sweep` on a clean clone of 77ca6ba wrote model/corners and
+doc/sfdr_sweep.csv. The sweep runs the model from 10 MHz to 1 GHz around 0.40, 0.45 and 0.50 V, with no failed
+point. Its lowest figure at 100 MHz is 70.0 dBc, at fast_hot around 0.40 V, and its lowest overall is 62.9 dBc
+at fast_hot, 0.40 V and 500 MHz, where the specification sets no limit.
 
-The stretch rows miss: SFDR reaches 67.6 dBc against 70 at fast_hot and 68.7 at slow_hot, and bandwidth is
-952 to 1078 MHz against 1500. The extraction is capacitance only. doc/crossings.rst has the block benches at ten
-crossings of the supply, temperature and process ranges, all passing (`make crossings JOBS=8` on a clean
-clone of ca115c9). signoff/pending lists every open item with its reason.
+The stretch rows for SFDR at 0.45 and 0.50 V are met. SFDR at 0.40 V reaches 69.2 dBc against the stretch 70 at
+fast_hot, and bandwidth is 975 to 1148 MHz against 1500. The extraction is capacitance only. doc/crossings.rst
+has the block benches at ten crossings of the supply, temperature and process ranges. Its level shifter rows are
+from the bench loaded as the macro loads the shifters (revision e41719f), and the other blocks' rows are from
+`make crossings` on ca115c9, before the sink, reference and sequencer changes, and were not rerun.
+signoff/pending lists every open item with its reason.
 
-The whole `.ci/run` of that revision took 29 minutes on an 8-core machine. Its `make test` took 1746 s, of
-which the spec check of signoff/abemux.toml took 1428 s and its fault check 246 s. The mismatch samples of the
-sfdr and ron benches on the extracted core and the macro bench at four corners take most of it, and the model
-bench at four corners, the logic bench and the flow add about 150 s. To fit in 30 minutes the SFDR bench takes
-a 20 ps step and four periods (the figures of a 10 ps step within 0.004 dB over 16 samples, and of eight periods
-within 0.005 dB over 32), the macro bench runs 740 ns instead of 1000 ns, ngspice starts its operating point with
-source stepping, and the replica fault is judged on the tracking bench. Each Ron run finds its operating point
-once for both current directions, and the power and wake-up benches limit ngspice's step to 50 ps. The CI run
-on 6469f51, with the model, the logic bench and the flow but the SFDR bench at 10 ps, took 1875 s for
-`make test`.
+The whole `.ci/run` of revision 7b01d95 took 34.5 minutes on an 8-core machine (2069 s), with 1792 s for the spec
+check of signoff/abemux.toml and 200 s for its faults. The sfdr bench's three records take about 2.5 times the
+time of one, and the macro bench runs 880 ns for its sel pulses. To stay within 40 minutes the SFDR bench takes
+a 20 ps step and four periods a record, ngspice starts its operating point with source stepping, the replica
+fault is judged on the tracking bench, each Ron run finds its operating point once for both current directions,
+and the power and wake-up benches limit ngspice's step to 50 ps.
 
 ## Using it
 
