@@ -594,4 +594,9 @@ switch under the detector. A detector twice as long left the pin at 1.1 V at slo
 With the dump in place the macro bench at fast_hot still read 3.36 V across XOPC, since XOPN pulled ref_c to
 0.2 V while XOPC's gate was low and the pin at 3.6 V. Making XOPN, XOPU and the dump wait about 2.4 ns for the
 bias shifter made it worse, 3.39 V on the sg13_hv side and 1.73 V on the sg13_lv side (macro bench at fast_hot),
-so it was taken out, and device_stress_hv stays missed at fast_hot at 3.36 V.
+so it was taken out. A short deck of the bias, its shifter and the bench reference at fast_hot showed the cause:
+on the sharp edge of en, ref_c fell to 0.25 V by charge sharing with the empty vna before XOPC conducted, which
+put 3.35 V across XOPC. XOPN and XOPU now take en through 10 kohm of rppd and switch over about 0.5 ns, so ref_c
+stays above 0.31 V (3.28 V across XOPC in that deck). A 20 or 30 kohm resistor was worse, 3.33 and 3.42 V, since
+the dump then pulled ref_c down alone. The macro bench reads 3.29 V at fast_hot in the CI run on 7b01d95, and
+the wake-up 61.5 to 80.1 ns over the four corners.
