@@ -3,7 +3,7 @@
 JOBS ?= $(shell nproc)
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := bandwidth sfdr ron isolation wakeup power powerdown macro
+BENCHES := bandwidth sfdr ron isolation wakeup power powerdown macro zero_settle zero_isolation
 SEQUENCER := build/rtl/abemux_sequencer.spice
 STRESS := build/stress/macro_save.spice
 CORE_GDS := build/gds/abemux_core.gds

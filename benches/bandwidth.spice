@@ -11,12 +11,12 @@ vquiet quiet 0 {vcm}
 * Path A driven and selected
 vap_a ap_a 0 dc {vcm} ac 0.5
 van_a an_a 0 dc {vcm} ac 0.5 180
-xpath_a ap_a an_a quiet quiet outp_a outn_a vdd avdd bench bench 0 analog_fixture
+xpath_a ap_a an_a quiet quiet outp_a outn_a vdd avdd bench bench 0 0 analog_fixture
 
 * Path B driven and selected
 vbp_b bp_b 0 dc {vcm} ac 0.5
 vbn_b bn_b 0 dc {vcm} ac 0.5 180
-xpath_b quiet quiet bp_b bn_b outp_b outn_b vdd avdd bench 0 bench analog_fixture
+xpath_b quiet quiet bp_b bn_b outp_b outn_b vdd avdd bench 0 bench 0 analog_fixture
 
 * Each level moves every input, the unselected ones too, and prints f3db_mhz for both paths. The measures
 * are removed after each level, since a failed measure would otherwise keep the last level's value.

@@ -11,12 +11,12 @@ vquiet quiet 0 {vcm}
 * A selected, B driven
 vbp_a bp_a 0 dc {vcm} ac 0.5
 vbn_a bn_a 0 dc {vcm} ac 0.5 180
-xpath_a quiet quiet bp_a bn_a outp_a outn_a vdd avdd bench bench 0 analog_fixture
+xpath_a quiet quiet bp_a bn_a outp_a outn_a vdd avdd bench bench 0 0 analog_fixture
 
 * B selected, A driven
 vap_b ap_b 0 dc {vcm} ac 0.5
 van_b an_b 0 dc {vcm} ac 0.5 180
-xpath_b ap_b an_b quiet quiet outp_b outn_b vdd avdd bench 0 bench analog_fixture
+xpath_b ap_b an_b quiet quiet outp_b outn_b vdd avdd bench 0 bench 0 analog_fixture
 
 .control
 save outp_a outn_a outp_b outn_b

@@ -10,11 +10,11 @@ vquiet quiet 0 {vcm}
 
 * A selected, inp_b driven alone
 vbp_a bp_a 0 dc {vcm} ac 1
-xpath_a quiet quiet bp_a quiet outp_a outn_a vdd avdd bench bench 0 analog_fixture
+xpath_a quiet quiet bp_a quiet outp_a outn_a vdd avdd bench bench 0 0 analog_fixture
 
 * B selected, inn_a driven alone
 van_b an_b 0 dc {vcm} ac 1
-xpath_b quiet an_b quiet quiet outp_b outn_b vdd avdd bench 0 bench analog_fixture
+xpath_b quiet an_b quiet quiet outp_b outn_b vdd avdd bench 0 bench 0 analog_fixture
 
 * A single-sided signal reaches the outputs mostly as common mode, so each output side is judged
 * on its own against the source.

@@ -11,7 +11,7 @@ vquiet quiet 0 0.45
 vclk clk_source 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
 vsel sel_source 0 0
 vpd pd_source 0 pwl(0 {vdd} 55.05n {vdd} 55.15n 0)
-xmacro ap an quiet quiet outp outn clk_source sel_source pd_source ready vdd avdd bench macro_fixture
+xmacro ap an quiet quiet outp outn clk_source sel_source 0 pd_source ready vdd avdd bench macro_fixture
 
 .control
 save ready vdd avdd vdd#branch vavdd#branch

@@ -11,7 +11,7 @@ vquiet quiet 0 0.45
 vclk clk_source 0 0
 vsel sel_source 0 0
 vpd pd_source 0 {vdd}
-xmacro ap an quiet quiet outp outn clk_source sel_source pd_source ready vdd avdd bench macro_fixture
+xmacro ap an quiet quiet outp outn clk_source sel_source 0 pd_source ready vdd avdd bench macro_fixture
 
 .control
 save vdd#branch vavdd#branch xmacro.xdut.vdd_seq

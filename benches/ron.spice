@@ -9,8 +9,8 @@ vquiet quiet 0 0.45
 vsweep level 0 0.45
 vdirection direction 0 -1
 
-xpath_a level level quiet quiet outp_a outn_a vdd avdd bench bench 0 analog_fixture
-xpath_b quiet quiet level level outp_b outn_b vdd avdd bench 0 bench analog_fixture
+xpath_a level level quiet quiet outp_a outn_a vdd avdd bench bench 0 0 analog_fixture
+xpath_b quiet quiet level level outp_b outn_b vdd avdd bench 0 bench 0 analog_fixture
 
 * Each output takes 100 uA times -v(direction), so direction -1 forces the current in and +1 draws it out.
 gforce_ap 0 outp_a direction 0 -100u

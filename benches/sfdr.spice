@@ -14,7 +14,7 @@ vquiet quiet 0 {vcm}
 vcommon common 0 pwl(0 {vcm} 60n {vcm} 62n {low} 120n {low} 122n {high})
 vap ap common sin(0 {amplitude} {tone})
 van an common sin(0 {-amplitude} {tone})
-xpath ap an quiet quiet outp outn vdd avdd bench bench 0 analog_fixture
+xpath ap an quiet quiet outp outn vdd avdd bench bench 0 0 analog_fixture
 
 * Records from 20, 80 and 140 ns, each of four whole periods.
 * Over the 32 samples of the CI run on 4c36d64, four periods gave the SFDR of eight within 0.005 dB.

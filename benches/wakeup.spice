@@ -13,7 +13,7 @@ vquiet quiet 0 0.45
 vclk clk_source 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
 vsel sel_source 0 0
 vpd pd_source 0 pwl(0 {vdd} 105.05n {vdd} 105.15n 0)
-xmacro ap an quiet quiet outp outn clk_source sel_source pd_source ready vdd avdd bench macro_fixture
+xmacro ap an quiet quiet outp outn clk_source sel_source 0 pd_source ready vdd avdd bench macro_fixture
 
 .control
 save outp outn ready

@@ -1,9 +1,9 @@
 """Checkpoints of the whole-macro bench, from its wrdata table.
 
-The table holds the pins sel, pd and ready, the outputs outp and outn, the sources behind the 50 ohm
-resistors (src_ap, src_an, src_bp, src_bn), the currents into the input pins (in_ap, in_an, in_bp, in_bn)
-and the gate overdrive of one series switch of each path (on_a, on_b). Events are found from the pins
-themselves, so the deck's timeline is stated once.
+The table holds the pins sel, zero, pd and ready, the outputs outp and outn, the sources behind the 50 ohm
+resistors (src_ap, src_an, src_bp, src_bn), the currents into the input pins (in_ap, in_an, in_bp, in_bn), the
+gate overdrive of one series switch of each path (on_a, on_b) and the larger overdrive of the zero switch from
+outp to the zero node (on_z). Events are found from the pins themselves, so the deck's timeline is stated once.
 """
 
 import argparse
@@ -13,8 +13,9 @@ import numpy as np
 
 from wave import WaveError, read, run, scale
 
-COLUMNS = ["sel", "pd", "ready", "outp", "outn", "src_ap", "src_an", "src_bp", "src_bn",
-           "in_ap", "in_an", "in_bp", "in_bn", "on_a", "on_b"]
+COLUMNS = ["sel", "zero", "pd", "ready", "outp", "outn", "src_ap", "src_an", "src_bp", "src_bn",
+           "in_ap", "in_an", "in_bp", "in_bn", "on_a", "on_b", "on_z"]
+ZERO_MID = 0.45
 
 
 def edges(time, values, level, rising):
@@ -54,50 +55,82 @@ class Checks:
         return failures
 
 
+def requested(columns, half):
+    """State that the pins ask for at each sample: none under pd, then z for zero, then b or a by sel."""
+    return np.where(columns["pd"] > half, "none",
+                    np.where(columns["zero"] > half, "z", np.where(columns["sel"] > half, "b", "a")))
+
+
+def segments(time, states):
+    """(start, stop, state, first) for each stretch of one requested state, which starts at its sample first."""
+    changes = np.nonzero(states[1:] != states[:-1])[0] + 1
+    starts = np.concatenate([[0], changes])
+    stops = np.concatenate([changes, [len(states) - 1]])
+    return [(float(time[first]), float(time[last]), str(states[first]), first) for first, last in zip(starts, stops)]
+
+
+def first_after(moments, start):
+    later = moments[moments > start]
+    return later[0] if len(later) else np.inf
+
+
+def zero_errors(time, columns, moment):
+    """Common mode's distance from the zero node's target and the differential, at moment."""
+    outp, outn = at(time, columns["outp"], moment), at(time, columns["outn"], moment)
+    return abs((outp + outn) / 2 - ZERO_MID), abs(outp - outn)
+
+
 def check(columns, args):
     time, vdd = scale(columns), args.vdd
-    sel, pd, ready = columns["sel"], columns["pd"], columns["ready"]
+    ready = columns["ready"]
     half = vdd / 2
     checks = Checks()
 
-    wake = edges(time, pd, half, False)
-    sleep = edges(time, pd, half, True)
-    sel_falls, sel_rises = edges(time, sel, half, False), edges(time, sel, half, True)
-    if len(wake) != 1 or len(sleep) != 1 or len(sel_falls) < 1 or len(sel_falls) != len(sel_rises):
-        raise WaveError("the bench should release pd once, lower and raise sel as often, and set pd once")
-    wake, sleep, select_a, select_b = wake[0], sleep[0], sel_falls[0], sel_rises[-1]
-    if not wake < select_a < select_b < sleep or at(time, sel, wake) < half:
-        raise WaveError("the events are out of order: wake with sel high, select A, select B, power down")
-    # Between selecting A and selecting B, sel may pulse high and back, each pulse a rise then a fall.
-    pulses = list(zip(sel_rises[:-1], sel_falls[1:]))
-    if any(not select_a < rise < fall < select_b or fall - rise > args.pulse_longest for rise, fall in pulses):
-        raise WaveError("sel pulses high only briefly, and only between selecting A and selecting B")
+    wake = edges(time, columns["pd"], half, False)
+    sleep = edges(time, columns["pd"], half, True)
+    if len(wake) != 1 or len(sleep) != 1 or not wake[0] < sleep[0]:
+        raise WaveError("the bench should release pd once and set it once, later")
+    sleep = sleep[0]
+    stretches = segments(time, requested(columns, half))
+    if sum(state == "none" for _, _, state, _ in stretches) != 2:
+        raise WaveError("the bench should ask for a state between its release and its setting of pd")
     ready_rises, ready_falls = edges(time, ready, half, True), edges(time, ready, half, False)
-
-    def first_after(moments, start):
-        later = moments[moments > start]
-        return later[0] if len(later) else np.inf
 
     def tracking(start, path):
         """Largest difference of either output from its source, at start."""
         return max(abs(at(time, columns[f"out{side}"], start) - at(time, columns[f"src_{path}{side}"], start)) for side in "pn")
 
-    # Wake with sel high: B comes up, and A's sensor sees no stack current.
-    # Each pulse that a clock edge caught restarts A, so A is timed from the end of the last pulse.
-    for name, start, path in (("wake", wake, "b"), ("select_a", sel_falls[-1], "a"), ("select_b", select_b, "b")):
+    # Every request that stands longer than ready may take is met by a rise of ready, and the outputs then
+    # follow the path's sources, or lie at the zero node's level with no differential.
+    requests = []
+    for number, (start, stop, state, first) in enumerate(stretches[1:-1], start=1):
+        name = f"request{number}_{state}"
+        # A request is timed from the last sample before it, where the pin began to cross.
+        start = float(time[first - 1])
+        requests.append(start)
+        if ready[first - 1] > half:
+            fall = first_after(ready_falls, start)
+            checks.add(f"{name}_ready_fall", (min(fall, time[-1]) - start) * 1e9, fall - start <= args.ready_falls_within, "ns")
+        if stop - start <= args.ready_within:
+            continue
         rise = first_after(ready_rises, start)
         checks.add(f"{name}_ready", (min(rise, time[-1]) - start) * 1e9, rise - start <= args.ready_within, "ns")
         # Without ready, the output is compared where it should have settled.
-        moment = min(rise, start + args.ready_within) + args.settle
-        checks.add(f"{name}_output", tracking(moment, path) * 1e3, tracking(moment, path) <= args.band, "mv")
+        if state == "z":
+            moment = min(rise, start + args.ready_within)
+            common_mode, difference = zero_errors(time, columns, moment)
+            checks.add(f"{name}_common_mode", common_mode * 1e3, common_mode <= args.zero_band, "mv")
+            checks.add(f"{name}_offset", difference * 1e3, difference <= args.zero_offset, "mv")
+        else:
+            moment = min(rise, start + args.ready_within) + args.settle
+            checks.add(f"{name}_output", tracking(moment, state) * 1e3, tracking(moment, state) <= args.band, "mv")
+    fall = first_after(ready_falls, sleep)
+    checks.add("sleep_ready_fall", (min(fall, time[-1]) - sleep) * 1e9, fall - sleep <= args.ready_falls_within, "ns")
 
-    # ready falls as soon as the sel pin asks for the other path, and at no other time than a change of sel or
-    # the rise of pd.
-    requests = np.sort(np.concatenate([sel_falls, sel_rises, [sleep]]))
-    for name, start in (("select_a", select_a), ("select_b", select_b), ("sleep", sleep)):
-        fall = first_after(ready_falls, start)
-        checks.add(f"{name}_ready_fall", (min(fall, time[-1]) - start) * 1e9, fall - start <= args.ready_falls_within, "ns")
-    unasked = [fall for fall in ready_falls if not np.any((requests <= fall) & (fall - requests <= args.ready_falls_within))]
+    # ready falls at no other time than a change of the requested state. A pin that changes nothing, such as
+    # sel during zero, is no request.
+    moments = np.array(requests + [sleep])
+    unasked = [fall for fall in ready_falls if not np.any((moments <= fall) & (fall - moments <= args.ready_falls_within))]
     checks.add("ready_held", len(unasked), not unasked, "falls")
 
     # Tone on B.
@@ -105,39 +138,45 @@ def check(columns, args):
     ratio = np.ptp((columns["outp"] - columns["outn"])[tone]) / np.ptp((columns["src_bp"] - columns["src_bn"])[tone])
     checks.add("tone_gain", ratio, args.gain_low <= ratio <= 1.0, "ratio")
 
-    # Unselected inputs, while ready stands for the path that is on.
-    on_a, on_b = columns["on_a"] > args.overdrive, columns["on_b"] > args.overdrive
+    # Unselected inputs, while ready stands for the state that is on. In zero mode both paths are unselected.
+    on = {state: columns[f"on_{state}"] > args.overdrive for state in "abz"}
     worst = 0.0
     standing = ready > half
-    for other, selected in (("a", on_b), ("b", on_a)):
+    for other, selected in (("a", on["b"] | on["z"]), ("b", on["a"] | on["z"])):
         chosen = standing & selected
         if np.any(chosen):
             worst = max(worst, *(np.max(np.abs(columns[f"in_{other}{side}"][chosen])) for side in "pn"))
     checks.add("unselected_current", worst * 1e6, worst <= args.unselected, "ua")
 
-    # The paths never overlap, and ready never stands for the path that is off for longer than its fall takes.
+    # No two states are ever on together, and ready never stands for a state that is off for longer than its
+    # fall takes.
     steps = np.diff(time)
-    both = np.sum(steps[(on_a & on_b)[:-1]])
+    both = np.sum(steps[((on["a"] & on["b"]) | (on["a"] & on["z"]) | (on["b"] & on["z"]))[:-1]])
     checks.add("overlap", both * 1e9, both == 0, "ns")
-    wrong = (ready > half) & np.where(sel > half, ~on_b, ~on_a)
-    longest = longest_stretch(time, wrong)
+    states = requested(columns, half)
+    wanted_on = np.select([states == "a", states == "b", states == "z"], [on["a"], on["b"], on["z"]], False)
+    longest = longest_stretch(time, standing & ~wanted_on)
     checks.add("wrong_ready", longest * 1e9, longest <= args.ready_falls_within, "ns")
 
-    # Power-down turns both paths off.
+    # Power-down turns every state off.
     off = window(time, sleep + args.off_within, time[-1])
-    gate = max(np.max(columns["on_a"][off]), np.max(columns["on_b"][off]))
+    gate = max(np.max(columns[f"on_{state}"][off]) for state in "abz")
     checks.add("sleep_gates", gate, gate < 0, "v")
     failures = checks.report()
 
-    # Output against the selected source at each rise of ready, which a converter takes as the start of its
-    # sampling. It is a row of its own, so it does not count among the checkpoints.
-    if not len(ready_rises):
-        raise WaveError("ready never rose")
-    print(f"ready_error_mv = {ready_error(time, columns, ready_rises, half) * 1e3:.4f}")
+    # Output against the selected source at each rise of ready for a path, which a converter takes as the start
+    # of its sampling. It is a row of its own, so it does not count among the checkpoints. Rises in zero mode
+    # are judged by the zero checkpoints above.
+    path_rises = [rise for rise in ready_rises if at(time, columns["zero"], rise) <= half]
+    if not path_rises:
+        raise WaveError("ready never rose for a path")
+    print(f"ready_error_mv = {ready_error(time, columns, path_rises, half) * 1e3:.4f}")
 
-    # Current between each sensor of the outgoing path and its pin, either way, after each turn-off request.
-    # A pulse of sel turns A off and on again when a clock edge catches it. It is a row of its own as well.
-    turn_offs = [(select_a, "b"), (select_b, "a"), (sleep, "b")] + [(rise, "a") for rise, _ in pulses]
+    # Current between each sensor of the outgoing path and its pin, either way, after each change of the
+    # requested state away from that path. It is a row of its own as well.
+    turn_offs = [(following[0], leaving[2]) for leaving, following in zip(stretches, stretches[1:]) if leaving[2] in ("a", "b")]
+    if not turn_offs:
+        raise WaveError("no path was ever turned off")
     worst = max(deselect_current(time, columns, start, start + args.deselect_window, path) for start, path in turn_offs)
     print(f"deselect_current_ma = {worst * 1e3:.4f}")
     return failures
@@ -186,10 +225,11 @@ def main(argv):
     parser.add_argument("--gain-low", type=float, default=0.95)
     parser.add_argument("--unselected", type=float, default=2e-6)
     parser.add_argument("--overdrive", type=float, default=0.3, help="gate-source voltage above which a path counts as on")
-    parser.add_argument("--pulse-longest", type=float, default=50e-9, help="longest sel pulse between selecting A and B")
+    parser.add_argument("--zero-band", type=float, default=50e-3, help="common mode's distance from 0.45 V in zero mode")
+    parser.add_argument("--zero-offset", type=float, default=0.1e-3, help="differential output in zero mode")
     parser.add_argument("--off-within", type=float, default=20e-9)
     parser.add_argument("--deselect-window", type=float, default=60e-9,
-                        help="time after a sel or pd edge in which the outgoing path turns off and shunts")
+                        help="time after a request in which the outgoing path turns off and shunts")
     args = parser.parse_args(argv)
     return run(lambda: check(read(args.table, COLUMNS), args))
 

@@ -1,13 +1,14 @@
-* Abemux analog part: switch core, bias, level shifters and gate drivers
+* Abemux analog part: switch core, bias, level shifters, gate drivers and zero switches
 
 .include abemux_core.spice
 .include abemux_tswitch.spice
 .include abemux_bias.spice
 .include abemux_level_shifter.spice
 .include abemux_gate_driver.spice
+.include abemux_zero.spice
 
 .subckt abemux_analog inp_a inn_a inp_b inn_b outp outn src_en_a sink_en_a shunt_a src_en_b sink_en_b shunt_b
-+ bias_en ibias vdd avdd vss
++ zero_en bias_en ibias vdd avdd vss
 
 * Switch core
 xcore inp_a inn_a inp_b inn_b outp outn src_off_a sink_drive_a shunt_drive_a discharge_a
@@ -30,4 +31,8 @@ xshift_b src_en_b src_off_b src_on_b vdd avdd vss abemux_level_shifter
 * Sinks, shunts and gate discharge
 xdrive_a src_en_a sink_en_a shunt_a discharge_a sink_drive_a shunt_drive_a vdd vss abemux_gate_driver
 xdrive_b src_en_b sink_en_b shunt_b discharge_b sink_drive_b shunt_drive_b vdd vss abemux_gate_driver
+
+* Zero switches
+* They close only once both shunts conduct, so they never meet a path whose series gates are still falling.
+xzero outp outn zero_en shunt_drive_a shunt_drive_b vdd vss abemux_zero
 .ends

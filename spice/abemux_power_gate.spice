@@ -1,6 +1,6 @@
 * Sequencer rail header and always-on clamps
-.subckt abemux_power_gate pd src_en_a_i sink_en_a_i shunt_a_i src_en_b_i sink_en_b_i shunt_b_i ready_i
-+ src_en_a sink_en_a shunt_a src_en_b sink_en_b shunt_b ready rst bias_en vdd_seq vdd vss
+.subckt abemux_power_gate pd src_en_a_i sink_en_a_i shunt_a_i src_en_b_i sink_en_b_i shunt_b_i zero_en_i ready_i
++ src_en_a sink_en_a shunt_a src_en_b sink_en_b shunt_b zero_en ready rst bias_en vdd_seq vdd vss
 
 * Bias enable and header gate
 Xbias_en bias_en pd vdd vss sg13g2_inv_1
@@ -34,6 +34,7 @@ Xshunt_a shunt_a shunt_a_i rst vdd vss sg13g2_or2_1
 Xsrc_en_b src_en_b src_en_b_i rst_n vdd vss sg13g2_and2_1
 Xsink_en_b sink_en_b sink_en_b_i rst_n vdd vss sg13g2_and2_1
 Xshunt_b shunt_b shunt_b_i rst vdd vss sg13g2_or2_1
+Xzero_en zero_en zero_en_i rst_n vdd vss sg13g2_and2_1
 Xready ready ready_i rst_n vdd vss sg13g2_and2_1
 
 C1 header_off vss 10f ; wire estimate

@@ -4,7 +4,7 @@ import pytest
 from conftest import write_table
 import macro
 
-TIME = np.arange(0, 740e-9, 0.05e-9)
+TIME = np.arange(0, 800e-9, 0.05e-9)
 NS = 1e-9
 
 
@@ -12,22 +12,31 @@ def between(start, stop):
     return (TIME >= start * NS) & (TIME < stop * NS)
 
 
+def spans(plan):
+    return np.any([between(*span) for span in plan] + [TIME < 0], axis=0)
+
+
 def ideal(**changes):
-    """An ideal macro: B after wake, A after sel falls, B after sel rises, a tone on B, then power-down."""
-    plan = dict(b_on=[(155, 243.3), (393.8, 655.2)], a_on=[(253.4, 383.8)],
-                ready=[(175, 243.2), (275, 383.8), (415, 655.2)], unselected=0.0, offset=0.0, pulses=[]) | changes
+    """An ideal macro: B after wake, A after sel falls, zero, B after zero falls (sel rose during zero), a tone
+    on B, then power-down."""
+    plan = dict(b_on=[(155, 243.3), (525, 700.2)], a_on=[(253.4, 403.8)], z_on=[(413.8, 503.9)],
+                ready=[(175, 243.2), (275, 393.9), (440, 503.9), (545, 700.2)], unselected=0.0, offset=0.0,
+                zero_level=0.45, zero_difference=0.0, pulses=[]) | changes
     vdd = 1.2
-    low = between(243.1, 383.7) & ~np.any([between(*span) for span in plan["pulses"]] + [TIME < 0], axis=0)
-    columns = {"sel": np.where(low, 0.0, vdd), "pd": np.where(between(105.1, 655.1), 0.0, vdd)}
-    tone = np.where(between(500, 600), 0.2 * np.sin(2 * np.pi * 100e6 * (TIME - 500 * NS)), 0.0)
+    low = between(243.1, 450) & ~spans(plan["pulses"])
+    columns = {"sel": np.where(low, 0.0, vdd), "zero": np.where(between(393.8, 503.8), vdd, 0.0),
+               "pd": np.where(between(105.1, 700.1), 0.0, vdd)}
+    tone = np.where(between(580, 680), 0.2 * np.sin(2 * np.pi * 100e6 * (TIME - 580 * NS)), 0.0)
     columns |= {"src_ap": 0.6 + 0 * TIME, "src_an": 0.3 + 0 * TIME, "src_bp": 0.4 + tone, "src_bn": 0.5 - tone}
-    a_on = np.any([between(*span) for span in plan["a_on"]], axis=0)
-    b_on = np.any([between(*span) for span in plan["b_on"]], axis=0)
-    columns["ready"] = np.where(np.any([between(*span) for span in plan["ready"]], axis=0), vdd, 0.0)
+    a_on, b_on, z_on = spans(plan["a_on"]), spans(plan["b_on"]), spans(plan["z_on"])
+    columns["ready"] = np.where(spans(plan["ready"]), vdd, 0.0)
     columns["on_a"] = np.where(a_on, 0.45, -0.4)
     columns["on_b"] = np.where(b_on, 0.45, -0.4)
-    for side in "pn":
-        columns[f"out{side}"] = np.where(a_on, columns[f"src_a{side}"], np.where(b_on, columns[f"src_b{side}"], 0.1)) + plan["offset"]
+    columns["on_z"] = np.where(z_on, 0.75, -0.45)
+    for side, sign in (("p", 1), ("n", -1)):
+        zero = plan["zero_level"] + sign * plan["zero_difference"] / 2
+        path = np.where(a_on, columns[f"src_a{side}"], np.where(b_on, columns[f"src_b{side}"], 0.1)) + plan["offset"]
+        columns[f"out{side}"] = np.where(z_on, zero, path)
         columns[f"in_a{side}"] = np.where(b_on, plan["unselected"], 0.0)
         columns[f"in_b{side}"] = np.zeros_like(TIME)
     return columns
@@ -36,7 +45,7 @@ def ideal(**changes):
 def run(tmp_path, capsys, columns, names=None):
     names = names or list(columns)
     path = write_table(tmp_path / "macro.txt", ["time", *names], [TIME, *(columns[name] for name in names)])
-    code = macro.main([path, "--vdd", "1.2", "--tone-from", "520e-9", "--tone-to", "590e-9"])
+    code = macro.main([path, "--vdd", "1.2", "--tone-from", "600e-9", "--tone-to", "670e-9"])
     printed = capsys.readouterr().out
     return code, printed, {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in printed.splitlines() if " = " in line}
 
@@ -45,18 +54,28 @@ def test_ideal_macro_passes(tmp_path, capsys):
     code, printed, values = run(tmp_path, capsys, ideal())
     assert code == 0, printed
     assert values["failures"] == 0, printed
-    assert values["wake_ready_ns"] == pytest.approx(175 - 105.1, abs=0.1)
+    assert values["request1_b_ready_ns"] == pytest.approx(175 - 105.1, abs=0.1)
+    assert values["request3_z_ready_ns"] == pytest.approx(440 - 393.8, abs=0.1)
     assert values["tone_gain_ratio"] == pytest.approx(1, abs=1e-3)
 
 
 @pytest.mark.parametrize("changes, missed", [
-    (dict(b_on=[(155, 255), (393.8, 655.2)]), {"overlap"}),
-    (dict(ready=[(175, 246), (275, 383.8), (415, 655.2)]), {"select_a_ready_fall", "ready_held", "wrong_ready"}),
+    (dict(b_on=[(155, 255), (525, 700.2)]), {"overlap"}),
+    (dict(z_on=[(400, 503.9)]), {"overlap"}),
+    (dict(z_on=[(413.8, 530)]), {"overlap"}),
+    (dict(ready=[(175, 246), (275, 393.9), (440, 503.9), (545, 700.2)]), {"request2_a_ready_fall", "ready_held", "wrong_ready"}),
+    (dict(ready=[(175, 243.2), (275, 393.9), (440, 506), (545, 700.2)]), {"request4_b_ready_fall", "ready_held", "wrong_ready"}),
+    (dict(ready=[(175, 243.2), (275, 393.9), (440, 450), (451, 503.9), (545, 700.2)]), {"ready_held"}),
+    (dict(ready=[(175, 243.2), (275, 393.9), (405, 503.9), (545, 700.2)]), {"wrong_ready", "request3_z_common_mode"}),
     (dict(unselected=3e-6), {"unselected_current"}),
-    (dict(offset=2e-3), {"wake_output", "select_a_output", "select_b_output"}),
-    (dict(ready=[(175, 243.2), (275, 383.8)]), {"select_b_ready", "sleep_ready_fall"}),
-    (dict(ready=[(175, 243.2), (275, 383.8)], b_on=[(155, 243.3)]), {"select_b_ready", "select_b_output", "sleep_ready_fall", "tone_gain"}),
-    (dict(b_on=[(155, 243.3), (393.8, 740)]), {"sleep_gates"}),
+    (dict(offset=2e-3), {"request1_b_output", "request2_a_output", "request4_b_output"}),
+    (dict(zero_level=0.51), {"request3_z_common_mode"}),
+    (dict(zero_level=0.39), {"request3_z_common_mode"}),
+    (dict(zero_difference=-0.2e-3), {"request3_z_offset"}),
+    (dict(ready=[(175, 243.2), (275, 393.9), (440, 503.9)]), {"request4_b_ready", "sleep_ready_fall"}),
+    (dict(ready=[(175, 243.2), (275, 393.9), (545, 700.2)], z_on=[]), {"request3_z_ready", "request3_z_common_mode"}),
+    (dict(b_on=[(155, 243.3), (525, 740)]), {"sleep_gates"}),
+    (dict(z_on=[(413.8, 503.9), (720, 740)]), {"sleep_gates"}),
 ])
 def test_each_fault_misses_its_checkpoints(tmp_path, capsys, changes, missed):
     code, printed, values = run(tmp_path, capsys, ideal(**changes))
@@ -67,21 +86,43 @@ def test_each_fault_misses_its_checkpoints(tmp_path, capsys, changes, missed):
 
 
 def test_late_ready_misses(tmp_path, capsys):
-    _, printed, values = run(tmp_path, capsys, ideal(ready=[(215, 243.2), (275, 383.8), (415, 655.2)]))
-    assert values["wake_ready_ns"] == pytest.approx(215 - 105.1, abs=0.1)
-    assert "missed: wake_ready" in printed
+    _, printed, values = run(tmp_path, capsys, ideal(ready=[(215, 243.2), (275, 393.9), (440, 503.9), (545, 700.2)]))
+    assert values["request1_b_ready_ns"] == pytest.approx(215 - 105.1, abs=0.1)
+    assert "missed: request1_b_ready" in printed
+
+
+def test_zero_errors_read_the_outputs_at_ready(tmp_path, capsys):
+    _, printed, values = run(tmp_path, capsys, ideal(zero_level=0.47, zero_difference=0.06e-3))
+    assert values["request3_z_common_mode_mv"] == pytest.approx(20, abs=0.01)
+    assert values["request3_z_offset_mv"] == pytest.approx(0.06, abs=1e-3)
+    assert values["failures"] == 0, printed
+
+
+def test_sel_during_zero_is_no_request(tmp_path, capsys):
+    _, printed, values = run(tmp_path, capsys, ideal())
+    assert not any(name.startswith("request4_z") or name.startswith("request5") for name in values), printed
+    assert values["ready_held_falls"] == 0
 
 
 def test_missing_column_fails(tmp_path, capsys):
     columns = ideal()
-    code, printed, _ = run(tmp_path, capsys, columns, [name for name in columns if name != "on_b"])
-    assert code != 0
-    assert "no column on_b" in printed
+    for name in ("on_b", "on_z", "zero"):
+        code, printed, _ = run(tmp_path, capsys, columns, [other for other in columns if other != name])
+        assert code != 0
+        assert f"no column {name}" in printed
 
 
-def test_events_out_of_order_fail(tmp_path, capsys):
+def test_pd_released_twice_fails(tmp_path, capsys):
     columns = ideal()
-    columns["sel"] = np.where(between(50, 383.7), 0.0, 1.2)
+    columns["pd"] = np.where(between(300, 310), 1.2, columns["pd"])
+    code, printed, _ = run(tmp_path, capsys, columns)
+    assert code != 0
+    assert "error:" in printed
+
+
+def test_pd_never_released_fails(tmp_path, capsys):
+    columns = ideal()
+    columns["pd"] = np.full_like(TIME, 1.2)
     code, printed, _ = run(tmp_path, capsys, columns)
     assert code != 0
     assert "error:" in printed
@@ -110,14 +151,14 @@ def test_deselect_current_of_a_quiet_macro(tmp_path, capsys):
 
 @pytest.mark.parametrize("first, second", [(0.25e-3, 0.5e-3), (0.5e-3, 0.25e-3)])
 def test_deselect_current_takes_the_worst(tmp_path, capsys, first, second):
-    columns = spike(spike(ideal(), "in_bp", 270, first), "in_bn", 670, -second)
+    columns = spike(spike(ideal(), "in_bp", 270, first), "in_bn", 710, -second)
     _, _, values = run(tmp_path, capsys, columns)
     assert values["deselect_current_ma"] == pytest.approx(0.5, rel=0.01)
 
 
 def test_deselect_current_ignores_the_incoming_path(tmp_path, capsys):
-    # A is the incoming path after sel falls, and B after sel rises.
-    columns = spike(spike(ideal(), "in_ap", 270, 1e-3), "in_bn", 410, 1e-3)
+    # A is the incoming path after sel falls, and B after zero falls.
+    columns = spike(spike(ideal(), "in_ap", 270, 1e-3), "in_bn", 530, 1e-3)
     _, _, values = run(tmp_path, capsys, columns)
     assert values["deselect_current_ma"] == pytest.approx(0.0, abs=1e-6)
 
@@ -133,7 +174,7 @@ def test_deselect_current_needs_every_input(tmp_path, capsys):
 # A macro whose sel pulses high three times while A is selected. The first pulse falls between clock edges and
 # ready only dips under it. The other two restart A, and ready comes back once A is on again.
 PULSES = [(300, 303), (310, 320), (340, 355)]
-PULSED_READY = [(175, 243.2), (275, 300), (303, 310), (330, 340), (365, 383.8), (415, 655.2)]
+PULSED_READY = [(175, 243.2), (275, 300), (303, 310), (330, 340), (365, 393.9), (440, 503.9), (545, 700.2)]
 
 
 def test_pulses_keep_ready_held(tmp_path, capsys):
@@ -145,18 +186,10 @@ def test_pulses_keep_ready_held(tmp_path, capsys):
 
 def test_ready_back_too_early_after_a_pulse_misses(tmp_path, capsys):
     # ready comes back as sel returns, then falls 7 ns later as the sequencer turns A off.
-    ready = [(175, 243.2), (275, 310), (320.3, 327), (330, 340), (365, 383.8), (415, 655.2)]
+    ready = [(175, 243.2), (275, 310), (320.3, 327), (330, 340), (365, 393.9), (440, 503.9), (545, 700.2)]
     _, printed, values = run(tmp_path, capsys, ideal(pulses=PULSES, ready=ready))
     assert values["ready_held_falls"] == 1
     assert "missed: ready_held" in printed
-
-
-def test_pulse_out_of_place_fails(tmp_path, capsys):
-    columns = ideal()
-    columns["sel"] = np.where(between(120, 130), 0.0, columns["sel"])
-    code, printed, _ = run(tmp_path, capsys, columns)
-    assert code != 0
-    assert "error:" in printed
 
 
 def bump(columns, name, at_ns, amplitude):
@@ -185,7 +218,7 @@ def test_ready_error_ignores_the_ready_fall(tmp_path, capsys):
 
 @pytest.mark.parametrize("first, second", [(1.5e-3, 0.7e-3), (0.7e-3, 1.5e-3)])
 def test_ready_error_takes_the_worst(tmp_path, capsys, first, second):
-    columns = bump(bump(ideal(), "outp", 175, first), "outn", 415, -second)
+    columns = bump(bump(ideal(), "outp", 175, first), "outn", 545, -second)
     _, _, values = run(tmp_path, capsys, columns)
     assert values["ready_error_mv"] == pytest.approx(1.5, abs=0.01)
 
@@ -212,8 +245,9 @@ def test_ready_error_needs_the_ready_column(tmp_path, capsys):
     assert "ready_error_mv" not in values
 
 
-# ready falls 0.5 ns after each change of sel: six short stretches, 3 ns in all, none over the 1 ns bound.
-LATE_READY = [(175, 243.6), (275, 300.5), (303, 310.5), (330, 340.5), (365, 384.2), (415, 655.6)]
+# ready falls 0.5 ns after each change of the request: seven short stretches, 3.5 ns in all, none over the 1 ns
+# bound.
+LATE_READY = [(175, 243.6), (275, 300.5), (303, 310.5), (330, 340.5), (365, 394.3), (440, 504.3), (545, 700.6)]
 
 
 def test_wrong_ready_takes_the_longest_stretch(tmp_path, capsys):

@@ -38,7 +38,7 @@ vpd_bias bias_on 0 pwl(0 {vdd} 80n {vdd} 80.1n 0)
 xbias_en bias_en bias_on bench 0 sg13g2_buf_1
 
 xdut inp_a inn_a inp_b inn_b outp outn src_en_a sink_en_a shunt_a src_en_b sink_en_b shunt_b
-+ bias_en ibias vdd avdd 0 abemux_analog
++ 0 bias_en ibias vdd avdd 0 abemux_analog
 
 .control
 * The core is simulated as its flat extraction, so its inner nets are named xcore.xa_p_gate1 and so on.

@@ -71,7 +71,7 @@ Vclock_enable clock_enable 0 PWL(0 0 120n 0 120.1n {vdd} 280n {vdd} 280.1n 0)
 Xclock clock clock_free clock_enable vdd 0 sg13g2_and2_1
 
 * Wake-up with the sequencer load
-Xwake pd q1 q2 q3 q4 q1 q2 q3 src_en_a_w sink_en_a_w shunt_a_w src_en_b_w sink_en_b_w shunt_b_w ready_w
+Xwake pd q1 q2 q3 q4 q1 q2 q4 q3 src_en_a_w sink_en_a_w shunt_a_w src_en_b_w sink_en_b_w shunt_b_w zero_en_w ready_w
 + rst_w bias_en_w rail_w vdd_wake 0 abemux_power_gate
 Vrail_sense rail_w rail_load 0
 Xload clock rst_w q1 q2 q3 q4 rail_load 0 sequencer_load
@@ -81,11 +81,12 @@ Cshunt_a_w shunt_a_w 0 30f
 Csrc_b_w src_en_b_w 0 50f
 Csink_b_w sink_en_b_w 0 30f
 Cshunt_b_w shunt_b_w 0 30f
+Czero_w zero_en_w 0 30f
 Cready_w ready_w 0 20f
 Cbias_w bias_en_w 0 50f
 
 * Sequencer outputs floating, through 1 Gohm to vss
-Xfloat pd fa1 fa2 fa3 fa4 fa5 fa6 fa7 src_en_a_f sink_en_a_f shunt_a_f src_en_b_f sink_en_b_f shunt_b_f ready_f
+Xfloat pd fa1 fa2 fa3 fa4 fa5 fa6 fa8 fa7 src_en_a_f sink_en_a_f shunt_a_f src_en_b_f sink_en_b_f shunt_b_f zero_en_f ready_f
 + rst_f bias_en_f rail_f vdd_float 0 abemux_power_gate
 Rfa1 fa1 0 1G
 Rfa2 fa2 0 1G
@@ -94,6 +95,7 @@ Rfa4 fa4 0 1G
 Rfa5 fa5 0 1G
 Rfa6 fa6 0 1G
 Rfa7 fa7 0 1G
+Rfa8 fa8 0 1G
 Crail_f rail_f 0 2p
 Csrc_a_f src_en_a_f 0 50f
 Csink_a_f sink_en_a_f 0 30f
@@ -101,11 +103,12 @@ Cshunt_a_f shunt_a_f 0 30f
 Csrc_b_f src_en_b_f 0 50f
 Csink_b_f sink_en_b_f 0 30f
 Cshunt_b_f shunt_b_f 0 30f
+Czero_f zero_en_f 0 30f
 Cready_f ready_f 0 20f
 
 * Sequencer outputs held at mid-rail through 1 Gohm, for the current under pd
 Vhalf half 0 {vdd / 2}
-Xmid pd ma1 ma2 ma3 ma4 ma5 ma6 ma7 src_en_a_m sink_en_a_m shunt_a_m src_en_b_m sink_en_b_m shunt_b_m ready_m
+Xmid pd ma1 ma2 ma3 ma4 ma5 ma6 ma8 ma7 src_en_a_m sink_en_a_m shunt_a_m src_en_b_m sink_en_b_m shunt_b_m zero_en_m ready_m
 + rst_m bias_en_m rail_m vdd_mid 0 abemux_power_gate
 Rma1 ma1 half 1G
 Rma2 ma2 half 1G
@@ -114,11 +117,12 @@ Rma4 ma4 half 1G
 Rma5 ma5 half 1G
 Rma6 ma6 half 1G
 Rma7 ma7 half 1G
+Rma8 ma8 half 1G
 Crail_m rail_m 0 2p
 Cready_m ready_m 0 20f
 
 * Sequencer outputs driven to their on state
-Xdriven pd vdd vdd 0 vdd vdd 0 vdd src_en_a_d sink_en_a_d shunt_a_d src_en_b_d sink_en_b_d shunt_b_d ready_d
+Xdriven pd vdd vdd 0 vdd vdd 0 vdd vdd src_en_a_d sink_en_a_d shunt_a_d src_en_b_d sink_en_b_d shunt_b_d zero_en_d ready_d
 + rst_d bias_en_d rail_d vdd_driven 0 abemux_power_gate
 Crail_d rail_d 0 2p
 Csrc_a_d src_en_a_d 0 50f
@@ -127,17 +131,18 @@ Cshunt_a_d shunt_a_d 0 30f
 Csrc_b_d src_en_b_d 0 50f
 Csink_b_d sink_en_b_d 0 30f
 Cshunt_b_d shunt_b_d 0 30f
+Czero_d zero_en_d 0 30f
 Cready_d ready_d 0 20f
 
 * Header leakage into a rail held at 0 V
-Xleak vdd 0 0 0 0 0 0 0 src_en_a_l sink_en_a_l shunt_a_l src_en_b_l sink_en_b_l shunt_b_l ready_l
+Xleak vdd 0 0 0 0 0 0 0 0 src_en_a_l sink_en_a_l shunt_a_l src_en_b_l sink_en_b_l shunt_b_l zero_en_l ready_l
 + rst_l bias_en_l rail_l vdd_leak 0 abemux_power_gate
 Vrail_leak rail_l 0 0
 Cready_l ready_l 0 20f
 
 .save v(pd) v(rst_w) v(rail_w) v(rail_load) i(vrail_sense) i(vvdd_wake) v(bias_en_w)
-+ v(rst_f) v(src_en_a_f) v(sink_en_a_f) v(shunt_a_f) v(src_en_b_f) v(sink_en_b_f) v(shunt_b_f) v(ready_f)
-+ v(rst_d) v(src_en_a_d) v(sink_en_a_d) v(shunt_a_d) v(src_en_b_d) v(sink_en_b_d) v(shunt_b_d) v(ready_d)
++ v(rst_f) v(src_en_a_f) v(sink_en_a_f) v(shunt_a_f) v(src_en_b_f) v(sink_en_b_f) v(shunt_b_f) v(zero_en_f) v(ready_f)
++ v(rst_d) v(src_en_a_d) v(sink_en_a_d) v(shunt_a_d) v(src_en_b_d) v(sink_en_b_d) v(shunt_b_d) v(zero_en_d) v(ready_d)
 + i(vvdd_float) i(vvdd_mid) i(vvdd_driven) i(vvdd_leak) i(vrail_leak)
 .tran 100p 700n
 
@@ -177,6 +182,8 @@ let next = v(sink_en_b_f)
 let worst = 0.5 * (worst + next + abs(worst - next))
 let next = supply - v(shunt_b_f)
 let worst = 0.5 * (worst + next + abs(worst - next))
+let next = v(zero_en_f)
+let worst = 0.5 * (worst + next + abs(worst - next))
 let next = v(ready_f)
 let worst = 0.5 * (worst + next + abs(worst - next))
 let float_departure = worst * held_f
@@ -194,6 +201,8 @@ let next = v(sink_en_b_d)
 let worst = 0.5 * (worst + next + abs(worst - next))
 let next = supply - v(shunt_b_d)
 let worst = 0.5 * (worst + next + abs(worst - next))
+let next = v(zero_en_d)
+let worst = 0.5 * (worst + next + abs(worst - next))
 let next = v(ready_d)
 let worst = 0.5 * (worst + next + abs(worst - next))
 let driven_departure = worst * held_d
@@ -204,6 +213,8 @@ let worst = v(src_en_a_d)
 let next = v(sink_en_a_d)
 let worst = 0.5 * (worst + next - abs(worst - next))
 let next = supply - v(shunt_a_d)
+let worst = 0.5 * (worst + next - abs(worst - next))
+let next = v(zero_en_d)
 let worst = 0.5 * (worst + next - abs(worst - next))
 let next = v(ready_d)
 let worst = 0.5 * (worst + next - abs(worst - next))
