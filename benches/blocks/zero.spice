@@ -25,7 +25,7 @@ xoffn outn bench 0 off_paths
 
 vbench bench 0 {vdd}
 vlow low 0 0
-vzero_late zero_late 0 pwl(0 0 2n 0 2.1n {vdd})
+vzero_late zero_late 0 pwl(0 0 2n 0 2.1n {vdd} 90n {vdd} 90.1n 0)
 vshunt_late shunt_late 0 pwl(0 0 7n 0 7.1n {vdd})
 
 * Zero mode held from the start, for the settled figures and the current
@@ -85,7 +85,7 @@ print c_low_p c_low_n c_mid_p c_mid_n c_high_p c_high_n
 print added_ff
 
 save bench outp_hold outn_hold outp_wake outn_wake outp_wide outn_wide outp_high outn_high outp_low outn_low
-+ xwake.xdut.on xwide.xdut.on xhigh.xdut.on xlow.xdut.on xhold.xdut.zero
++ xwake.zero_en xwake.xdut.on xwide.xdut.on xhigh.xdut.on xlow.xdut.on xhold.xdut.zero
 + i(vvdd_hold) i(vvdd_off)
 tran 10p 100n 0 20p
 
@@ -100,24 +100,33 @@ let current_ua = -1e6 * supply_end
 let pd_current_na = -1e9 * off_end
 print offset_mv common_mode_error_mv current_ua pd_current_na
 
-* Settling from the switches' enable into both bands
 let half = 0.5 * mean(v(bench))
+
+* Switches open after the fall of zero_en
+meas tran zero_off when v(xwake.zero_en)=$&half fall=1
+meas tran switch_off when v(xwake.xdut.on)=$&half fall=1
+let open_ns = 1e9 * (switch_off - zero_off)
+print open_ns
+
+* Settling from the switches' enable into both bands, before zero_en falls at 90 ns
+* Each copy's last moment outside either band is taken from its whole waveform. A copy that never
+* settles reads 80 ns or more.
 meas tran on_wake when v(xwake.xdut.on)=$&half rise=1
 let cm_wake = abs(0.5 * (v(outp_wake) + v(outn_wake)) - 0.45) gt 0.05
 let diff_wake = abs(v(outp_wake) - v(outn_wake)) gt 1e-4
-let last_wake = vecmax(time * ((cm_wake + diff_wake) gt 0))
+let last_wake = vecmax(time * ((cm_wake + diff_wake) gt 0) * (time lt 90n))
 meas tran on_wide when v(xwide.xdut.on)=$&half rise=1
 let cm_wide = abs(0.5 * (v(outp_wide) + v(outn_wide)) - 0.45) gt 0.05
 let diff_wide = abs(v(outp_wide) - v(outn_wide)) gt 1e-4
-let last_wide = vecmax(time * ((cm_wide + diff_wide) gt 0))
+let last_wide = vecmax(time * ((cm_wide + diff_wide) gt 0) * (time lt 90n))
 meas tran on_high when v(xhigh.xdut.on)=$&half rise=1
 let cm_high = abs(0.5 * (v(outp_high) + v(outn_high)) - 0.45) gt 0.05
 let diff_high = abs(v(outp_high) - v(outn_high)) gt 1e-4
-let last_high = vecmax(time * ((cm_high + diff_high) gt 0))
+let last_high = vecmax(time * ((cm_high + diff_high) gt 0) * (time lt 90n))
 meas tran on_low when v(xlow.xdut.on)=$&half rise=1
 let cm_low = abs(0.5 * (v(outp_low) + v(outn_low)) - 0.45) gt 0.05
 let diff_low = abs(v(outp_low) - v(outn_low)) gt 1e-4
-let last_low = vecmax(time * ((cm_low + diff_low) gt 0))
+let last_low = vecmax(time * ((cm_low + diff_low) gt 0) * (time lt 90n))
 let settle_ns = 1e9 * (max(last_wake, on_wake) - on_wake)
 let settle_wide_ns = 1e9 * (max(last_wide, on_wide) - on_wide)
 let settle_high_ns = 1e9 * (max(last_high, on_high) - on_high)
