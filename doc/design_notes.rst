@@ -600,3 +600,81 @@ put 3.35 V across XOPC. XOPN and XOPU now take en through 10 kohm of rppd and sw
 stays above 0.31 V (3.28 V across XOPC in that deck). A 20 or 30 kohm resistor was worse, 3.33 and 3.42 V, since
 the dump then pulled ref_c down alone. The macro bench reads 3.29 V at fast_hot in the CI run on 7b01d95, and
 the wake-up 61.5 to 80.1 ns over the four corners.
+
+Mismatch of the zero node's divider
+-----------------------------------
+
+The first zero node was a divider of 0.5 um wide rppd (15 and 8.7 um long) between a PMOS enable on vdd and an
+NMOS enable on vss. With 8 mismatch samples at tt its common mode read 3.2 to 18.1 mV from 0.45 V, a sigma of
+5.2 mV, from the resistors alone (`signoff sim signoff/abemux.toml zero --corner tt -j 2` on revision
+0922f68+changes). The resistors are now 2 um wide with four times the length, and the same run read 0.3 to 2.5 mV.
+
+Zero node against vdd
+---------------------
+
+The plain divider follows vdd, so the common mode of zero mode read 40.9 to 45.8 mV from 0.45 V over slow_cold,
+slow_hot and fast_hot with 8 samples each, worst at slow_cold (`signoff sim signoff/abemux.toml zero --corner
+slow_cold,slow_hot,fast_hot -j 2` on revision 0922f68+changes). It met its 50 mV, but the outputs then had to come
+within 4 mV of their final level to enter the band, and from 0 V that took 57 to 66 ns at slow_cold. We tried
+three ways of letting the bottom enable's on-resistance, which rises at low vdd and at ss, lift the node where the
+divider sags. Each was a short deck of the divider alone at the four corners with vdd at 1.08, 1.2 and 1.32 V,
+run through `signoff sim` and not kept.
+
+- The enable at vss, 1 um wide, made it worse: the node spread over 101 mV across the four corners, against
+  96 mV for the plain divider. At 125 C its resistance rises by about a third, which lifts fast_hot, where vdd
+  already lifts the node.
+- The enable above the bottom resistor, with its source near 0.35 V, cancelled vdd at tt (26 mV over 1.08 to
+  1.32 V). At slow_cold its higher threshold put the node 48 mV above the other corners, and the Thevenin
+  resistance rose to 8 kohm where the enable nears saturation.
+- The enable between two resistors, with its source near 0.2 V, is what we kept. There its resistance hardly
+  moves with temperature. The node spans 0.430 to 0.474 V over the four corners, the Thevenin resistance is 2.4
+  to 4.8 kohm and the current at most 137 uA.
+
+The same enable at 0.26 um with the same W/L, for half the mismatch, dropped the node to 0.36 V at slow_cold and
+spread it over 91 mV, so the enable stays at 0.13 um. Its mismatch gives the common mode a sigma of 2.4 mV at tt
+and 4.1 mV at the slow corners.
+
+Leakage of the zero node's enable
+---------------------------------
+
+With the node's PMOS enable at 20 um and 0.13 um, the zero block drew 261 to 352 nA from vdd under power-down at
+fast_hot, with 8 samples, from that device alone (same run as above). At 0.3 um it draws 72 to 78 nA for the
+whole block, of which 42 nA is that device in a short deck of it alone, and its drop at 130 uA grows from 10 to
+19 mV to 29 to 43 mV over the corners. The divider was retuned with it.
+
+Zero switches at slow_cold
+--------------------------
+
+Near a 0.45 V common mode at slow_cold and 1.08 V both devices of a transmission gate are close to threshold.
+In a short deck of single devices at that point the PMOS conducted 0.08 uS per um of width, a 0.13 um NMOS
+64 uS and a 0.3 um NMOS 180 uS, so the common mode depends almost entirely on the side NMOS.
+
+- With side switches of 1 um NMOS and 2 um PMOS and a join switch of 6 and 12 um, all at 0.13 um, the outputs
+  started at 0.7 and 0.6 V never entered the bands within the run at slow_cold, and from 0 V they took 32 to 90 ns
+  with 8 samples (`signoff sim signoff/abemux.toml zero --corner tt,slow_cold,slow_hot,fast_hot -j 2` on revision
+  0922f68+changes). The differential was under 0.1 mV within 20 ns, so the common mode
+  through the side switches set the time.
+- Side switches of 6 and 18 um with a join of 2 and 4 um, still at 0.13 um, took 21.7 to 52.3 ns from 0 V and
+  39.6 to 75.3 ns from 0.7 and 0.6 V at slow_cold (the same command on revision 0922f68+changes, with the sizes
+  that revision f71cfea committed).
+- The side NMOS is now 12 um at 0.3 um, the side PMOS 6 um, and the join 2 um of NMOS at 0.3 um and 4 um of
+  PMOS. Every start settles within 27 ns at every corner, and each output carries 15.5 fF at most.
+
+The zero bench now reads as follows with 8 samples at each corner (`signoff sim signoff/abemux.toml zero --corner
+tt,slow_cold,slow_hot,fast_hot -j 2` on revision 6e62bab). Settling is counted from the rise of the switches'
+enable, with 1 pF, 100 fF of wiring and the two off paths on each output, and the four starts are outputs at
+0 V with the shunts already up, and 0.7 and 0.2 V, 0.7 and 0.6 V, and 0.2 and 0.3 V with the shunts 5 ns
+after zero_en.
+
+============================================  =======  =========  ========  ========
+Figure                                        tt       slow_cold  slow_hot  fast_hot
+============================================  =======  =========  ========  ========
+Differential output in zero mode, mV          0.0001   0          0.0011    0.0109
+Common mode from 0.45 V, mV                   15.9     14.9       25.4      23.3
+Supply current in zero mode, uA               114.0    88.2       86.1      137.5
+Supply current under power-down, nA           0.47     0.13       9.5       77.8
+Added capacitance of each output, fF          15.0     15.3       15.5      14.9
+Settling from 0 V, ns                         16.7     22.8       25.3      10.7
+Settling from the other three starts, ns      11.1     26.5       18.4      12.7
+Switches open after zero_en falls, ns         0.34     0.47       0.51      0.28
+============================================  =======  =========  ========  ========

@@ -22,7 +22,7 @@ XSNP outn on_n zero vdd sg13_lv_pmos w=6u l=0.13u ng=2 ; helps from a 0.7 V star
 * rises at low vdd and at ss and hardly moves with temperature, so it lifts the node where the
 * divider sags, and the node stays within 25 mV of 0.45 V at every corner instead of 45 mV.
 Xnode_drive zero_en_n zero_en vdd vss sg13g2_inv_1
-XTOP top zero_en_n vdd vdd sg13_lv_pmos w=20u l=0.3u ng=8 ; 30 to 45 mV drop, long so that it leaks tens of nA under pd at fast_hot
+XTOP top zero_en_n vdd vdd sg13_lv_pmos w=20u l=0.3u ng=8 ; 29 to 43 mV drop, 0.3 um long so that it leaks tens of nA under pd at fast_hot
 XRT top zero vss rppd w=2u l=50u ; 6.5 kohm, 2 um wide to keep the mismatch of the ratio near 1 mV
 XRB zero drain vss rppd w=2u l=8.5u ; 1.1 kohm
 XBOT drain zero_en source vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ; about 1 kohm at tt, the share that moves with vdd and process
