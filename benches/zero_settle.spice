@@ -19,12 +19,13 @@ sempty_n outn 0 empty 0 leaked
 .model leaked sw(vt=0.6 vh=0.1 ron=100 roff=1e14)
 
 * pd is released just after the clock edge at 105 ns with zero high. zero falls at 213.3 ns and A comes on
-* at 245 ns. zero rises at 253.3 ns, so A is turned off at 275 ns, once it would have been ready. zero falls
-* with sel rising at 363.3 ns, B comes on at 395 ns, and zero rises again at 403.3 ns. pd rises during zero.
+* at 245 ns. zero rises just after that edge, so A is turned off at 275 ns, once it would have been ready.
+* zero falls with sel rising at 363.3 ns, B comes on at 395 ns, and zero rises again just after that edge.
+* pd rises during zero. Each request for zero thus comes just after a clock edge, where it waits longest.
 vclk clk_source 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
 vsel sel_source 0 pwl(0 0 363.3n 0 363.4n {vdd})
-vzero zero_source 0 pwl(0 {vdd} 213.3n {vdd} 213.4n 0 253.3n 0 253.4n {vdd} 363.3n {vdd} 363.4n 0
-+ 403.3n 0 403.4n {vdd})
+vzero zero_source 0 pwl(0 {vdd} 213.3n {vdd} 213.4n 0 245.15n 0 245.25n {vdd} 363.3n {vdd} 363.4n 0
++ 395.15n 0 395.25n {vdd})
 vpd pd_source 0 pwl(0 {vdd} 105.05n {vdd} 105.15n 0 515.05n 0 515.15n {vdd})
 xmacro src_ap src_an src_bp src_bn outp outn clk_source sel_source zero_source pd_source ready vdd avdd bench macro_fixture
 

@@ -1,8 +1,8 @@
 abemux_power_gate wake, reset release, clamps and power-down current
 .include ../../spice/abemux_power_gate.spice
 
-* Load of the sequencer's size on its rail: 15 flip-flops toggling every cycle,
-* a clock buffer and 32 gates, so the rail current is above the real one.
+* Load of the sequencer's size on its rail: 19 flip-flops toggling every cycle,
+* a clock buffer and 40 gates, so the rail current is above the real one.
 .subckt sequencer_load clk rst q1 q2 q3 q4 vdd vss
 Xclock_buffer clk_b clk vdd vss sg13g2_buf_4
 Xreset_inverter rst_n rst vdd vss sg13g2_inv_1
@@ -21,6 +21,10 @@ Xflop12 q12 qn12 clk_b qn12 rst_n vdd vss sg13g2_dfrbp_1
 Xflop13 q13 qn13 clk_b qn13 rst_n vdd vss sg13g2_dfrbp_1
 Xflop14 q14 qn14 clk_b qn14 rst_n vdd vss sg13g2_dfrbp_1
 Xflop15 q15 qn15 clk_b qn15 rst_n vdd vss sg13g2_dfrbp_1
+Xflop16 q16 qn16 clk_b qn16 rst_n vdd vss sg13g2_dfrbp_1
+Xflop17 q17 qn17 clk_b qn17 rst_n vdd vss sg13g2_dfrbp_1
+Xflop18 q18 qn18 clk_b qn18 rst_n vdd vss sg13g2_dfrbp_1
+Xflop19 q19 qn19 clk_b qn19 rst_n vdd vss sg13g2_dfrbp_1
 Xgate1 g1 q1 qn2 vdd vss sg13g2_nand2_1
 Xinv1 h1 g1 vdd vss sg13g2_inv_1
 Xgate2 g2 q2 qn3 vdd vss sg13g2_nand2_1
@@ -49,8 +53,16 @@ Xgate13 g13 q13 qn14 vdd vss sg13g2_nand2_1
 Xinv13 h13 g13 vdd vss sg13g2_inv_1
 Xgate14 g14 q14 qn15 vdd vss sg13g2_nand2_1
 Xinv14 h14 g14 vdd vss sg13g2_inv_1
-Xgate15 g15 q15 qn1 vdd vss sg13g2_nand2_1
+Xgate15 g15 q15 qn16 vdd vss sg13g2_nand2_1
 Xinv15 h15 g15 vdd vss sg13g2_inv_1
+Xgate16 g16 q16 qn17 vdd vss sg13g2_nand2_1
+Xinv16 h16 g16 vdd vss sg13g2_inv_1
+Xgate17 g17 q17 qn18 vdd vss sg13g2_nand2_1
+Xinv17 h17 g17 vdd vss sg13g2_inv_1
+Xgate18 g18 q18 qn19 vdd vss sg13g2_nand2_1
+Xinv18 h18 g18 vdd vss sg13g2_inv_1
+Xgate19 g19 q19 qn1 vdd vss sg13g2_nand2_1
+Xinv19 h19 g19 vdd vss sg13g2_inv_1
 Xbuf1 b1 h1 vdd vss sg13g2_buf_1
 Xbuf2 b2 h2 vdd vss sg13g2_buf_1
 .ends
