@@ -17,6 +17,7 @@ module abemux_model #(
     output real  outp,
     output real  outn,
     input  logic sel,
+    input  logic zero,
     input  logic pd,
     input  logic clk,
     output logic ready,
@@ -162,14 +163,14 @@ module abemux_model #(
 
     // Sequencer and power gate
     // Under pd the sequencer's rail is off and the clamps hold every control in its off state.
-    logic src_en_a_seq, sink_en_a_seq, shunt_a_seq, src_en_b_seq, sink_en_b_seq, shunt_b_seq, ready_seq;
-    logic src_en_a, sink_en_a, shunt_a, src_en_b, sink_en_b, shunt_b;
+    logic src_en_a_seq, sink_en_a_seq, shunt_a_seq, src_en_b_seq, sink_en_b_seq, shunt_b_seq, zero_en_seq, ready_seq;
+    logic src_en_a, sink_en_a, shunt_a, src_en_b, sink_en_b, shunt_b, zero_en;
 
     abemux_sequencer sequencer (
-        .clk(clk), .rst(pd), .sel(sel),
+        .clk(clk), .rst(pd), .sel(sel), .zero(zero),
         .src_en_a(src_en_a_seq), .sink_en_a(sink_en_a_seq), .shunt_a(shunt_a_seq),
         .src_en_b(src_en_b_seq), .sink_en_b(sink_en_b_seq), .shunt_b(shunt_b_seq),
-        .ready(ready_seq)
+        .zero_en(zero_en_seq), .ready(ready_seq)
     );
 
     assign src_en_a  = pd ? 1'b0 : src_en_a_seq;
@@ -178,6 +179,7 @@ module abemux_model #(
     assign src_en_b  = pd ? 1'b0 : src_en_b_seq;
     assign sink_en_b = pd ? 1'b0 : sink_en_b_seq;
     assign shunt_b   = pd ? 1'b1 : shunt_b_seq;
+    assign zero_en   = pd ? 1'b0 : zero_en_seq;
     assign ready     = pd ? 1'b0 : ready_seq;
 
     // Bias
@@ -203,6 +205,11 @@ module abemux_model #(
 
     assign shunting_a = shunt_a && emptied_a;
     assign shunting_b = shunt_b && emptied_b;
+
+    // Zero switches
+    // They close only while zero_en and both shunt drives are high. The outputs do not move in zero mode yet.
+    logic zeroing;
+    assign zeroing = zero_en && shunting_a && shunting_b;
 
     // Series resistance
     // Outside 0.2 to 0.7 V it keeps its value at the nearer end.

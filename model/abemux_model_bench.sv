@@ -16,12 +16,13 @@ module abemux_model_bench;
     real  outp, outn;
     logic clk = 1'b0;
     logic sel = 1'b0;
+    logic zero = 1'b0;
     logic pd = 1'b1;
     logic ready;
 
     abemux_model #(.STEP_NS(STEP_NS)) dut (
         .inp_a(inp_a), .inn_a(inn_a), .inp_b(inp_b), .inn_b(inn_b), .outp(outp), .outn(outn),
-        .sel(sel), .pd(pd), .clk(clk), .ready(ready),
+        .sel(sel), .zero(zero), .pd(pd), .clk(clk), .ready(ready),
         .ibias(ibias), .vdd(vdd), .avdd(avdd), .vss(vss)
     );
 

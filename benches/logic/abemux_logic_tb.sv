@@ -41,14 +41,14 @@ module abemux_logic_tb;
     // The inputs are steps between DC levels and the model moves each output by an exact exponential, so 20 ps
     // steps are enough. At tt the figures were the same with the model's default of 2 ps.
     parameter real STEP_NS = 0.02;
-    parameter real TIME_LIMIT_NS = 40000.0;
+    parameter real TIME_LIMIT_NS = 80000.0;
 
     localparam real PERIOD = 10.0;
     localparam real SETTLED_V = 1.0e-3;
     localparam real READY_BOUND_NS = 100.0;
     localparam real FOLLOW_TAUS = 8.0;
     localparam real PD_HOLD = 30.0;
-    localparam int  RULES = 8;
+    localparam int  RULES = 9;
 
     // Sensors, supplies and pins
     real  inp_a = 0.62, inn_a = 0.27, inp_b = 0.31, inn_b = 0.55;
@@ -56,12 +56,13 @@ module abemux_logic_tb;
     real  outp, outn;
     logic clk = 1'b0;
     logic sel = 1'b0;
+    logic zero = 1'b0;
     logic pd = 1'b1;
     logic ready;
 
     abemux_model #(.STEP_NS(STEP_NS)) dut (
         .inp_a(inp_a), .inn_a(inn_a), .inp_b(inp_b), .inn_b(inn_b), .outp(outp), .outn(outn),
-        .sel(sel), .pd(pd), .clk(clk), .ready(ready),
+        .sel(sel), .zero(zero), .pd(pd), .clk(clk), .ready(ready),
         .ibias(ibias), .vdd(vdd), .avdd(avdd), .vss(vss)
     );
 
@@ -78,12 +79,27 @@ module abemux_logic_tb;
     endtask
 
     realtime ready_rise = 0.0;
+    realtime source_fall = -1.0e9, zero_rise = -1.0e9, zero_fall = -1.0e9;
 
     realtime pd_rise = 0.0;
 
     always @(negedge pd) pd_fall = $realtime;
     always @(posedge pd) pd_rise = $realtime;
-    always @(sel) sel_change = $realtime;
+
+    // A change of the requested state, pd ? none : zero ? zero : sel ? b : a. A sel change under zero changes
+    // nothing, and sel_change keeps the time of the last one that did.
+    logic [1:0] requested;
+    assign requested = pd ? 2'd0 : zero ? 2'd3 : sel ? 2'd2 : 2'd1;
+    always @(requested) if (requested != 2'd0) sel_change = $realtime;
+
+    // ready falls in the same time step as every change of the requested state.
+    always @(requested) if (armed) begin
+        realtime changed;
+        changed = $realtime;
+        #(1.0e-6);
+        if (ready === 1'b1 && ready_rise < changed)
+            fail("ready still high after a change of the requested state");
+    end
     always @(posedge ready) ready_rise = $realtime;
 
     task automatic set_a(input real positive, input real negative);
@@ -108,21 +124,25 @@ module abemux_logic_tb;
     abemux_logic_rule #("shunt b conducts while path b conducts") shunt_on_b (
         .broken(armed && dut.shunting_b && dut.path_on_b), .failures(rule_failures[2]));
     abemux_logic_rule #("ready high without the path named by sel conducting alone") ready_path (
-        .broken(armed && ready && !(sel ? (dut.path_on_b && !dut.path_on_a) : (dut.path_on_a && !dut.path_on_b))),
+        .broken(armed && ready && !(zero ? (dut.zeroing && !dut.path_on_a && !dut.path_on_b) :
+                                    sel ? (dut.path_on_b && !dut.path_on_a && !dut.zero_en) :
+                                          (dut.path_on_a && !dut.path_on_b && !dut.zero_en))),
         .failures(rule_failures[3]));
     abemux_logic_rule #("ready or a path control active under pd") clamped (
         .broken(armed && pd && (ready || dut.src_en_a || dut.sink_en_a || !dut.shunt_a ||
-                                dut.src_en_b || dut.sink_en_b || !dut.shunt_b)),
+                                dut.src_en_b || dut.sink_en_b || !dut.shunt_b || dut.zero_en)),
         .failures(rule_failures[4]));
     abemux_logic_rule #("a sink on without its source") sink_alone (
         .broken(armed && ((dut.sink_en_a && !dut.src_en_a) || (dut.sink_en_b && !dut.src_en_b))),
         .failures(rule_failures[5]));
     abemux_logic_rule #("ready or a path control unknown") unknown (
         .broken(armed && ((^{ready, dut.src_en_a, dut.sink_en_a, dut.shunt_a, dut.src_en_b, dut.sink_en_b,
-                             dut.shunt_b, dut.path_on_a, dut.path_on_b}) === 1'bx)),
+                             dut.shunt_b, dut.zero_en, dut.zeroing, dut.path_on_a, dut.path_on_b}) === 1'bx)),
         .failures(rule_failures[6]));
     abemux_logic_rule #("an output is not a number") not_a_number (
         .broken(armed && (outp != outp || outn != outn)), .failures(rule_failures[7]));
+    abemux_logic_rule #("zero asked for while a path conducts") zero_on_path (
+        .broken(armed && dut.zero_en && (dut.path_on_a || dut.path_on_b)), .failures(rule_failures[8]));
 
     // Source and path turn-on
     // A source may start only once the other path's switches have opened, and only after the source bias's wake
@@ -131,12 +151,30 @@ module abemux_logic_tb;
     task automatic check_source_rise(input string name, input realtime rise, input logic other_path);
         if (other_path !== 1'b0)
             fail($sformatf("src_en_%s rose while the other path still conducts", name));
+        if (dut.zero_en !== 1'b0 || rise - zero_fall < PERIOD - 0.01)
+            fail($sformatf("src_en_%s rose %0.3f ns after zero_en fell, less than a clock", name, rise - zero_fall));
         if (!dut.bias_on || rise - pd_fall < dut.source_wake_ns)
             fail($sformatf("src_en_%s rose %0.3f ns after pd fell, before the source bias's wake time of %0.3f ns",
                            name, rise - pd_fall, dut.source_wake_ns));
     endtask
 
     realtime rise_a, rise_b;
+
+    always @(negedge dut.src_en_a or negedge dut.src_en_b) source_fall = $realtime;
+    always @(negedge dut.zero_en) zero_fall = $realtime;
+
+    // Zero turn-on a whole clock after the last source fell, with no path conducting
+    always @(posedge dut.zero_en) if (armed) begin
+        zero_rise = $realtime;
+        #(1.0e-6);
+        if (dut.path_on_a !== 1'b0 || dut.path_on_b !== 1'b0)
+            fail("zero_en rose while a path still conducts");
+        if (zero_rise - source_fall < PERIOD - 0.01)
+            fail($sformatf("zero_en rose %0.3f ns after a source fell, less than a clock", zero_rise - source_fall));
+    end
+
+    int zero_rises = 0;
+    always @(posedge dut.zero_en) zero_rises++;
 
     always @(posedge dut.src_en_a) if (armed) begin
         rise_a = $realtime;
@@ -191,7 +229,8 @@ module abemux_logic_tb;
     task automatic check_settled();
         real want_p, want_n;
         realtime steady;
-        if (ready !== 1'b1) return;
+        // The model's outputs do not move in zero mode yet, so only the paths' outputs are checked.
+        if (ready !== 1'b1 || zero !== 1'b0) return;
         steady = sel ? changed_b : changed_a;
         if ($realtime - steady < follow_ns) return;
         want_p = sel ? inp_b : inp_a;
@@ -215,7 +254,7 @@ module abemux_logic_tb;
     always @(negedge ready) if (armed) begin
         #(1.0e-6);
         if ($realtime - sel_change > 2.0e-6 && $realtime - pd_rise > 2.0e-6)
-            fail($sformatf("ready fell %0.3f ns after sel last changed and %0.3f ns after pd last rose",
+            fail($sformatf("ready fell %0.3f ns after the requested state last changed and %0.3f ns after pd last rose",
                            $realtime - sel_change, $realtime - pd_rise));
     end
 
@@ -257,6 +296,11 @@ module abemux_logic_tb;
             if (dut.sequencer.wake_done) return "wake done, sources off";
             return $sformatf("wake count %0d", dut.sequencer.count);
         end
+        if (dut.sequencer.zero_en) begin
+            if (dut.sequencer.change) return "zero, leaving";
+            if (!dut.sequencer.ready_q) return "zero, ready pending";
+            return "zero, ready";
+        end
         if (!dut.sequencer.on_a && !dut.sequencer.on_b) return "sink pending";
         if (dut.sequencer.change) return "changeover";
         if (!dut.sequencer.ready_q) return "ready pending";
@@ -292,6 +336,12 @@ module abemux_logic_tb;
         real want_p, want_n;
         want_p = sel ? inp_b : inp_a;
         want_n = sel ? inn_b : inn_a;
+        if (zero === 1'b1) begin
+            if (ready !== 1'b1 || dut.zeroing !== 1'b1 || dut.path_on_a !== 1'b0 || dut.path_on_b !== 1'b0)
+                fail($sformatf("%s: ready %b, zero switches %b, paths a %b and b %b in zero mode", name, ready,
+                               dut.zeroing, dut.path_on_a, dut.path_on_b));
+            return;
+        end
         if (ready !== 1'b1 || dut.path_on_a !== !sel || dut.path_on_b !== sel)
             fail($sformatf("%s: ready %b, paths a %b and b %b with sel %b", name, ready, dut.path_on_a,
                            dut.path_on_b, sel));
@@ -384,6 +434,41 @@ module abemux_logic_tb;
     endtask
 
 
+
+    task automatic zero_change(input string name, input logic level, input realtime phase);
+        at_phase(phase);
+        zero = level;
+        expect_ready(name);
+    endtask
+
+    task automatic zero_pulse(input string name, input realtime width, input realtime phase);
+        logic level;
+        level = zero;
+        at_phase(phase);
+        zero = ~level;
+        #(width);
+        zero = level;
+        // A pulse that a clock edge caught changes the state twice before ready comes back.
+        #(5.0 * PERIOD);
+        expect_ready(name);
+    endtask
+
+    // pd after a number of clock edges of a change into zero, then a wake-up in zero and a change out of it
+    task automatic pd_in_zero(input int edges, input realtime phase);
+        string name;
+        name = $sformatf("pd %0d edges into a change to zero from %s", edges, sel ? "b" : "a");
+        at_phase(2.2);
+        zero = 1'b1;
+        repeat (edges) @(posedge clk);
+        #(phase);
+        assert_pd(name);
+        #(PD_HOLD);
+        at_phase(4.4);
+        pd = 1'b0;
+        expect_ready(name);
+        zero_change({name, ", then out of zero"}, 1'b0, 6.8);
+    endtask
+
     // Cases
     realtime phases[14] = '{0.0, 0.4, 1.1, 1.9, 2.5, 3.3, 4.2, 5.0, 5.8, 6.6, 7.5, 8.3, 9.2, 9.9};
     int i, total, rises_before, wake_cycles;
@@ -395,7 +480,8 @@ module abemux_logic_tb;
 
     initial begin
         state_names = '{"release, first stage", "release, second stage", "wake done, sources off", "sink pending",
-                        "ready pending", "ready", "ready, sel sampled", "changeover"};
+                        "ready pending", "ready", "ready, sel sampled", "changeover", "zero, ready pending",
+                        "zero, ready"};
         wake_cycles = dut.sequencer.WAKE_CYCLES;
         for (i = 0; i < wake_cycles - 1; i++) state_names.push_back($sformatf("wake count %0d", i));
         foreach (state_names[i]) state_hits.push_back(0);
@@ -537,6 +623,79 @@ module abemux_logic_tb;
         expect_ready("wake on a after power-down on b");
         if (path_rises_b != rises_before) fail("path b conducted during a wake-up with sel low");
 
+
+        $display("case: zero in the middle of the sequence, raised and dropped at several phases");
+        for (i = 0; i < 14; i += 2) begin
+            zero_change($sformatf("zero raised %0.1f ns after a clock edge", phases[i]), 1'b1, phases[i]);
+            zero_change($sformatf("zero dropped %0.1f ns after a clock edge", phases[13 - i]), 1'b0, phases[13 - i]);
+            if (i % 4 == 2) changeover($sformatf("changeover after zero %0d", i), phases[i + 1]);
+        end
+
+        $display("case: sel changed during zero");
+        zero_change("zero for sel changes", 1'b1, 5.3);
+        rises_before = ready_rise;
+        for (i = 0; i < 4; i++) begin
+            at_phase(phases[3 * i]);
+            sel = ~sel;
+            #(3.0 * PERIOD);
+        end
+        at_phase(9.9);
+        sel = ~sel;
+        #(0.3);
+        sel = ~sel;
+        #(3.0 * PERIOD);
+        if (ready !== 1'b1 || ready_rise != rises_before) fail("ready fell on a sel change during zero");
+        expect_path("zero after sel changes");
+        zero_change("out of zero after sel changes", 1'b0, 2.6);
+
+        $display("case: zero and sel changed in the same clock");
+        at_phase(3.3);
+        sel = ~sel;
+        zero = 1'b1;
+        expect_ready("zero and sel raised together");
+        at_phase(7.1);
+        sel = ~sel;
+        zero = 1'b0;
+        expect_ready("zero and sel dropped together");
+        at_phase(9.97);
+        sel = ~sel;
+        #(0.05);
+        zero = 1'b1;
+        expect_ready("sel and zero on either side of a clock edge");
+        zero_change("out of zero after sel and zero across an edge", 1'b0, 1.1);
+
+        $display("case: zero pulses");
+        zero_pulse("zero pulse of 0.3 ns between clock edges", 0.3, 3.0);
+        zero_pulse("zero pulse of 0.3 ns across a clock edge", 0.3, 9.8);
+        zero_pulse("zero pulse of 4 ns across a clock edge", 4.0, 8.0);
+        zero_pulse("zero pulse of one clock", PERIOD, 2.0);
+        zero_pulse("zero pulse of one clock from just before an edge", PERIOD, 9.93);
+        zero_pulse("zero pulse of 15 ns", 1.5 * PERIOD, 4.0);
+        zero_pulse("zero pulse of two clocks", 2.0 * PERIOD, 7.0);
+        zero_change("zero for low pulses", 1'b1, 0.7);
+        zero_pulse("zero low for 0.3 ns between clock edges", 0.3, 4.0);
+        zero_pulse("zero low for 0.3 ns across a clock edge", 0.3, 9.8);
+        zero_pulse("zero low for one clock", PERIOD, 6.0);
+        zero_pulse("zero low for two clocks", 2.0 * PERIOD, 1.5);
+        zero_change("out of zero after low pulses", 1'b0, 8.8);
+
+        $display("case: pd during each step of a change into zero");
+        for (i = 0; i <= 10; i++) pd_in_zero(i, 3.0);
+        pd_in_zero(4, 0.0);
+
+        $display("case: wake with zero high");
+        at_phase(5.5);
+        pd = 1'b1;
+        zero = 1'b1;
+        rises_before = zero_rises;
+        #(PD_HOLD);
+        at_phase(1.2);
+        pd = 1'b0;
+        expect_ready("wake in zero");
+        $display("  wake in zero: zero_en %0.3f ns and ready %0.3f ns after pd fell", zero_rise - pd_fall,
+                 ready_rise - pd_fall);
+        if (zero_rises != rises_before + 1) fail("zero did not turn on once during a wake-up in zero");
+        zero_change("out of zero after a wake-up", 1'b0, 3.9);
         #(50.0);
         both_paths.close();
         shunt_on_a.close();
@@ -546,6 +705,7 @@ module abemux_logic_tb;
         sink_alone.close();
         unknown.close();
         not_a_number.close();
+        zero_on_path.close();
 
         foreach (state_names[i])
             if (state_hits[i] == 0) fail($sformatf("pd never met the state '%s'", state_names[i]));

@@ -7,14 +7,15 @@ module abemux_reset_tb;
     parameter real TIME_LIMIT_NS = 2000.0;
 
     localparam real PERIOD = 10.0;
-    localparam int  OUTPUTS = 9;
-    localparam int  LOGIC_OUTPUTS = 7;
+    localparam int  OUTPUTS = 10;
+    localparam int  LOGIC_OUTPUTS = 8;
 
     real  inp_a = 0.62, inn_a = 0.27, inp_b = 0.31, inn_b = 0.55;
     real  vdd = 1.2, avdd = 3.3, ibias = 20.0e-6, vss = 0.0;
     real  outp, outn, outp_unreset, outn_unreset;
     logic clk = 1'b0, clock_on = 1'b0;
     logic sel = 1'b0;
+    logic zero = 1'b0;
     logic ready, ready_unreset;
 
     // pd is left unknown until the bench applies it, and the copy's pd stays low throughout.
@@ -23,13 +24,13 @@ module abemux_reset_tb;
 
     abemux_model #(.STEP_NS(STEP_NS)) dut (
         .inp_a(inp_a), .inn_a(inn_a), .inp_b(inp_b), .inn_b(inn_b), .outp(outp), .outn(outn),
-        .sel(sel), .pd(pd), .clk(clk), .ready(ready),
+        .sel(sel), .zero(zero), .pd(pd), .clk(clk), .ready(ready),
         .ibias(ibias), .vdd(vdd), .avdd(avdd), .vss(vss)
     );
 
     abemux_model #(.STEP_NS(STEP_NS)) unreset (
         .inp_a(inp_a), .inn_a(inn_a), .inp_b(inp_b), .inn_b(inn_b), .outp(outp_unreset), .outn(outn_unreset),
-        .sel(sel), .pd(pd_never), .clk(clk), .ready(ready_unreset),
+        .sel(sel), .zero(zero), .pd(pd_never), .clk(clk), .ready(ready_unreset),
         .ibias(ibias), .vdd(vdd), .avdd(avdd), .vss(vss)
     );
 
@@ -48,23 +49,24 @@ module abemux_reset_tb;
 
     // Macro outputs
     string output_names[OUTPUTS] = '{"ready", "src_en_a", "sink_en_a", "shunt_a", "src_en_b", "sink_en_b",
-                                     "shunt_b", "outp", "outn"};
+                                     "shunt_b", "zero_en", "outp", "outn"};
 
     function automatic logic [OUTPUTS-1:0] unknown_dut();
         logic [LOGIC_OUTPUTS-1:0] controls;
         int i;
-        controls = {dut.ready, dut.src_en_a, dut.sink_en_a, dut.shunt_a, dut.src_en_b, dut.sink_en_b, dut.shunt_b};
+        controls = {dut.ready, dut.src_en_a, dut.sink_en_a, dut.shunt_a, dut.src_en_b, dut.sink_en_b, dut.shunt_b,
+                    dut.zero_en};
         for (i = 0; i < LOGIC_OUTPUTS; i++) unknown_dut[i] = (controls[LOGIC_OUTPUTS-1-i] !== 1'b0 &&
                                                             controls[LOGIC_OUTPUTS-1-i] !== 1'b1);
-        unknown_dut[7] = !is_number(outp);
-        unknown_dut[8] = !is_number(outn);
+        unknown_dut[8] = !is_number(outp);
+        unknown_dut[9] = !is_number(outn);
     endfunction
 
     function automatic int unknown_controls_unreset();
         logic [LOGIC_OUTPUTS-1:0] controls;
         int i;
         controls = {unreset.ready, unreset.src_en_a, unreset.sink_en_a, unreset.shunt_a, unreset.src_en_b,
-                    unreset.sink_en_b, unreset.shunt_b};
+                    unreset.sink_en_b, unreset.shunt_b, unreset.zero_en};
         unknown_controls_unreset = 0;
         for (i = 0; i < LOGIC_OUTPUTS; i++)
             if (controls[i] !== 1'b0 && controls[i] !== 1'b1) unknown_controls_unreset++;
@@ -86,7 +88,8 @@ module abemux_reset_tb;
         seen_unknown |= unknown;
     endtask
 
-    always @(dut.ready, dut.src_en_a, dut.sink_en_a, dut.shunt_a, dut.src_en_b, dut.sink_en_b, dut.shunt_b)
+    always @(dut.ready, dut.src_en_a, dut.sink_en_a, dut.shunt_a, dut.src_en_b, dut.sink_en_b, dut.shunt_b,
+             dut.zero_en)
         if (reset_applied) begin
             #(1.0e-6);
             look("after a change");
@@ -114,6 +117,10 @@ module abemux_reset_tb;
         check_registers_unknown("dut", dut.sequencer.released, 1, "released");
         check_registers_unknown("dut", dut.sequencer.sel_meta, 1, "sel_meta");
         check_registers_unknown("dut", dut.sequencer.sel_sync, 1, "sel_sync");
+        check_registers_unknown("dut", dut.sequencer.zero_meta, 1, "zero_meta");
+        check_registers_unknown("dut", dut.sequencer.zero_sync, 1, "zero_sync");
+        check_registers_unknown("dut", dut.sequencer.zero_en, 1, "zero_en");
+        check_registers_unknown("dut", dut.sequencer.settle, $bits(dut.sequencer.settle), "settle");
         check_registers_unknown("dut", dut.sequencer.count, $bits(dut.sequencer.count), "count");
         check_registers_unknown("dut", dut.sequencer.src_en_a, 1, "src_en_a");
         check_registers_unknown("dut", dut.sequencer.sink_en_a, 1, "sink_en_a");
@@ -169,6 +176,9 @@ module abemux_reset_tb;
         $display("  ready is %b after the wake-up", ready);
         sel = 1'b1;
         #(150.0);
+        zero = 1'b1;
+        #(120.0);
+        $display("  ready is %b in zero mode", ready);
         pd = 1'b1;
         #(3.3);
         look("under the second pd");
