@@ -1,8 +1,8 @@
 // Real-number model of the Abemux macro, with the pins of spice/abemux.spice and its analog pins as reals.
 // Each analog input is the open-circuit voltage of a sensor behind the specification's 50 ohm source, and
-// each output side drives its 1 pF load. The sequencer is its own RTL, the power gate's clamps are logic, and
-// the four T-switch sides are RC ladders integrated on a fixed time step from the parameters of one corner,
-// which scripts/model_fit.py fits to transistor runs.
+// each output side drives its 1 pF load. The sequencer is its own RTL, the power gate's clamps are logic, the
+// four T-switch sides are RC ladders and the zero block is three resistors to a Thevenin zero node, integrated on
+// a fixed time step from the parameters of one corner, which scripts/model_fit.py fits to transistor runs.
 `timescale 1ns / 1fs
 
 module abemux_model #(
@@ -17,6 +17,7 @@ module abemux_model #(
     output real  outp,
     output real  outn,
     input  logic sel,
+    input  logic zero,
     input  logic pd,
     input  logic clk,
     output logic ready,
@@ -51,6 +52,9 @@ module abemux_model #(
     real turn_off_ns;                     // source disable to switch open
     real shunt_ns;                        // source disable to shunt allowed
     real vdd_min, avdd_min, ibias_min;    // supplies and reference below which the bias is off
+    real zero_v, node_ohm;                // zero node's open-circuit level and its Thevenin resistance
+    real side_ohm;                        // switch from each output to the zero node
+    real join_ohm;                        // switch between the outputs
     real output_tau_ns;                   // slowest output time constant, derived for benches
 
     // Parameter file
@@ -119,11 +123,15 @@ module abemux_model #(
         vdd_min = take("vdd_min");
         avdd_min = take("avdd_min");
         ibias_min = take("ibias_min");
+        zero_v = take("zero_v");
+        node_ohm = take("node_ohm");
+        side_ohm = take("side_ohm");
+        join_ohm = take("join_ohm");
         foreach (given_names[i])
             if (!given_taken[i]) $fatal(1, "abemux_model: unknown parameter %s in %s", given_names[i], file_name);
 
         if (source_ohm <= 0 || load_farad <= 0 || overdrive_v <= 0 || shunt_ohm <= 0 || ron_share <= 0 || ron_share >= 1 ||
-            node_shape[3] <= 0 || node_shape[7] <= 0)
+            node_shape[3] <= 0 || node_shape[7] <= 0 || node_ohm <= 0 || side_ohm <= 0 || join_ohm <= 0)
             $fatal(1, "abemux_model: a resistance, the load, the share or the overdrive in %s is out of range", file_name);
         for (int level = 0; level <= 10; level++)
             for (int side = 0; side < 2; side++)
@@ -162,14 +170,14 @@ module abemux_model #(
 
     // Sequencer and power gate
     // Under pd the sequencer's rail is off and the clamps hold every control in its off state.
-    logic src_en_a_seq, sink_en_a_seq, shunt_a_seq, src_en_b_seq, sink_en_b_seq, shunt_b_seq, ready_seq;
-    logic src_en_a, sink_en_a, shunt_a, src_en_b, sink_en_b, shunt_b;
+    logic src_en_a_seq, sink_en_a_seq, shunt_a_seq, src_en_b_seq, sink_en_b_seq, shunt_b_seq, zero_en_seq, ready_seq;
+    logic src_en_a, sink_en_a, shunt_a, src_en_b, sink_en_b, shunt_b, zero_en;
 
     abemux_sequencer sequencer (
-        .clk(clk), .rst(pd), .sel(sel),
+        .clk(clk), .rst(pd), .sel(sel), .zero(zero),
         .src_en_a(src_en_a_seq), .sink_en_a(sink_en_a_seq), .shunt_a(shunt_a_seq),
         .src_en_b(src_en_b_seq), .sink_en_b(sink_en_b_seq), .shunt_b(shunt_b_seq),
-        .ready(ready_seq)
+        .zero_en(zero_en_seq), .ready(ready_seq)
     );
 
     assign src_en_a  = pd ? 1'b0 : src_en_a_seq;
@@ -178,6 +186,7 @@ module abemux_model #(
     assign src_en_b  = pd ? 1'b0 : src_en_b_seq;
     assign sink_en_b = pd ? 1'b0 : sink_en_b_seq;
     assign shunt_b   = pd ? 1'b1 : shunt_b_seq;
+    assign zero_en   = pd ? 1'b0 : zero_en_seq;
     assign ready     = pd ? 1'b0 : ready_seq;
 
     // Bias
@@ -204,6 +213,13 @@ module abemux_model #(
     assign shunting_a = shunt_a && emptied_a;
     assign shunting_b = shunt_b && emptied_b;
 
+    // Zero switches
+    // They close only while zero_en and both shunt drives are high, so they never overlap a path whose series
+    // gates are still discharging. The zero node comes on with zero_en alone, and the model takes it as settled
+    // by the time they close.
+    logic zeroing;
+    assign zeroing = zero_en && shunting_a && shunting_b;
+
     // Series resistance
     // Outside 0.2 to 0.7 V it keeps its value at the nearer end.
     function automatic real ron(input real level);
@@ -228,15 +244,20 @@ module abemux_model #(
     // plain ladder's bandwidth 0.8% low. Each side reduces to a Norton source at its output, so both paths of an
     // output are solved together, and the midpoint and pin follow. Ron and the capacitances are taken at the
     // levels of the step before.
+    // In zero mode each output also reaches the zero node through its side switch, and the outputs are joined.
+    // The zero node is a Thevenin source, so after it is folded in, each output sees its own Norton source plus
+    // the other output, and the pair is solved together. Outside zero mode each output is still solved alone,
+    // so that the paths' outputs keep every digit of the plain division.
     // Each series gate follows its switch's source through two tracking poles. The part of the gate's swing
     // that a pole has not passed yet lowers the overdrive and so raises Ron, which is the model's distortion
     // at high frequency.
     real source[SIDES], pin[SIDES], mid[SIDES];
     real slow_pin[SIDES], fast_pin[SIDES], slow_mid[SIDES], fast_mid[SIDES];
     real pin_offset[SIDES], pin_slope[SIDES], mid_offset[SIDES], mid_slope[SIDES];
-    real output_level[2];
+    real output_level[2], numerator[2], denominator[2];
+    real node_conductance, side_conductance, join_conductance, node_sum, own, mutual, drive, pair;
     real step_s, slow_step, fast_step, source_conductance, pin_conductance, mid_conductance, load_conductance;
-    real first, second, shunt, inject, history_pin, history_mid, pin_sum, mid_sum, numerator, denominator;
+    real first, second, shunt, inject, history_pin, history_mid, pin_sum, mid_sum;
     logic on[SIDES], shunting[SIDES], sinking[SIDES], sourcing[SIDES];
     integer side, out;
 
@@ -274,8 +295,8 @@ module abemux_model #(
         load_conductance = load_farad / step_s;
 
         for (out = 0; out < 2; out++) begin
-            numerator = load_conductance * output_level[out];
-            denominator = load_conductance;
+            numerator[out] = load_conductance * output_level[out];
+            denominator[out] = load_conductance;
             for (side = out; side < SIDES; side += 2) begin
                 // An unbalanced stack puts its current into the sensor.
                 inject = stack_current_a * ((sourcing[side] ? 1.0 : 0.0) - (sinking[side] ? 1.0 : 0.0));
@@ -295,11 +316,29 @@ module abemux_model #(
                 mid_offset[side] = (history_mid + first * pin_offset[side]) / mid_sum;
                 mid_slope[side] = second / mid_sum;
 
-                numerator += second * mid_offset[side];
-                denominator += second * (1.0 - mid_slope[side]);
+                numerator[out] += second * mid_offset[side];
+                denominator[out] += second * (1.0 - mid_slope[side]);
             end
-            output_level[out] = numerator / denominator;
+        end
 
+        // Outputs
+        if (zeroing) begin
+            node_conductance = 1.0 / node_ohm;
+            side_conductance = 1.0 / side_ohm;
+            join_conductance = 1.0 / join_ohm;
+            node_sum = node_conductance + 2.0 * side_conductance;
+            own = side_conductance * (node_conductance + side_conductance) / node_sum + join_conductance;
+            mutual = side_conductance * side_conductance / node_sum + join_conductance;
+            drive = side_conductance * node_conductance / node_sum * zero_v;
+            pair = (denominator[0] + own) * (denominator[1] + own) - mutual * mutual;
+            output_level[0] = ((numerator[0] + drive) * (denominator[1] + own) + mutual * (numerator[1] + drive)) / pair;
+            output_level[1] = ((numerator[1] + drive) * (denominator[0] + own) + mutual * (numerator[0] + drive)) / pair;
+        end else begin
+            output_level[0] = numerator[0] / denominator[0];
+            output_level[1] = numerator[1] / denominator[1];
+        end
+
+        for (out = 0; out < 2; out++) begin
             for (side = out; side < SIDES; side += 2) begin
                 mid[side] = mid_offset[side] + mid_slope[side] * output_level[out];
                 pin[side] = pin_offset[side] + pin_slope[side] * mid[side];

@@ -1,6 +1,8 @@
 // Drives the real-number model with path A selected and records its outputs, for the model's bandwidth and
 // SFDR. After power-up at rest around +centre volts, path A's pair gets either a differential tone or a
 // differential step at +start_ns, and the outputs are written from +record_ns on, every +sample_ps, for +length_ns.
+// In zero mode path A's pair stands at +amplitude either side of +centre, and zero rises at +start_ns. In
+// wake_zero mode zero is high from the start, so the macro wakes straight into zero mode from outputs at 0 V.
 `timescale 1ns / 1fs
 
 module abemux_model_bench;
@@ -16,12 +18,13 @@ module abemux_model_bench;
     real  outp, outn;
     logic clk = 1'b0;
     logic sel = 1'b0;
+    logic zero = 1'b0;
     logic pd = 1'b1;
     logic ready;
 
     abemux_model #(.STEP_NS(STEP_NS)) dut (
         .inp_a(inp_a), .inn_a(inn_a), .inp_b(inp_b), .inn_b(inn_b), .outp(outp), .outn(outn),
-        .sel(sel), .pd(pd), .clk(clk), .ready(ready),
+        .sel(sel), .zero(zero), .pd(pd), .clk(clk), .ready(ready),
         .ibias(ibias), .vdd(vdd), .avdd(avdd), .vss(vss)
     );
 
@@ -35,12 +38,13 @@ module abemux_model_bench;
     initial begin
         #(20.0) pd = 1'b0;
         #(start_ns - 40.0);
-        if (ready !== 1'b1) $fatal(1, "abemux_model_bench: path A is not ready 20 ns before the stimulus");
+        if (mode != "wake_zero" && ready !== 1'b1) $fatal(1, "abemux_model_bench: path A is not ready 20 ns before the stimulus");
     end
 
     // Stimulus
     // Each level is set half a model step ahead of the step that reads it, with the value for that step's time.
     function automatic real drive(input realtime at);
+        if (mode == "zero" || mode == "wake_zero") return amplitude;
         if (at < start_ns) return 0.0;
         if (mode == "step") return amplitude;
         return amplitude * $sin(2.0 * PI * frequency * (at - start_ns) * 1.0e-9);
@@ -73,10 +77,15 @@ module abemux_model_bench;
         void'($value$plusargs("vdd=%f", vdd));
         void'($value$plusargs("avdd=%f", avdd));
         void'($value$plusargs("centre=%f", centre));
-        if (mode != "tone" && mode != "step") $fatal(1, "abemux_model_bench: mode %s is neither tone nor step", mode);
+        if (mode != "tone" && mode != "step" && mode != "zero" && mode != "wake_zero")
+            $fatal(1, "abemux_model_bench: mode %s is none of tone, step, zero and wake_zero", mode);
         if (centre < 0.2 || centre > 0.7) $fatal(1, "abemux_model_bench: the centre %f V is outside the input range", centre);
         if (sample_ps < 1.0e3 * STEP_NS || length_ns <= 0.0 || start_ns < 60.0)
             $fatal(1, "abemux_model_bench: the stimulus must start after power-up and the record be sampled no finer than the model");
+        if (mode == "wake_zero") zero = 1'b1;
+        if (mode == "zero") fork
+            #(start_ns) zero = 1'b1;
+        join_none
 
         file = $fopen(output_name, "w");
         if (file == 0) $fatal(1, "abemux_model_bench: cannot write %s", output_name);

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 import spectrum
-from wave import WaveError, read, run
+from wave import WaveError, read, run, scale
 
 ROOT = Path(__file__).resolve().parents[1]
 MODEL_SOURCES = [ROOT / "rtl/abemux_sequencer.sv", ROOT / "model/abemux_model.sv", ROOT / "model/abemux_model_bench.sv"]
@@ -39,6 +39,22 @@ WAKE_BAND = 0.05
 # Model runs, times in ns
 MODEL_START, MODEL_SETTLE, MODEL_PERIODS, MODEL_SAMPLE_PS = 200.0, 20.0, 4, 10.0
 STEP_AMPLITUDE, STEP_LENGTH, STEP_SAMPLE_PS = 0.5e-3, 10.0, 2.0
+
+# Zero block runs
+# The test current is forced into one output at a time, and the two directions' difference gives each
+# resistance with the switches' offsets cancelled. 20 uA moves the zero node by about 60 mV.
+ZERO_FORCED = 20e-6
+# Sane ranges of the zero block's figures. The node is planned at about 3 kohm, and a figure outside these
+# ranges means a switch that did not close or a node that did not come on.
+ZERO_RANGES = {"zero_v": (0.3, 0.6), "node_ohm": (1e3, 1e4), "side_ohm": (10.0, 1e4), "join_ohm": (10.0, 1e5)}
+# The model in zero mode, times in ns: path A's pair stands at each case's centre plus and minus its
+# amplitude, and zero rises at ZERO_START, or stands high from the start so that the outputs begin at 0 V.
+ZERO_CASES = {"bottom": ("zero", 0.2, 0.0), "top": ("zero", 0.7, 0.0), "apart": ("zero", 0.45, 0.25), "leaked": ("wake_zero", 0.45, 0.0)}
+ZERO_START, ZERO_LENGTH, ZERO_SAMPLE_PS = 200.0, 200.0, 100.0
+PD_FALL = 20.0
+ZERO_BAND_V, ZERO_DIFFERENTIAL_V = 0.05, 0.1e-3
+# The model's own outputs at the end of the record against zero_v, with no differential left
+ZERO_LEFT_V = 1e-6
 
 # The model's bias is off below the specification's lowest supplies and below half the 20 uA reference.
 FIXED = {"vdd_min": 1.08, "avdd_min": 3.0, "ibias_min": 10e-6}
@@ -225,6 +241,38 @@ def ac_names():
     return names
 
 
+def zero_circuit(vdd):
+    """The zero block alone with its enable and both shunt drives high, and a test current into each output."""
+    return f"""* abemux_zero in zero mode
+vdd vdd 0 {vdd:g}
+venable zero_en 0 {vdd:g}
+vshunt_a shunt_a 0 {vdd:g}
+vshunt_b shunt_b 0 {vdd:g}
+iforce_p 0 outp dc 0
+iforce_n 0 outn dc 0
+xzero outp outn zero_en shunt_a shunt_b vdd 0 abemux_zero
+"""
+
+
+def deck_zero(header, netlist, corner):
+    saved = "v(outp) v(outn) v(xzero.zero)"
+    sweep = f"-{ZERO_FORCED:g} {ZERO_FORCED:g} {ZERO_FORCED:g}"
+    return f"""Abemux model fit, zero block at {corner}
+.include "{header}"
+.include "{netlist}"
+.include zero_circuit.spice
+.control
+set wr_singlescale
+set wr_vecnames
+dc iforce_p {sweep}
+wrdata zero_p.txt {saved}
+dc iforce_n {sweep}
+wrdata zero_n.txt {saved}
+.endc
+.end
+"""
+
+
 # ngspice
 # Lines that void a run. A failed measure can't occur here, since every figure is taken from the written tables.
 FAILURES = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small|no such vector|"
@@ -262,7 +310,7 @@ def check_netlist(path):
         text = Path(path).read_text(errors="replace")
     except OSError as error:
         raise WaveError(f"{path}: {error.strerror}") from None
-    for cell in ("abemux_core", "abemux_bias", "abemux_level_shifter", "abemux_gate_driver", "sg13g2_buf_1"):
+    for cell in ("abemux_core", "abemux_bias", "abemux_level_shifter", "abemux_gate_driver", "abemux_zero", "sg13g2_buf_1"):
         if not re.search(rf"(?im)^\.subckt {cell}\s", text):
             raise WaveError(f"{path} does not define {cell}")
     core = re.search(r"(?ims)^\.subckt abemux_core\s.*?^\.ends\b", text)[0]
@@ -646,6 +694,79 @@ def fit(directory, vdd):
     return parameters, {"transistor_bandwidth_mhz": transistor_bandwidth / 1e6, "transistor_sfdr_dbc": transistor_sfdr}
 
 
+def zero_network(toward_p, toward_n):
+    """Node, side and join resistances of the zero block from its response to a current into each output.
+
+    Each response is (outp, outn, zero node) in volts per ampere forced into that output. The node's own
+    resistance is the zero node's response, and the three switches' conductances solve the currents at both
+    outputs in both runs. Returns the node, side and join resistances and the largest relative residual.
+    """
+    (p0, p1, pz), (n0, n1, nz) = toward_p, toward_n
+    matrix = np.array([[p0 - pz, p1 - pz, 0.0], [0.0, p1 - pz, p1 - p0], [n0 - nz, n1 - nz, 0.0], [n0 - nz, 0.0, n0 - n1]])
+    target = np.array([1.0, 0.0, 1.0, 0.0])
+    conductances = np.linalg.lstsq(matrix, target, rcond=None)[0]
+    if not np.all(conductances > 0):
+        raise WaveError(f"the zero block's switches come out at {', '.join(f'{value:.4g}' for value in conductances)} S")
+    residual = float(np.max(np.abs(matrix @ conductances - target)))
+    node = (pz + nz) / 2
+    if node <= 0:
+        raise WaveError(f"the zero node's resistance comes out at {node:.4g} ohm")
+    return float(node), float(np.mean(1 / conductances[:2])), float(1 / conductances[2]), residual
+
+
+def fit_zero(directory):
+    """zero_v, node_ohm, side_ohm and join_ohm from the zero block's runs, each within its sane range."""
+    responses, levels = [], []
+    for name, forced in (("zero_p.txt", "outp"), ("zero_n.txt", "outn")):
+        table = read(Path(directory) / name, ["v(outp)", "v(outn)", "v(xzero.zero)"])
+        current = scale(table)
+        if len(current) != 3 or not np.allclose(current, [-ZERO_FORCED, 0, ZERO_FORCED], rtol=0, atol=ZERO_FORCED * 1e-6):
+            raise WaveError(f"{name} does not hold the test current at -{ZERO_FORCED:g}, 0 and {ZERO_FORCED:g} A")
+        responses.append(tuple(float(column(table, node)[2] - column(table, node)[0]) / (2 * ZERO_FORCED)
+                               for node in ("v(outp)", "v(outn)", "v(xzero.zero)")))
+        levels += [float(column(table, node)[1]) for node in ("v(outp)", "v(outn)", "v(xzero.zero)")]
+    if max(levels) - min(levels) > 1e-3:
+        raise WaveError(f"with no test current the outputs and the zero node lie {(max(levels) - min(levels)) * 1e3:.2f} mV apart")
+    node, side, join, residual = zero_network(*responses)
+    if residual > 0.01:
+        raise WaveError(f"the zero block departs from three resistors to its node by {residual * 100:.2f}%")
+    parameters = {"zero_v": float(np.mean(levels)), "node_ohm": node, "side_ohm": side, "join_ohm": join}
+    for name, (low, high) in ZERO_RANGES.items():
+        if not low <= parameters[name] <= high:
+            raise WaveError(f"{name} comes out at {parameters[name]:.4g}, outside {low:g} to {high:g}")
+    return parameters
+
+
+def zero_settling(time, outp, outn, since, zero_v, band=ZERO_BAND_V, differential=ZERO_DIFFERENTIAL_V):
+    """Time from since until the common mode stays within band of zero_v and the differential within its limit.
+
+    Also returns the common mode's and the differential's distance from zero_v and zero at the last sample.
+    """
+    time, outp, outn = (np.asarray(values, float) for values in (time, outp, outn))
+    common, apart = (outp + outn) / 2 - zero_v, outp - outn
+    outside = np.flatnonzero((time >= since) & ((np.abs(common) > band) | (np.abs(apart) > differential)))
+    if len(outside) and outside[-1] == len(time) - 1:
+        raise WaveError(f"the outputs are still {common[-1] * 1e3:+.3f} mV from zero_v and {apart[-1] * 1e3:+.4f} mV apart at the end")
+    settled = time[outside[-1] + 1] if len(outside) else since
+    return float(settled - since), float(common[-1]), float(apart[-1])
+
+
+def model_zero(executable, parameters, table, vdd, avdd, zero_v):
+    """The model's settling in zero mode over the cases, each from the rise of zero or the fall of pd. Returns the
+    slowest in ns, and raises WaveError unless every case ends at zero_v with no differential."""
+    slowest = 0.0
+    for name, (mode, centre, amplitude) in ZERO_CASES.items():
+        since = ZERO_START if mode == "zero" else PD_FALL
+        columns = run_model(executable, parameters, Path(table).with_name(f"{Path(table).stem}_{name}.txt"), vdd, avdd, mode=mode,
+                            centre=f"{centre:g}", amplitude=f"{amplitude:g}", start_ns=f"{ZERO_START:g}", record_ns=f"{since:g}",
+                            length_ns=f"{ZERO_LENGTH:g}", sample_ps=f"{ZERO_SAMPLE_PS:g}")
+        settling, common, apart = zero_settling(columns["time"] * 1e9, columns["outp"], columns["outn"], since, zero_v)
+        if abs(common) > ZERO_LEFT_V or abs(apart) > ZERO_LEFT_V:
+            raise WaveError(f"in zero mode from {name} the model ends {common * 1e3:+.4f} mV from zero_v and {apart * 1e3:+.4f} mV apart")
+        slowest = max(slowest, settling)
+    return slowest
+
+
 def write_parameters(path, parameters, corner):
     lines = [f"# abemux_model at {corner}, fitted by scripts/model_fit.py to transistor runs on the extracted core"]
     lines += [f"{name} {value:.6g}" for name, value in parameters.items()]
@@ -680,12 +801,16 @@ def measure(args):
     simulate(directory, "runs", deck_runs(args.header, args.netlist, args.corner, args.vdd))
     check_operating_point(first, node_voltages(directory / "check.ic"), saved_nodes())
     parameters, figures = fit(directory, args.vdd)
+    (directory / "zero_circuit.spice").write_text(zero_circuit(args.vdd))
+    simulate(directory, "zero", deck_zero(args.header, args.netlist, args.corner))
+    parameters |= fit_zero(directory)
     write_parameters(directory / "parameters.txt", parameters, args.corner)
 
     # Model at the same corner
     executable = compile_model(directory)
     model = model_bandwidth(executable, directory / "parameters.txt", directory / "model_step.txt", args.vdd, args.avdd)
     sfdr, _ = model_sfdr(executable, directory / "parameters.txt", directory / "model_tone.txt", args.vdd, args.avdd, TONE)
+    zero_settle = model_zero(executable, directory / "parameters.txt", directory / "model_zero.txt", args.vdd, args.avdd, parameters["zero_v"])
 
     error = abs(model / 1e6 - figures["transistor_bandwidth_mhz"]) / figures["transistor_bandwidth_mhz"] * 100
     print(f"bandwidth_error_pct = {error:.3f}")
@@ -695,6 +820,10 @@ def measure(args):
     print(f"transistor_sfdr_dbc = {figures['transistor_sfdr_dbc']:.2f}")
     for name in ("turn_on_ns", "turn_off_ns", "shunt_ns", "source_wake_ns", "sink_wake_ns"):
         print(f"{name} = {parameters[name]:.3f}")
+    print(f"zero_v = {parameters['zero_v']:.4f}")
+    for name in ("node_ohm", "side_ohm", "join_ohm"):
+        print(f"{name} = {parameters[name]:.1f}")
+    print(f"model_zero_settle_ns = {zero_settle:.2f}")
 
 
 if __name__ == "__main__":

@@ -6,7 +6,7 @@ import pytest
 
 from conftest import ROOT, write_table
 import model_fit
-from wave import WaveError
+from wave import WaveError, read
 
 LEVELS = np.round(np.arange(0.2, 0.7001, 0.05), 3)
 LADDER = {"source": 50.0, "input": 500e-15, "first": 20.0, "midpoint": 520e-15, "second": 20.0, "load": 1.13e-12}
@@ -229,3 +229,95 @@ def test_model_of_a_plain_ladder_is_free_of_spurs(model, tmp_path):
 def test_model_refuses_bad_parameters(model, tmp_path, case):
     with pytest.raises(WaveError, match="model's bench failed"):
         model_fit.model_bandwidth(model, ROOT / "tests/cases" / case, tmp_path / "step.txt", 1.2, 3.3)
+
+
+# Zero block
+
+def zero_responses(node, side_p, side_n, join):
+    """Volts at outp, outn and the zero node per ampere into each output, of three resistors to a grounded node."""
+    conductances = [[1 / side_p + 1 / join, -1 / join, -1 / side_p], [-1 / join, 1 / side_n + 1 / join, -1 / side_n],
+                    [-1 / side_p, -1 / side_n, 1 / side_p + 1 / side_n + 1 / node]]
+    impedances = np.linalg.inv(conductances)
+    return tuple(impedances[:, 0]), tuple(impedances[:, 1])
+
+
+@pytest.mark.parametrize("sides", [(180.0, 230.0), (230.0, 180.0)])
+def test_zero_network_of_known_resistors(sides):
+    node, side, join, residual = model_fit.zero_network(*zero_responses(2900.0, *sides, 1300.0))
+    assert (node, side, join) == pytest.approx((2900.0, 205.0, 1300.0), rel=1e-9)
+    assert residual < 1e-9
+
+
+def test_zero_network_refuses_a_swapped_sign():
+    toward_p, toward_n = zero_responses(2900.0, 200.0, 200.0, 1300.0)
+    with pytest.raises(WaveError):
+        model_fit.zero_network(tuple(-value for value in toward_p), tuple(-value for value in toward_n))
+
+
+def write_zero_tables(folder, zero_v, node, side, join):
+    current = np.array([-1, 0, 1]) * model_fit.ZERO_FORCED
+    for name, response in zip(("zero_p.txt", "zero_n.txt"), zero_responses(node, side, side, join)):
+        write_table(folder / name, ["i-sweep", "v(outp)", "v(outn)", "v(xzero.zero)"], [current, *(zero_v + current * value for value in response)])
+
+
+def test_zero_fit_of_known_tables(tmp_path):
+    write_zero_tables(tmp_path, 0.44, 2900.0, 205.0, 1300.0)
+    assert model_fit.fit_zero(tmp_path) == pytest.approx({"zero_v": 0.44, "node_ohm": 2900.0, "side_ohm": 205.0, "join_ohm": 1300.0}, rel=1e-6)
+
+
+def test_zero_fit_refuses_an_open_switch(tmp_path):
+    # Switches that never closed leave each output on ngspice's 1e11 ohm shunt.
+    write_zero_tables(tmp_path, 0.44, 2900.0, 1e11, 1e11)
+    with pytest.raises(WaveError, match="side_ohm|join_ohm"):
+        model_fit.fit_zero(tmp_path)
+
+
+def test_zero_fit_refuses_a_node_off_mid_range(tmp_path):
+    write_zero_tables(tmp_path, 0.05, 2900.0, 205.0, 1300.0)
+    with pytest.raises(WaveError, match="zero_v"):
+        model_fit.fit_zero(tmp_path)
+
+
+def test_zero_fit_of_garbled_and_missing_tables(tmp_path):
+    with pytest.raises(WaveError):
+        model_fit.fit_zero(tmp_path)
+    shutil.copy(ROOT / "tests/cases/garbled_table.txt", tmp_path / "zero_p.txt")
+    shutil.copy(ROOT / "tests/cases/garbled_table.txt", tmp_path / "zero_n.txt")
+    with pytest.raises(WaveError):
+        model_fit.fit_zero(tmp_path)
+
+
+@pytest.mark.parametrize("taus", [(8.0, 2.0), (2.0, 8.0)])
+def test_zero_settling_waits_for_the_slower_mode(taus):
+    # Common mode from 0.25 V away, 50 mV band: ln 5 time constants. Differential from 0.5 V, 0.1 mV: ln 5000.
+    time = np.linspace(100, 300, 200001)
+    common = 0.45 - 0.25 * np.exp(-np.maximum(time - 110, 0) / taus[0])
+    apart = 0.5 * np.exp(-np.maximum(time - 110, 0) / taus[1])
+    settling, left, _ = model_fit.zero_settling(time, common + apart / 2, common - apart / 2, 100, 0.45)
+    assert settling == pytest.approx(10 + max(taus[0] * np.log(5), taus[1] * np.log(5000)), abs=2e-3)
+    assert left == pytest.approx(-0.25 * np.exp(-190 / taus[0]), abs=1e-12)
+
+
+def test_zero_settling_that_never_ends_fails():
+    time = np.linspace(100, 300, 2001)
+    with pytest.raises(WaveError):
+        model_fit.zero_settling(time, np.full(len(time), 0.46), np.full(len(time), 0.44), 100, 0.45)
+
+
+def test_model_in_zero_mode_has_the_planned_time_constants(model, tmp_path):
+    # The common mode settles through one side switch and twice the node, the differential through a side
+    # switch in parallel with half the join, each against the load of model_linear.txt.
+    model_fit.model_zero(model, ROOT / "tests/cases/model_linear.txt", tmp_path / "zero.txt", 1.2, 3.3, 0.45)
+    load = 1.13e-12
+    for case, expected, early, late in (("bottom", load * (400 + 2 * 3000), 10, 30), ("apart", load / (1 / 400 + 2 / 2000), 0.5, 1.5)):
+        columns = read(tmp_path / f"zero_{case}.txt", ["outp", "outn"])
+        time = columns["time"] * 1e9
+        values = (columns["outp"] + columns["outn"]) / 2 - 0.45 if case == "bottom" else columns["outp"] - columns["outn"]
+        start = time[np.flatnonzero(np.abs(values - values[0]) > 1e-9)[0] - 1]
+        found = (late - early) / np.log(np.interp(start + early, time, values) / np.interp(start + late, time, values))
+        assert found == pytest.approx(expected * 1e9, rel=0.02)
+
+
+def test_model_in_zero_mode_refuses_the_wrong_level(model, tmp_path):
+    with pytest.raises(WaveError, match="zero_v"):
+        model_fit.model_zero(model, ROOT / "tests/cases/model_linear.txt", tmp_path / "zero.txt", 1.2, 3.3, 0.40)

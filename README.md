@@ -20,11 +20,13 @@ ready rises two clocks after a path's sinks turn on, once the outputs have settl
 of sel is still in the synchroniser. At wake-up the bias empties the charge that the open ibias pin collected
 under power-down, so the wake-up does not depend on the reference line's capacitance.
 
-A real-number SystemVerilog model of the whole macro, model/abemux_model.sv, holds Ron against the input, the
-pin, midpoint and load capacitance of each side, the gate's tracking poles and the switching delays. The model
-bench fits it to transistor runs of the extracted core at each corner and compares its bandwidth with theirs.
-The sequencer's own bench drives the model in Icarus, and the sequencer goes through the kit's stock OpenROAD
-flow by flow/abemux_sequencer.sh. doc/datasheet.rst is the macro's datasheet.
+A real-number SystemVerilog model of the whole macro, model/abemux_model.sv, holds Ron against the input, the pin,
+midpoint and load capacitance of each side, the gate's tracking poles and the switching delays. The model bench
+fits it to transistor runs of the extracted core at each corner and compares its bandwidth with theirs. In zero
+mode the model ties each output through a side switch to a Thevenin zero node and joins the two outputs, with the
+node's level and the three resistances fitted to a DC run of abemux_zero at each corner. The sequencer's own bench
+drives the model in Icarus, and the sequencer goes through the kit's stock OpenROAD flow by
+flow/abemux_sequencer.sh. doc/datasheet.rst is the macro's datasheet.
 
 The switch core (four T-switches with their stacks) is drawn by layout/abemux_core.py with the kit's PCells.
 Each path is a row with its p and n cells placed p n n p, so that the two sides of a path are common-centroid,
