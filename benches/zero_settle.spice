@@ -33,7 +33,7 @@ xmacro src_ap src_an src_bp src_bn outp outn clk_source sel_source zero_source p
 save outp outn ready xmacro.sel xmacro.zero xmacro.pd xmacro.inp_a xmacro.inp_b
 + xmacro.xdut.xanalog.xcore.xa_p_gate1 xmacro.xdut.xanalog.xcore.xb_p_gate1
 + xmacro.xdut.xanalog.xzero.on xmacro.xdut.xanalog.xzero.on_n
-tran 20p 540n 0 50p
+tran 20p 540n 0 200p
 set wr_singlescale
 set wr_vecnames
 let sel = v(xmacro.sel)

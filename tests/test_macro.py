@@ -163,6 +163,19 @@ def test_deselect_current_ignores_the_incoming_path(tmp_path, capsys):
     assert values["deselect_current_ma"] == pytest.approx(0.0, abs=1e-6)
 
 
+def test_deselect_current_ignores_a_path_that_never_turned_on(tmp_path, capsys):
+    # The pulse from 310 to 320 ns asks for B, which stays off, and A comes back on.
+    columns = spike(ideal(pulses=PULSES, ready=PULSED_READY), "in_bp", 330, 1e-3)
+    _, _, values = run(tmp_path, capsys, columns)
+    assert values["deselect_current_ma"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_deselect_current_of_a_pulse_on_the_path_that_is_on(tmp_path, capsys):
+    columns = spike(ideal(pulses=PULSES, ready=PULSED_READY), "in_ap", 312, 0.4e-3)
+    _, _, values = run(tmp_path, capsys, columns)
+    assert values["deselect_current_ma"] == pytest.approx(0.4, rel=0.01)
+
+
 def test_deselect_current_needs_every_input(tmp_path, capsys):
     columns = ideal()
     code, printed, values = run(tmp_path, capsys, columns, [name for name in columns if name != "in_bn"])
