@@ -12,10 +12,10 @@ set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.010 [all_outputs]
 
 # Asynchronous inputs
-# No edge of clk launches sel or rst. sel enters a two-flop synchroniser, and rst resets every register at once
-# and is released through a two-flop synchroniser, so each pin gets a 2 ns bound to its registers in place of
-# the period, and no hold or removal check. The input delay only names clk, so that no input is unclocked.
-set async_inputs [get_ports {sel rst}]
+# No edge of clk launches sel, zero or rst. sel and zero each enter a two-flop synchroniser, and rst resets every
+# register at once and is released through a two-flop synchroniser, so each pin gets a 2 ns bound to its
+# registers in place of the period, and no hold or removal check. The input delay only names clk, so that no input is unclocked.
+set async_inputs [get_ports {sel zero rst}]
 set_input_delay 0.0 -clock clk $async_inputs
 set_max_delay 2.0 -ignore_clock_latency -from $async_inputs
 set_false_path -hold -from $async_inputs
@@ -26,6 +26,6 @@ set_false_path -hold -from $async_inputs
 set_output_delay -clock clk -max 5.0 [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]
 
-# The sel pin also masks ready directly. The output delay above counts against this bound too, so 7 ns leaves
-# sel 2 ns to reach the ready pin, as to its synchroniser.
-set_max_delay 7.0 -from [get_ports sel] -to [get_ports ready]
+# The sel and zero pins also mask ready directly. The output delay above counts against this bound too, so 7 ns
+# leaves each pin 2 ns to reach the ready pin, as to its synchroniser.
+set_max_delay 7.0 -from [get_ports {sel zero}] -to [get_ports ready]

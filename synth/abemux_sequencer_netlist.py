@@ -8,8 +8,8 @@ import re
 import subprocess
 import sys
 
-PORTS = ["clk", "rst", "sel", "src_en_a", "sink_en_a", "shunt_a",
-         "src_en_b", "sink_en_b", "shunt_b", "ready"]
+PORTS = ["clk", "rst", "sel", "zero", "src_en_a", "sink_en_a", "shunt_a",
+         "src_en_b", "sink_en_b", "shunt_b", "zero_en", "ready"]
 SUPPLIES = {"VDD": "vdd", "VSS": "vss"}
 STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell"
 LIBERTY = "lib/sg13g2_stdcell_typ_1p20V_25C.lib"
