@@ -133,7 +133,7 @@ xshunt_b shunt_b bench bench 0 sg13g2_buf_1
 xbias bias_en bias_in bench 0 sg13g2_buf_1
 
 xdut inp_a inn_a inp_b inn_b outp outn src_en_a sink_en_a shunt_a src_en_b sink_en_b shunt_b
-+ bias_en ibias vdd avdd 0 abemux_analog
++ 0 bias_en ibias vdd avdd 0 abemux_analog
 
 * Test currents, zero at the operating point
 * direction -1 forces {FORCED * 1e6:g} uA into each output and into path B's p midpoint, +1 draws it out.
