@@ -6,27 +6,27 @@ vdd vdd 0 {vdd}
 vavdd avdd 0 {avdd}
 vbench bench 0 {vdd}
 
-* A rests at +0.3 V differential, B at -0.1 V apart from its 0.8 Vpp tone from 760 to 860 ns.
+* A rests at +0.3 V differential, B at -0.1 V apart from its 0.8 Vpp tone from 740 to 840 ns.
 * A second source of opposite sign, started 10 periods later, stops the tone. B's sensors then carry
 * no signal current at the power-down, so deselect_current sees what the turn-off draws and not the
 * tone's charging of the load, which an ideal switch carries as well.
 vap src_ap 0 0.6
 van src_an 0 0.3
-vbp src_bp tone_bp sin(0 -0.2 100meg 860n)
-vbptone tone_bp 0 sin(0.4 0.2 100meg 760n)
-vbn src_bn tone_bn sin(0 0.2 100meg 860n)
-vbntone tone_bn 0 sin(0.5 -0.2 100meg 760n)
+vbp src_bp tone_bp sin(0 -0.2 100meg 840n)
+vbptone tone_bp 0 sin(0.4 0.2 100meg 740n)
+vbn src_bn tone_bn sin(0 0.2 100meg 840n)
+vbntone tone_bn 0 sin(0.5 -0.2 100meg 740n)
 
 * pd is released just after the clock edge at 105 ns. sel changes between clock edges, once the path
 * before it has been ready for several cycles. While A is ready, sel pulses high three times: for 4 ns
 * between two clock edges, for one clock across the edge at 335 ns, and for two clocks across the edges at
 * 415 and 425 ns. The last two restart A. zero rises at 533.3 ns, once A has been ready for several cycles, and
-* falls at 673.3 ns. sel rises during zero, after zero's ready, and so selects B only when zero falls.
+* falls at 653.3 ns. sel rises during zero, after zero's ready, and so selects B only when zero falls.
 vclk clk_source 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
 vsel sel_source 0 pwl(0 {vdd} 243.3n {vdd} 243.4n 0 317n 0 317.1n {vdd} 321n {vdd} 321.1n 0
 + 326n 0 326.1n {vdd} 336n {vdd} 336.1n 0 406n 0 406.1n {vdd} 426n {vdd} 426.1n 0 633.7n 0 633.8n {vdd})
-vzero zero_source 0 pwl(0 0 533.3n 0 533.4n {vdd} 673.3n {vdd} 673.4n 0)
-vpd pd_source 0 pwl(0 {vdd} 105.05n {vdd} 105.15n 0 915.05n 0 915.15n {vdd})
+vzero zero_source 0 pwl(0 0 533.3n 0 533.4n {vdd} 653.3n {vdd} 653.4n 0)
+vpd pd_source 0 pwl(0 {vdd} 105.05n {vdd} 105.15n 0 895.05n 0 895.15n {vdd})
 xmacro src_ap src_an src_bp src_bn outp outn clk_source sel_source zero_source pd_source ready vdd avdd bench macro_fixture
 
 .control
@@ -39,7 +39,7 @@ save outp outn ready src_ap src_an src_bp src_bn xmacro.sel xmacro.zero xmacro.p
 .include ../build/stress/macro_save.spice
 * The step limit is 50 ps, not the 20 ps print step that ngspice takes by default. That halves the run,
 * and at tt moved the largest sg13_hv stress by 4 mV and no checkpoint.
-tran 20p 1000n 0 50p
+tran 20p 980n 0 50p
 .include ../build/stress/macro_measure.spice
 set wr_singlescale
 set wr_vecnames

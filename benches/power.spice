@@ -15,7 +15,7 @@ xmacro ap an quiet quiet outp outn clk_source sel_source 0 pd_source ready vdd a
 
 .control
 save ready vdd avdd vdd#branch vavdd#branch
-tran 20p 400n 0 50p
+tran 20p 360n 0 50p
 meas tran ready_at when v(ready)=0.6 rise=1
 let start = ready_at + 20n
 let stop = start + 200n

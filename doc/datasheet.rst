@@ -4,7 +4,9 @@ Abemux datasheet
 Abemux is a 2:1 differential input multiplexer macro in IHP SG13G2. It passes one of two sensor pairs, each
 driven through 50 ohm, to one ADC channel whose sampling capacitors load each output side with 1 pF. The
 bandwidth is above 800 MHz at every corner, the series switches hold a constant gate-source voltage so that
-their on-resistance barely moves with the signal, and a power-down pin lets the converter sleep between bursts.
+their on-resistance barely moves with the signal, and a power-down pin lets the converter sleep between bursts. A
+zero pin turns both paths off and presents a differential zero at mid-range, so that the converter can measure
+its own offset between bursts.
 
 Every figure here is marked by where it comes from. *Extracted* figures come from transistor benches that
 simulate the switch core as extracted from its drawn layout (capacitance only) and the other blocks as
@@ -22,7 +24,8 @@ A switched sg13_hv PMOS current source on avdd pushes 50 uA into each series gat
 switch's source through an rppd resistor and a diode-connected replica of the switch, where a matched sink takes
 it back out, so the gate sits one replica Vgs plus 0.3 V above the source whatever the input does. A sequencer
 on kit cells turns the paths on and off in a fixed order, and ready tells the converter when the selected path
-has settled.
+has settled. In zero mode both paths are off with their shunts on, a transmission gate joins outp and outn, and
+one from each side ties them to a zero node that an rppd divider holds near 0.45 V from vdd.
 
 .. code-block:: text
 
@@ -31,7 +34,11 @@ has settled.
                    | stack |    shunt  | stack
      inp_b  50R ---+--||--+-----+--||--+                (the same for inn_a, inn_b and outn)
 
-     sel, pd, clk --> sequencer (on vdd_seq) --> always-on clamps --> shifters, drivers --> stacks, sinks, shunts
+     outp --+-- zero switch --+-- zero node, 0.45 V from vdd in zero mode only
+            +-- join switch --+-- outn
+
+     sel, zero, pd, clk --> sequencer (on vdd_seq) --> always-on clamps --> shifters, drivers --> stacks, sinks,
+                                                                         shunts, zero switches
      ibias 20 uA  --> bias mirror --> stack sources and sinks, started straight from pd
 
 Pins
@@ -60,6 +67,10 @@ Pins
      - input
      - vdd
      - path select, synchronised inside
+   * - zero
+     - input
+     - vdd
+     - 1 turns both paths off and ties both outputs to the zero node, synchronised inside; sel is then ignored
    * - pd
      - input
      - vdd
@@ -71,7 +82,7 @@ Pins
    * - ready
      - output
      - vdd
-     - 1 while the path that sel names is on and settled
+     - 1 while the state that zero and sel ask for is on and settled
    * - ibias
      - input
      - analog
@@ -294,6 +305,84 @@ follow one clock later.
 
 .. image:: datasheet_wakeup.png
    :alt: Wake-up transient at the four corners
+
+Zero mode
+---------
+
+The converter measures its own offset by sampling a differential zero at mid-range. With pd at 0 and zero at 1
+both paths are off with their shunts on, a transmission gate joins outp and outn, and one from each side ties
+them to the zero node. An rppd divider from vdd makes the node, and its NMOS enable sits between the two
+resistors, where its resistance rises at low vdd and at the slow process and so holds the node up where the
+divider alone would sag. The node is on only in zero mode, with about 3 kohm behind it. The switches close only
+once zero_en and both paths' shunt drives are high, and each shunt drive waits for a copy of its series gates'
+discharge, so the zero switches never meet a path whose gates are still falling. They open within 0.6 ns of
+zero_en falling.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Pins
+     - Paths
+     - Shunts
+     - Zero switches and node
+     - ready
+   * - power-down
+     - pd = 1
+     - off
+     - on
+     - off, node off
+     - 0
+   * - path A or B
+     - pd = 0, zero = 0, sel = 0 or 1
+     - the one sel names on
+     - the other path's on
+     - off, node off
+     - 1 once the path has settled
+   * - zero
+     - pd = 0, zero = 1, sel ignored
+     - off
+     - on
+     - closed, node on
+     - 1 once the outputs are in the zero band
+
+pd overrides zero, and zero overrides sel. Every change between A, B and zero turns the outgoing state off at one
+clock edge, leaves one clock with nothing on, and turns the new state on at the next edge. zero and sel written
+in the same clock give one change, to the state they ask for together. ready falls within a gate delay of any
+change of the requested state, and a change of sel during zero is no such change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Step
+     - Rising clk edge after the event
+   * - zero rises
+     - ready falls
+     - at once
+   * - zero rises
+     - sources and sinks of the path off
+     - 3rd
+   * - zero rises
+     - zero enable on, both shunts asked for
+     - 4th, the switches close once both shunts conduct
+   * - zero rises
+     - ready rises
+     - 9th
+   * - zero falls
+     - ready falls, zero enable off at the 3rd edge, the path that sel names on at the 4th
+     - as for a change of sel
+   * - pd falls with zero high
+     - zero enable on, then ready
+     - 4th and 9th
+   * - pd rises
+     - zero enable off, ready low
+     - at once, without the clock
+
+ZERO_FIGURES
+
+.. image:: datasheet_calibration.png
+   :alt: A calibration between two bursts on the zero_settle bench at tt
 
 Power
 -----

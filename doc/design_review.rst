@@ -253,3 +253,61 @@ and by benches run beside its CI run on 83cc7c4.
        path that is on.
      - tests/sequencer_tb.sv and the logic bench around the model (ready never falls without a change of the
        request or pd, sel pulses under one, one and two clocks), macro bench with three sel pulses
+
+Review of the plan for zero mode and the drawn macro
+----------------------------------------------------
+
+These cases were found by reading the plan's sections on zero mode and the drawn macro against the landed
+netlists, sequencer and layout, before any zero circuit existed. Nothing was simulated for the review itself.
+Z2 and Z3 concern the drawing, which follows zero mode.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Z1
+     - A zero node from vdd at 20 uA is about 14 kohm against 2.2 pF of outputs. After a burst that ended low,
+       or from outputs that leaked to 0 V in a long power-down, the common mode would need 80 to 100 ns to come
+       within 20 mV, and the skew of the two output switches turns that motion into millivolts of differential.
+       A divider from vdd alone also moves 45 mV over 1.08 to 1.32 V.
+     - high
+     - A switch joins outp and outn, the zero node is about 3 kohm in zero mode only, the band is 50 mV, and
+       ready rises five clocks after the zero enable. The node's NMOS enable sits between the divider's two
+       resistors, where its resistance holds the node up at low vdd and at the slow process.
+     - zero_offset and zero_common_mode rows on the zero block's bench (8 samples at each corner), and
+       zero_settle, zero_ready_common_mode and zero_ready_offset on the whole macro from outputs at 0 V and after
+       a burst at each end of the input range
+   * - Z2
+     - Drawing the macro before zero mode would redraw the top, the power gate and the routed sequencer, and
+       leave the LEF without the zero pin.
+     - medium
+     - Zero mode lands on the schematic, the logic and the model first. abemux_zero is a leaf of its own in
+       spice/, to be drawn with the other blocks.
+     - not yet covered by a check: the blocks other than the core are still schematics
+   * - Z3
+     - Leaf blocks simulated from their own extractions leave the straps between blocks with neither an estimate
+       nor an extraction, and the benches would run the synthesised sequencer while LVS checks the routed one.
+       In zero mode each output is held by its 1 pF alone, so 5.7 fF of input coupling breaks 45 dB.
+     - medium
+     - The benches of the whole macro are to run an extraction with the wiring between blocks and the routed
+       sequencer, with a whole-macro coupling row judged in zero mode too.
+     - not yet covered: today zero_isolation runs on the extracted core with the zero block and the other blocks
+       as schematics
+   * - Z4
+     - Zero rows with mismatch on the usual benches would add 50 to 100 CPU minutes to CI.
+     - medium
+     - The zero rows with mismatch run a short bench of the zero block with its loads and the off paths' output
+       switches (about 15 s a sample), and the whole macro runs one short zero_settle transient a corner.
+     - zero bench and zero_settle bench, and the CI run time in the README
+   * - kept
+     - Break before make into zero had about 1 ns of margin at slow_hot if the zero switches closed at the clock
+       edge after the path's sources fell, since the series gates take up to 20 ns to discharge there.
+     - checked
+     - The zero switches close only once both shunts conduct, and each shunt waits for a copy of its series
+       gates' discharge, so the margin follows process and temperature.
+     - overlap checkpoints of the macro and zero_settle benches, which count the zero switches

@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -754,12 +755,19 @@ def zero_settling(time, outp, outn, since, zero_v, band=ZERO_BAND_V, differentia
 def model_zero(executable, parameters, table, vdd, avdd, zero_v):
     """The model's settling in zero mode over the cases, each from the rise of zero or the fall of pd. Returns the
     slowest in ns, and raises WaveError unless every case ends at zero_v with no differential."""
+    def case(name, mode, centre, amplitude):
+        return run_model(executable, parameters, Path(table).with_name(f"{Path(table).stem}_{name}.txt"), vdd, avdd, mode=mode,
+                         centre=f"{centre:g}", amplitude=f"{amplitude:g}", start_ns=f"{ZERO_START:g}",
+                         record_ns=f"{ZERO_START if mode == 'zero' else PD_FALL:g}", length_ns=f"{ZERO_LENGTH:g}",
+                         sample_ps=f"{ZERO_SAMPLE_PS:g}")
+
+    # The four cases run at once, since each takes about 16 s in Icarus.
+    with ThreadPoolExecutor(max_workers=len(ZERO_CASES)) as pool:
+        runs = {name: pool.submit(case, name, *settings) for name, settings in ZERO_CASES.items()}
     slowest = 0.0
     for name, (mode, centre, amplitude) in ZERO_CASES.items():
         since = ZERO_START if mode == "zero" else PD_FALL
-        columns = run_model(executable, parameters, Path(table).with_name(f"{Path(table).stem}_{name}.txt"), vdd, avdd, mode=mode,
-                            centre=f"{centre:g}", amplitude=f"{amplitude:g}", start_ns=f"{ZERO_START:g}", record_ns=f"{since:g}",
-                            length_ns=f"{ZERO_LENGTH:g}", sample_ps=f"{ZERO_SAMPLE_PS:g}")
+        columns = runs[name].result()
         settling, common, apart = zero_settling(columns["time"] * 1e9, columns["outp"], columns["outn"], since, zero_v)
         if abs(common) > ZERO_LEFT_V or abs(apart) > ZERO_LEFT_V:
             raise WaveError(f"in zero mode from {name} the model ends {common * 1e3:+.4f} mV from zero_v and {apart * 1e3:+.4f} mV apart")

@@ -122,13 +122,8 @@ def wakeup(run, picture, words):
     figure.savefig(picture)
 
 
-def timing(run, picture, words):
-    """The macro bench at tt as a timing diagram."""
-    columns = bench_table(run, "macro", "tt", "macro.txt", ["pd", "sel", "zero", "ready", "outp", "outn", "on_a", "on_b", "on_z"])
-    time = scale(columns) * 1e9
-    rows = [("pd", columns["pd"]), ("sel", columns["sel"]), ("zero", columns["zero"]), ("ready", columns["ready"]),
-            ("A gate", columns["on_a"]), ("B gate", columns["on_b"]), ("zero switch", columns["on_z"])]
-    figure = Figure(figsize=(8, 6), dpi=100)
+def signal_rows(figure, time, rows):
+    """One thin strip a control signal, then the axes of the analog traces below them."""
     grid = figure.add_gridspec(len(rows) + 1, 1, height_ratios=[1] * len(rows) + [3], hspace=0.15)
     for number, (name, values) in enumerate(rows):
         axes = figure.add_subplot(grid[number])
@@ -137,7 +132,17 @@ def timing(run, picture, words):
         axes.set_yticks([])
         axes.set_xticklabels([])
         axes.set_xlim(time[0], time[-1])
-    axes = figure.add_subplot(grid[-1])
+    return figure.add_subplot(grid[-1])
+
+
+def timing(run, picture, words):
+    """The macro bench at tt as a timing diagram."""
+    columns = bench_table(run, "macro", "tt", "macro.txt", ["pd", "sel", "zero", "ready", "outp", "outn", "on_a", "on_b", "on_z"])
+    time = scale(columns) * 1e9
+    rows = [("pd", columns["pd"]), ("sel", columns["sel"]), ("zero", columns["zero"]), ("ready", columns["ready"]),
+            ("A gate", columns["on_a"]), ("B gate", columns["on_b"]), ("zero switch", columns["on_z"])]
+    figure = Figure(figsize=(8, 6), dpi=100)
+    axes = signal_rows(figure, time, rows)
     axes.plot(time, columns["outp"] - columns["outn"], color="black", linewidth=1)
     axes.set_xlim(time[0], time[-1])
     axes.set_xlabel("Time (ns)")
@@ -149,21 +154,13 @@ def timing(run, picture, words):
 
 
 def calibration(run, picture, words):
-    """The zero_settle bench at tt as a timing diagram: zero from outputs at 0 V, then between two bursts."""
+    """The zero_settle bench at tt as a timing diagram: zero from outputs at 0 V, a burst, then zero again."""
     columns = bench_table(run, "zero_settle", "tt", "zero.txt", ["pd", "sel", "zero", "ready", "outp", "outn", "on_a", "on_b", "on_z"])
     time = scale(columns) * 1e9
     rows = [("pd", columns["pd"]), ("zero", columns["zero"]), ("sel", columns["sel"]), ("ready", columns["ready"]),
             ("A gate", columns["on_a"]), ("B gate", columns["on_b"]), ("zero switch", columns["on_z"])]
     figure = Figure(figsize=(8, 6), dpi=100)
-    grid = figure.add_gridspec(len(rows) + 1, 1, height_ratios=[1] * len(rows) + [3], hspace=0.15)
-    for number, (name, values) in enumerate(rows):
-        axes = figure.add_subplot(grid[number])
-        axes.plot(time, values, color="black", linewidth=1)
-        axes.set_ylabel(name, rotation=0, ha="right", va="center")
-        axes.set_yticks([])
-        axes.set_xticklabels([])
-        axes.set_xlim(time[0], time[-1])
-    axes = figure.add_subplot(grid[-1])
+    axes = signal_rows(figure, time, rows)
     axes.plot(time, columns["outp"], color="tab:red", linewidth=1, label="outp")
     axes.plot(time, columns["outn"], color="tab:blue", linewidth=1, label="outn")
     axes.axhspan(0.40, 0.50, color="grey", alpha=0.2, label="zero band, 0.45 V within 50 mV")
@@ -172,7 +169,7 @@ def calibration(run, picture, words):
     axes.set_ylabel("Output (V)")
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=7, loc="upper right")
-    figure.suptitle("zero_settle bench at tt: zero from 0 V, a burst on A (0.7/0.6 V), zero, B (0.2/0.3 V), zero, pd")
+    figure.suptitle("zero_settle bench at tt: zero from 0 V, a burst on B (0.2/0.3 V), zero, pd")
     label(figure, words)
     figure.savefig(picture)
 

@@ -3,7 +3,8 @@
 Abemux is a 2:1 differential input multiplexer macro in IHP SG13G2. It feeds one channel of the ADC of an
 industrial data-acquisition chip. Two sensor pairs come in through 50 ohm, one of them reaches the converter's
 1 pF sampling capacitors with more than 800 MHz of bandwidth, and a power-down pin lets the converter sleep
-between bursts.
+between bursts. A zero pin turns both paths off and ties both outputs to a 0.45 V node, so the converter can
+measure its own offset between bursts.
 
 Each side of each path is a T-switch: two series sg13_lv NMOS switches with a shunt to ground at their midpoint.
 The series switches are constant-VGST switches. A switched sg13_hv PMOS current source on avdd pushes 50 uA into
@@ -19,6 +20,15 @@ top device keeps it saturated down to a 0.2 V source at 125 C, so SFDR holds at 
 ready rises two clocks after a path's sinks turn on, once the outputs have settled, and it stays low while a change
 of sel is still in the synchroniser. At wake-up the bias empties the charge that the open ibias pin collected
 under power-down, so the wake-up does not depend on the reference line's capacitance.
+
+In zero mode (pd at 0, zero at 1) both paths are off with their shunts on, a transmission gate joins outp and
+outn, and one from each side ties them to a zero node that an rppd divider makes from vdd, on only in zero mode.
+The divider's NMOS enable sits between its two resistors, where its resistance rises at low vdd and at the slow
+process and so holds the node near 0.45 V where the divider alone would sag. The zero switches close only once
+both paths' shunt drives are up, so they never meet a path whose series gates are still falling. pd overrides
+zero and zero overrides sel. zero has its own synchroniser, every change between A, B and zero passes one clock
+with nothing on, and ready means that the state the pins ask for is on and settled. In zero mode ready rises five
+clocks after the zero enable, once the outputs are in the zero band.
 
 A real-number SystemVerilog model of the whole macro, model/abemux_model.sv, holds Ron against the input, the pin,
 midpoint and load capacitance of each side, the gate's tracking poles and the switching delays. The model bench
@@ -42,7 +52,11 @@ cell's input and midpoint plates. It is 567.9 x 177.1 um as `make layout` draws 
                 | stack |    shunt  | stack
   inp_b  50R ---+--||--+-----+--||--+                (the same for inn_a, inn_b and outn)
 
-  sel, pd, clk --> sequencer (on vdd_seq) --> always-on clamps --> shifters, drivers --> stacks, sinks, shunts
+  outp --+-- zero switch --+-- zero node, 0.45 V from vdd in zero mode only
+         +-- join switch --+-- outn
+
+  sel, zero, pd, clk --> sequencer (on vdd_seq) --> always-on clamps --> shifters, drivers --> stacks, sinks,
+                                                                      shunts, zero switches
   ibias 20 uA  --> bias mirror --> stack sources and sinks, started straight from pd
 ```
 
@@ -53,9 +67,10 @@ cell's input and midpoint plates. It is 567.9 x 177.1 um as `make layout` draws 
 | inp_a, inn_a, inp_b, inn_b | input | analog, 0.2 to 0.7 V | input pairs A and B |
 | outp, outn | output | analog | to the converter, 1 pF each side |
 | sel | input | 1.2 V | 0 selects A, 1 selects B |
+| zero | input | 1.2 V | 1 turns both paths off and ties both outputs to the zero node, whatever sel |
 | pd | input | 1.2 V | 1 powers the macro down and resets the sequencer |
 | clk | input | 1.2 V | 100 MHz, free-running |
-| ready | output | 1.2 V | 1 once the path that sel names is on and settled |
+| ready | output | 1.2 V | 1 once the state that zero and sel ask for is on and settled |
 | ibias | input | analog | 20 uA sourced into the pin |
 | vdd, avdd, vss | supply | | 1.2 V core, 3.3 V analog, common ground and substrate |
 
