@@ -12,7 +12,7 @@ Every figure here is marked by where it comes from. *Extracted* figures come fro
 simulate the switch core as extracted from its drawn layout (capacitance only) and the other blocks as
 schematics with wire estimates. *Schematic* figures come from benches with no drawn block. *Model* figures come
 from the real-number SystemVerilog model, fitted at the same corner. Unless a figure says otherwise, it comes
-from one run of `.ci/run` on a clean clone of revision 7b01d95 (`signoff run signoff/abemux.toml`, every bench
+from one run of `.ci/run` on a clean clone of revision 87b9fdf (`signoff run signoff/abemux.toml`, every bench
 at the four corners). signoff prints "schematic" beside every row of that configuration, and we mark each figure
 by the netlist that its bench held.
 
@@ -165,13 +165,18 @@ scripts/datasheet_table.py from the run named below it.
 
 .. include:: characteristics.rst
 
-The table above comes from the CI run on 7b01d95 (`make datasheet SOURCE="CI run on 7b01d95"`).
+The table above comes from the CI run on 87b9fdf (`make datasheet SOURCE="CI run on 87b9fdf"`).
 
-One row of our own is not met. The stack current into the selected sensor reaches 6.67 uA at fast_hot against
+One row of our own is not met. The stack current into the selected sensor reaches 6.32 uA at fast_hot against
 5 uA, because the sinks' short top devices, which keep SFDR above 60 dBc at the bottom of the input range, give
 them less output resistance. It stays open after the attempts in doc/design_notes.rst. The stretch goals are met
-for SFDR at 0.45 and 0.50 V, but not at 0.40 V (69.2 dBc at fast_hot against 70), nor for bandwidth (975 MHz at
+for SFDR at 0.45 and 0.50 V, but not at 0.40 V (69.2 dBc at fast_hot against 70), nor for bandwidth (966 MHz at
 worst against 1.5 GHz).
+
+The deselect row above was measured by scripts/macro.py as it stood at 87b9fdf, which left out path B's brief
+turn-on after the two-clock sel pulse, since the pulse's own stretch had ended before B conducted. The script now
+counts a path that conducts within the deselect window after its request ends. Run on the same CI run's
+waveforms, it reads 0.178, 0.265, 0.169 and 0.178 mA at tt, slow_cold, slow_hot and fast_hot, against 0.3 mA.
 
 The curves below come from the same run. SFDR against common mode is the worst of the 8 samples of each record. Ron is each side's series pair with 100 uA forced both ways at its
 output, and the response is each path's differential gain from the 50 ohm sources.
@@ -190,11 +195,11 @@ SFDR against frequency
 
 The transistor benches measure SFDR at 100 MHz only. The sweep below runs the model from 10 MHz to 1 GHz at
 0.8 Vpp differential around 0.40, 0.45 and 0.50 V at each corner (`make sfdr-sweep`, table in
-doc/sfdr_sweep.csv). Around 0.45 V at 100 MHz the model reads 87.9, 88.3, 82.0 and 79.6 dBc at tt, slow_cold,
-slow_hot and fast_hot, against 83.5, 83.9, 79.4 and 78.3 dBc for the nominal transistors in the model bench of
+doc/sfdr_sweep.csv). Around 0.45 V at 100 MHz the model reads 87.8, 88.2, 82.0 and 79.6 dBc at tt, slow_cold,
+slow_hot and fast_hot, against 83.5, 83.9, 79.3 and 78.2 dBc for the nominal transistors in the model bench of
 the same make model run. Its lowest figure at 100 MHz is 70.0 dBc, at fast_hot around 0.40 V, and SFDR falls
 with frequency to 62.9 dBc there at 500 MHz, where the specification sets no limit. The sweep (`make sfdr-sweep`
-on a clean clone of 77ca6ba, after `make model`) had no failed point.
+on ecc2a00, after `make model` on e01261c) had no failed point.
 
 .. image:: sfdr_sweep.png
    :alt: SFDR of the model against frequency at the four corners
@@ -251,16 +256,17 @@ on. The two paths are never on together, and a shunt conducts only once the gate
 discharged.
 
 The sequencer's RTL drives the model in a self-checking Icarus bench, with each corner's parameters in turn. It
-wakes with sel either way, changes over both ways, sees sel change at 14 phases of the clock and in pulses
-shorter than one clock, of one clock and of two clocks, and meets pd in each state. It fails whenever ready falls
-without a change of sel or a rise of pd. No check failed, and the reset test, which starts every
-register unknown, left no unknown output (CI run on 7b01d95, model). Through the kit's stock OpenROAD
+wakes with sel either way and into zero, changes over between A, B and zero both ways, sees sel and zero change
+at many phases of the clock, together in one clock and in pulses shorter than one clock, of one clock and of two
+clocks, changes sel during zero, and meets pd in each state. It fails whenever ready falls without a change of
+the requested state or a rise of pd, and whenever zero is enabled while a path conducts. No check failed, and the reset test, which starts every
+register unknown, left no unknown output (CI run on 87b9fdf, model). Through the kit's stock OpenROAD
 flow at 100 MHz the sequencer routes with no DRC or antenna violation. With a 5% derate its slack is 1.02 ns for
 setup and 0.24 ns for hold at the slow corner, and 1.53 ns and 0.073 ns at the fast corner, in the same run.
 Both corners use the flow's nominal parasitics, since it has one set of extraction rules.
 
 The analog delays come from the model's fit to a transistor transient at each corner, as model/corners records
-them (`make model` on a clean clone of 77ca6ba, model). A switch counts as conducting once its Vgs is within
+them (`make model` on e01261c, model). A switch counts as conducting once its Vgs is within
 half the overdrive of its on value, and the bias lines as settled within 5% of their step.
 
 .. list-table::
@@ -379,7 +385,77 @@ change of the requested state, and a change of sel during zero is no such change
      - zero enable off, ready low
      - at once, without the clock
 
-ZERO_FIGURES
+The zero mode's figures come from the CI run on 87b9fdf. The zero block's bench holds abemux_zero with 1 pF,
+100 fF of wiring and both off paths' output switches on each output, with 8 mismatch samples at each corner, and
+the zero_settle bench runs the whole macro with the sequencer acting, one run a corner. zero_settle counts from
+the pin that asks for zero (pd for the wake-up from outputs at 0 V) to the rise of ready, and each request comes
+just after a clock edge, where it waits longest. The node's level and resistances are the model's fit to the
+zero block at each corner (`make model` on e01261c).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+     - Netlist
+   * - Zero node level, V (model fit)
+     - 0.436
+     - 0.444
+     - 0.430
+     - 0.474
+     - schematic
+   * - Zero node resistance, kohm (model fit)
+     - 2.87
+     - 4.58
+     - 4.07
+     - 2.42
+     - schematic
+   * - Common mode from 0.45 V, worst sample, mV (limit 50)
+     - 15.9
+     - 14.9
+     - 25.4
+     - 23.3
+     - schematic
+   * - Differential output, worst sample, mV (limit 0.1)
+     - 0.0001
+     - 0.0000
+     - 0.0011
+     - 0.0109
+     - schematic
+   * - Zero request to ready, ns (limit 100)
+     - 90.5
+     - 90.8
+     - 90.8
+     - 90.2
+     - extracted
+   * - Common mode from 0.45 V at ready, mV (limit 50)
+     - 14.0
+     - 11.0
+     - 24.2
+     - 21.1
+     - extracted
+   * - Differential output at ready, mV (limit 0.1)
+     - 0.00003
+     - 0.00013
+     - 0.00009
+     - 0.00011
+     - extracted
+   * - Isolation at 500 MHz, worst of both pairs in antiphase and each side alone, dB (limit 45)
+     - 63.0
+     - 60.7
+     - 59.1
+     - 62.4
+     - extracted
+
+The zero node draws 84 to 137 uA from vdd in zero mode over the corners and mismatch samples (zero block bench,
+same run), and nothing but leakage outside it. The zero block adds 15.5 fF at most to each output with its
+switches open, and the bandwidth moved from 975 to 966 MHz at fast_hot. Under power-down the zero block leaks
+about 78 nA at fast_hot, most of it through the node's PMOS enable. The figure below shows the zero_settle bench
+at tt: a wake-up straight into zero from outputs at 0 V, a burst on B at 0.2 and 0.3 V, zero again, and pd
+during zero.
 
 .. image:: datasheet_calibration.png
    :alt: A calibration between two bursts on the zero_settle bench at tt
@@ -387,9 +463,9 @@ ZERO_FIGURES
 Power
 -----
 
-Active power is 1.17 mW from both rails at tt with the clock running, against 1.6 mW (extracted, CI run on
-7b01d95). Under power-down the sequencer's rail is switched off by a header, and always-on clamps hold every
-control off. The macro then draws 1.61 uA from both rails at fast_hot, 125 C and the highest supplies with the
+Active power is 1.18 mW from both rails at tt with the clock running, against 1.6 mW (extracted, CI run on
+87b9fdf). Under power-down the sequencer's rail is switched off by a header, and always-on clamps hold every
+control off, the zero enable among them. The macro then draws 1.70 uA from both rails at fast_hot, 125 C and the highest supplies with the
 clock stopped and the reference applied, against 2 uA (extracted, same run).
 
 Layout
@@ -398,7 +474,7 @@ Layout
 The switch core is drawn by layout/abemux_core.py with the kit's PCells. Each path is a row with its p and n
 cells placed p n n p, so the two sides of a path are common-centroid, with the inputs on the left edge and the
 outputs between the rows. It is 567.9 x 177.1 um. It has no DRC error in the kit's KLayout deck and matches its
-schematic in LVS (signoff/abemux_core.toml in the CI run on 7b01d95). The bias, shifters, drivers, power gate and sequencer are not drawn, and their figures come from
+schematic in LVS (signoff/abemux_core.toml in the CI run on 87b9fdf). The bias, shifters, drivers, power gate, zero block and sequencer are not drawn, and their figures come from
 schematics with wire estimates.
 
 .. image:: abemux_core_layout.png
@@ -445,5 +521,7 @@ analog input is the open-circuit voltage of a sensor behind 50 ohm. It runs in I
 (`iverilog -g2012 rtl/abemux_sequencer.sv model/abemux_model.sv ...`) and reads one corner's parameters from
 model/corners/CORNER.txt, named by `+model_parameters=FILE`. It holds Ron against the input, the output pole,
 the gate tracking pole and the switching delays, and leaves out isolation, noise and the stack current's
-mismatch. Its bandwidth is within 0.38 to 0.73% of the transistors' at the four corners (`make model` on
-a clean clone of 77ca6ba), against the specification's 10%.
+mismatch. Its bandwidth is within 0.40 to 0.73% of the transistors' at the four corners (`make model` on
+e01261c), against the specification's 10%. In zero mode it ties each output through a side switch to a
+Thevenin zero node and joins the two outputs, with the node's level and the three resistances fitted to a DC run
+of abemux_zero at each corner.

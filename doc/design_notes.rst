@@ -678,3 +678,25 @@ Settling from 0 V, ns                         16.7     22.8       25.3      10.7
 Settling from the other three starts, ns      11.1     26.5       18.4      12.7
 Switches open after zero_en falls, ns         0.34     0.47       0.51      0.28
 ============================================  =======  =========  ========  ========
+
+CI time with zero mode
+----------------------
+
+The first CI run with zero mode took 2729 s on 8fcfe30, over the 40 minutes that CI may take. Its spec check
+took 2222 s for 16,470 CPU seconds of ngspice, against 12,900 in the CI run on 7b01d95, and its faults 363 s. The
+sequencer grew from 14 to 19 flip-flops, and the benches that hold it ran about 40% longer: the macro bench 4569
+CPU seconds over its four corners against 3294, and the wake-up bench 1294 against 940. zero_settle added 1674
+CPU seconds. In the faults the model fault's four model runs ran two at a time beside the two logic faults.
+
+- zero_settle now runs one burst, at the bottom of the range, instead of one at each end, 380 ns instead of
+  540 ns, with a 200 ps step limit. At slow_hot the 200 ps limit gave the same figures as 50 ps within 0.01 ns
+  and 0.01 mV, in 413 s against 567 s (`signoff sim signoff/abemux.toml zero_settle --corner slow_hot`, both
+  on 4a9e60b+changes, side by side). The top of the range stays covered by the zero block's bench, and a request
+  from mid-range by the macro bench.
+- The macro bench's zero and tone come 20 ns earlier and it runs 980 ns, the power bench stops 40 ns after its
+  window, the model bench runs its four zero cases in Icarus at once, and the control blocks' rows come before
+  the macro's so that the short samples end the run.
+- The CI run on 87b9fdf with all of these took 2775 s: spec 2349 s and faults 292 s. The four macro runs took
+  1183 to 1285 s and started 12 to 16 minutes into the spec check, behind the locked rows' benches, which
+  signoff always starts first. The step limit of the macro bench stays at 50 ps, since its sg13_hv stress is
+  14 mV under its limit and a longer step can miss a peak. CI time stays open in signoff/pending.

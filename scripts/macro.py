@@ -173,10 +173,15 @@ def check(columns, args):
     print(f"ready_error_mv = {ready_error(time, columns, path_rises, half) * 1e3:.4f}")
 
     # Current between each sensor of the outgoing path and its pin, either way, after each change of the
-    # requested state away from that path. A path that a short sel pulse asked for but never turned on is not
-    # outgoing. It is a row of its own as well.
+    # requested state away from that path. A path that a short sel pulse asked for and that never conducted,
+    # neither during the request nor in the window after it, is not outgoing. A pulse that a clock edge caught
+    # can turn the path on once the pin has gone back, and then it counts. It is a row of its own as well.
+    def conducted(leaving, following):
+        stop = np.searchsorted(time, following[0] + args.deselect_window)
+        return np.any(on[leaving[2]][leaving[3]:stop + 1])
+
     turn_offs = [(following[0], leaving[2]) for leaving, following in zip(stretches, stretches[1:])
-                 if leaving[2] in ("a", "b") and np.any(on[leaving[2]][leaving[3]:following[3] + 1])]
+                 if leaving[2] in ("a", "b") and conducted(leaving, following)]
     if not turn_offs:
         raise WaveError("no path was ever turned off")
     worst = max(deselect_current(time, columns, start, start + args.deselect_window, path) for start, path in turn_offs)

@@ -157,8 +157,8 @@ def calibration(run, picture, words):
     """The zero_settle bench at tt as a timing diagram: zero from outputs at 0 V, a burst, then zero again."""
     columns = bench_table(run, "zero_settle", "tt", "zero.txt", ["pd", "sel", "zero", "ready", "outp", "outn", "on_a", "on_b", "on_z"])
     time = scale(columns) * 1e9
-    rows = [("pd", columns["pd"]), ("zero", columns["zero"]), ("sel", columns["sel"]), ("ready", columns["ready"]),
-            ("A gate", columns["on_a"]), ("B gate", columns["on_b"]), ("zero switch", columns["on_z"])]
+    rows = [("pd", columns["pd"]), ("zero", columns["zero"]), ("ready", columns["ready"]), ("B gate", columns["on_b"]),
+            ("zero switch", columns["on_z"])]
     figure = Figure(figsize=(8, 6), dpi=100)
     axes = signal_rows(figure, time, rows)
     axes.plot(time, columns["outp"], color="tab:red", linewidth=1, label="outp")
@@ -168,8 +168,8 @@ def calibration(run, picture, words):
     axes.set_xlabel("Time (ns)")
     axes.set_ylabel("Output (V)")
     axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=7, loc="upper right")
-    figure.suptitle("zero_settle bench at tt: zero from 0 V, a burst on B (0.2/0.3 V), zero, pd")
+    axes.legend(fontsize=7, loc="center left")
+    figure.suptitle("zero_settle bench at tt, sel high: zero from 0 V, a burst on B (0.2/0.3 V), zero, pd")
     label(figure, words)
     figure.savefig(picture)
 

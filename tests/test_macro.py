@@ -176,6 +176,13 @@ def test_deselect_current_of_a_pulse_on_the_path_that_is_on(tmp_path, capsys):
     assert values["deselect_current_ma"] == pytest.approx(0.4, rel=0.01)
 
 
+def test_deselect_current_of_a_path_that_a_caught_pulse_turned_on(tmp_path, capsys):
+    # The pulse from 340 to 355 ns asks for B, which comes on from 365 to 370 ns after the pin has gone back.
+    columns = ideal(pulses=PULSES, ready=PULSED_READY, b_on=[(155, 243.3), (365, 370), (525, 700.2)])
+    _, _, values = run(tmp_path, capsys, spike(columns, "in_bp", 368, 0.5e-3))
+    assert values["deselect_current_ma"] == pytest.approx(0.5, rel=0.01)
+
+
 def test_deselect_current_needs_every_input(tmp_path, capsys):
     columns = ideal()
     code, printed, values = run(tmp_path, capsys, columns, [name for name in columns if name != "in_bn"])
