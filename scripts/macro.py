@@ -80,6 +80,33 @@ def zero_errors(time, columns, moment):
     return abs((outp + outn) / 2 - ZERO_MID), abs(outp - outn)
 
 
+def sequence_checks(checks, time, columns, stretches, sleep, args):
+    """Checkpoints that hold over any sequence: no two states on together, ready only for a state that is on and
+    falling only at a change of the requested state, and everything off after pd. A pin that changes nothing, such
+    as sel during zero, is no request."""
+    half = args.vdd / 2
+    ready = columns["ready"]
+    ready_falls = edges(time, ready, half, False)
+    on = {state: columns[f"on_{state}"] > args.overdrive for state in "abz"}
+    steps = np.diff(time)
+    both = np.sum(steps[((on["a"] & on["b"]) | (on["a"] & on["z"]) | (on["b"] & on["z"]))[:-1]])
+    checks.add("overlap", both * 1e9, both == 0, "ns")
+    states = requested(columns, half)
+    wanted_on = np.select([states == "a", states == "b", states == "z"], [on["a"], on["b"], on["z"]], False)
+    longest = longest_stretch(time, (ready > half) & ~wanted_on)
+    checks.add("wrong_ready", longest * 1e9, longest <= args.ready_falls_within, "ns")
+    # Each request is timed from the last sample before it, where the pin began to cross.
+    moments = np.array([float(time[first - 1]) for _, _, _, first in stretches[1:]])
+    unasked = [fall for fall in ready_falls if not np.any((moments <= fall) & (fall - moments <= args.ready_falls_within))]
+    checks.add("ready_held", len(unasked), not unasked, "falls")
+    fall = first_after(ready_falls, sleep - (time[1] - time[0]))
+    checks.add("sleep_ready_fall", (min(fall, time[-1]) - sleep) * 1e9, fall - sleep <= args.ready_falls_within, "ns")
+    off = window(time, sleep + args.off_within, time[-1])
+    gate = max(np.max(columns[f"on_{state}"][off]) for state in "abz")
+    checks.add("sleep_gates", gate, gate < 0, "v")
+    return on
+
+
 def check(columns, args):
     time, vdd = scale(columns), args.vdd
     ready = columns["ready"]
@@ -102,12 +129,9 @@ def check(columns, args):
 
     # Every request that stands longer than ready may take is met by a rise of ready, and the outputs then
     # follow the path's sources, or lie at the zero node's level with no differential.
-    requests = []
     for number, (start, stop, state, first) in enumerate(stretches[1:-1], start=1):
         name = f"request{number}_{state}"
-        # A request is timed from the last sample before it, where the pin began to cross.
         start = float(time[first - 1])
-        requests.append(start)
         if ready[first - 1] > half:
             fall = first_after(ready_falls, start)
             checks.add(f"{name}_ready_fall", (min(fall, time[-1]) - start) * 1e9, fall - start <= args.ready_falls_within, "ns")
@@ -124,22 +148,14 @@ def check(columns, args):
         else:
             moment = min(rise, start + args.ready_within) + args.settle
             checks.add(f"{name}_output", tracking(moment, state) * 1e3, tracking(moment, state) <= args.band, "mv")
-    fall = first_after(ready_falls, sleep)
-    checks.add("sleep_ready_fall", (min(fall, time[-1]) - sleep) * 1e9, fall - sleep <= args.ready_falls_within, "ns")
-
-    # ready falls at no other time than a change of the requested state. A pin that changes nothing, such as
-    # sel during zero, is no request.
-    moments = np.array(requests + [sleep])
-    unasked = [fall for fall in ready_falls if not np.any((moments <= fall) & (fall - moments <= args.ready_falls_within))]
-    checks.add("ready_held", len(unasked), not unasked, "falls")
-
     # Tone on B.
     tone = window(time, args.tone_from, args.tone_to)
     ratio = np.ptp((columns["outp"] - columns["outn"])[tone]) / np.ptp((columns["src_bp"] - columns["src_bn"])[tone])
     checks.add("tone_gain", ratio, args.gain_low <= ratio <= 1.0, "ratio")
 
+    on = sequence_checks(checks, time, columns, stretches, sleep, args)
+
     # Unselected inputs, while ready stands for the state that is on. In zero mode both paths are unselected.
-    on = {state: columns[f"on_{state}"] > args.overdrive for state in "abz"}
     worst = 0.0
     standing = ready > half
     for other, selected in (("a", on["b"] | on["z"]), ("b", on["a"] | on["z"])):
@@ -148,20 +164,6 @@ def check(columns, args):
             worst = max(worst, *(np.max(np.abs(columns[f"in_{other}{side}"][chosen])) for side in "pn"))
     checks.add("unselected_current", worst * 1e6, worst <= args.unselected, "ua")
 
-    # No two states are ever on together, and ready never stands for a state that is off for longer than its
-    # fall takes.
-    steps = np.diff(time)
-    both = np.sum(steps[((on["a"] & on["b"]) | (on["a"] & on["z"]) | (on["b"] & on["z"]))[:-1]])
-    checks.add("overlap", both * 1e9, both == 0, "ns")
-    states = requested(columns, half)
-    wanted_on = np.select([states == "a", states == "b", states == "z"], [on["a"], on["b"], on["z"]], False)
-    longest = longest_stretch(time, standing & ~wanted_on)
-    checks.add("wrong_ready", longest * 1e9, longest <= args.ready_falls_within, "ns")
-
-    # Power-down turns every state off.
-    off = window(time, sleep + args.off_within, time[-1])
-    gate = max(np.max(columns[f"on_{state}"][off]) for state in "abz")
-    checks.add("sleep_gates", gate, gate < 0, "v")
     failures = checks.report()
 
     # Output against the selected source at each rise of ready for a path, which a converter takes as the start

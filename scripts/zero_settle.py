@@ -9,9 +9,7 @@ on_a, on_b and on_z of the macro bench.
 import argparse
 import sys
 
-import numpy as np
-
-from macro import Checks, edges, first_after, longest_stretch, requested, segments, window, zero_errors
+from macro import Checks, edges, first_after, requested, segments, sequence_checks, zero_errors
 from wave import WaveError, read, run, scale
 
 COLUMNS = ["sel", "zero", "pd", "ready", "outp", "outn", "on_a", "on_b", "on_z"]
@@ -20,8 +18,7 @@ COLUMNS = ["sel", "zero", "pd", "ready", "outp", "outn", "on_a", "on_b", "on_z"]
 def check(columns, args):
     time = scale(columns)
     half = args.vdd / 2
-    ready = columns["ready"]
-    ready_rises, ready_falls = edges(time, ready, half, True), edges(time, ready, half, False)
+    ready_rises = edges(time, columns["ready"], half, True)
     sleep = edges(time, columns["pd"], half, True)
     if len(sleep) != 1:
         raise WaveError("the bench should set pd once, at its end")
@@ -53,23 +50,7 @@ def check(columns, args):
 
     # Checkpoints of the sequence
     checks = Checks()
-    on = {state: columns[f"on_{state}"] > args.overdrive for state in "abz"}
-    steps = np.diff(time)
-    both = np.sum(steps[((on["a"] & on["b"]) | (on["a"] & on["z"]) | (on["b"] & on["z"]))[:-1]])
-    checks.add("overlap", both * 1e9, both == 0, "ns")
-    states = requested(columns, half)
-    wanted_on = np.select([states == "a", states == "b", states == "z"], [on["a"], on["b"], on["z"]], False)
-    longest = longest_stretch(time, (ready > half) & ~wanted_on)
-    checks.add("wrong_ready", longest * 1e9, longest <= args.ready_falls_within, "ns")
-    requests = [float(time[first - 1]) for _, _, _, first in stretches[1:]]
-    moments = np.array(requests)
-    unasked = [fall for fall in ready_falls if not np.any((moments <= fall) & (fall - moments <= args.ready_falls_within))]
-    checks.add("ready_held", len(unasked), not unasked, "falls")
-    fall = first_after(ready_falls, sleep - (time[1] - time[0]))
-    checks.add("sleep_ready_fall", (min(fall, time[-1]) - sleep) * 1e9, fall - sleep <= args.ready_falls_within, "ns")
-    off = window(time, sleep + args.off_within, time[-1])
-    gate = max(np.max(columns[f"on_{state}"][off]) for state in "abz")
-    checks.add("sleep_gates", gate, gate < 0, "v")
+    sequence_checks(checks, time, columns, stretches, sleep, args)
     return checks.report()
 
 

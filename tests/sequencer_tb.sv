@@ -317,24 +317,15 @@ module sequencer_tb;
         expect_on(name, sel);
     endtask
 
-    // A zero pulse from a ready path
-    task automatic zero_pulse(input string name, input realtime width, input realtime phase);
+    // A pulse of zero to level and back, from a ready path (level 1) or from ready zero (level 0)
+    task automatic zero_pulse(input string name, input logic level, input realtime width, input realtime phase);
         at_phase(phase);
-        zero = 1'b1;
+        zero = level;
         #(width);
-        zero = 1'b0;
+        zero = ~level;
         #(200.0);
-        expect_on(name, sel);
-    endtask
-
-    // A pulse of zero low from ready zero
-    task automatic zero_gap(input string name, input realtime width, input realtime phase);
-        at_phase(phase);
-        zero = 1'b0;
-        #(width);
-        zero = 1'b1;
-        #(200.0);
-        expect_zero(name);
+        if (level) expect_on(name, sel);
+        else expect_zero(name);
     endtask
 
     // Cases
@@ -486,18 +477,18 @@ module sequencer_tb;
         zero_out("zero dropped after sel across an edge", 2.0);
 
         $display("case: zero pulses under one clock, of one and of two clocks");
-        zero_pulse("zero pulse of 0.3 ns between edges", 0.3, 3.0);
-        zero_pulse("zero pulse of 0.3 ns across an edge", 0.3, 9.8);
-        zero_pulse("zero pulse of 4 ns across an edge", 4.0, 8.0);
-        zero_pulse("zero pulse of one clock", PERIOD, 2.0);
-        zero_pulse("zero pulse of one clock from just before an edge", PERIOD, 9.95);
-        zero_pulse("zero pulse of 15 ns", 1.5 * PERIOD, 4.0);
-        zero_pulse("zero pulse of two clocks", 2.0 * PERIOD, 7.0);
+        zero_pulse("zero pulse of 0.3 ns between edges", 1'b1, 0.3, 3.0);
+        zero_pulse("zero pulse of 0.3 ns across an edge", 1'b1, 0.3, 9.8);
+        zero_pulse("zero pulse of 4 ns across an edge", 1'b1, 4.0, 8.0);
+        zero_pulse("zero pulse of one clock", 1'b1, PERIOD, 2.0);
+        zero_pulse("zero pulse of one clock from just before an edge", 1'b1, PERIOD, 9.95);
+        zero_pulse("zero pulse of 15 ns", 1'b1, 1.5 * PERIOD, 4.0);
+        zero_pulse("zero pulse of two clocks", 1'b1, 2.0 * PERIOD, 7.0);
         zero_in("zero for low pulses", 1.0);
-        zero_gap("zero low for 0.3 ns between edges", 0.3, 4.0);
-        zero_gap("zero low for 0.3 ns across an edge", 0.3, 9.8);
-        zero_gap("zero low for one clock", PERIOD, 6.0);
-        zero_gap("zero low for two clocks", 2.0 * PERIOD, 1.5);
+        zero_pulse("zero low for 0.3 ns between edges", 1'b0, 0.3, 4.0);
+        zero_pulse("zero low for 0.3 ns across an edge", 1'b0, 0.3, 9.8);
+        zero_pulse("zero low for one clock", 1'b0, PERIOD, 6.0);
+        zero_pulse("zero low for two clocks", 1'b0, 2.0 * PERIOD, 1.5);
 
         $display("case: pd during zero");
         at_phase(3.0);

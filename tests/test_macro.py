@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from conftest import write_table
+from conftest import run_measurement
 import macro
 
 TIME = np.arange(0, 800e-9, 0.05e-9)
@@ -43,11 +43,8 @@ def ideal(**changes):
 
 
 def run(tmp_path, capsys, columns, names=None):
-    names = names or list(columns)
-    path = write_table(tmp_path / "macro.txt", ["time", *names], [TIME, *(columns[name] for name in names)])
-    code = macro.main([path, "--vdd", "1.2", "--tone-from", "600e-9", "--tone-to", "670e-9"])
-    printed = capsys.readouterr().out
-    return code, printed, {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in printed.splitlines() if " = " in line}
+    return run_measurement(macro.main, tmp_path / "macro.txt", TIME, columns, names or list(columns),
+                           ["--vdd", "1.2", "--tone-from", "600e-9", "--tone-to", "670e-9"], capsys)
 
 
 def test_ideal_macro_passes(tmp_path, capsys):

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from conftest import write_table
+from conftest import run_measurement
 import zero_settle
 
 TIME = np.arange(0, 540e-9, 0.05e-9)
@@ -37,11 +37,8 @@ def ideal(**changes):
 
 
 def run(tmp_path, capsys, columns, names=None):
-    names = names or list(columns)
-    path = write_table(tmp_path / "zero.txt", ["time", *names], [TIME, *(columns[name] for name in names)])
-    code = zero_settle.main([path, "--vdd", str(VDD)])
-    printed = capsys.readouterr().out
-    return code, printed, {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in printed.splitlines() if " = " in line}
+    return run_measurement(zero_settle.main, tmp_path / "zero.txt", TIME, columns, names or list(columns),
+                           ["--vdd", str(VDD)], capsys)
 
 
 def test_ideal_zero_passes(tmp_path, capsys):

@@ -433,8 +433,6 @@ module abemux_logic_tb;
         expect_ready(name);
     endtask
 
-
-
     task automatic zero_change(input string name, input logic level, input realtime phase);
         at_phase(phase);
         zero = level;
