@@ -700,3 +700,15 @@ CPU seconds. In the faults the model fault's four model runs ran two at a time b
   1183 to 1285 s and started 12 to 16 minutes into the spec check, behind the locked rows' benches, which
   signoff always starts first. The step limit of the macro bench stays at 50 ps, since its sg13_hv stress is
   14 mV under its limit and a longer step can miss a peak. CI time stays open in signoff/pending.
+
+Deselect current after a caught sel pulse
+-----------------------------------------
+
+Once scripts/macro.py judged the macro bench by requested state, it took every change away from a path as a
+turn-off of that path. At tt it then read 0.178 mA on path B's pins 30 ns after the two-clock sel pulse ended
+(macro bench at tt on 4a9e60b+changes), although B's own request had ended. A filter that counted only a path
+that conducted during its request then left this event out, and the CI run on 87b9fdf read 0.101 to 0.120 mA.
+But the pulse that a clock edge caught does turn B on for about a clock after the pin has gone back, and the
+current is that turn-on and turn-off. The script now counts a path that conducts during its request or within
+the deselect window after it. On the waveforms of the CI run on 87b9fdf it reads 0.178, 0.265, 0.169 and
+0.178 mA at tt, slow_cold, slow_hot and fast_hot, against 0.3 mA.
