@@ -1,30 +1,14 @@
 """Draws abemux_core from spice/abemux_core.spice and spice/abemux_tswitch.spice with the kit's PCells."""
 
 import argparse
-import os
-import re
-import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
 
-KLAYOUT_PYTHON = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/python"
-sys.path += [str(KLAYOUT_PYTHON), str(KLAYOUT_PYTHON / "pycell4klayout-api/source/python")]
-sys.modules["pya"] = db
-import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+from drawing import LAYERS, PCELLS, PASSIVES, VIA, micron, read_subckt, snap, write_png
 
 ROOT = Path(__file__).resolve().parent.parent
-
-LAYERS = {
-    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "metal1": (8, 0), "psd": (14, 0), "via1": (19, 0),
-    "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0), "via3": (49, 0), "metal4": (50, 0),
-    "via4": (66, 0), "metal5": (67, 0), "topvia1": (125, 0), "topmetal1": (126, 0),
-    "nwell": (31, 0), "substrate": (40, 0), "tgo": (44, 0), "metal3_label": (30, 25),
-}
-PCELLS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV",
-          "rppd": "rppd", "cap_cmim": "cmim"}
-PASSIVES = {"rppd", "cap_cmim"}
 
 # Devices of the signal path, split into halves for the common centroid, in their order along the slot.
 # Each replica stands next to its own switch.
@@ -39,7 +23,6 @@ SERIES = ["xs1", "xs2"]
 # Grouping of the stack devices along a slot
 GROUPS = ["sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_pmos", "sg13_hv_nmos", "rppd", "cap_cmim"]
 
-VIA = 0.19
 STRAP = 0.24
 DEVICE_GAP = 2.0
 GROUP_GAP = 4.0
@@ -63,42 +46,11 @@ SHIELD = 0.5
 SHIELD_SPACE = 0.5
 
 
-def snap(value):
-    return round(value / 0.005) * 0.005
 
 
-def micron(text):
-    scale = {"u": 1.0, "n": 1e-3, "m": 1e3}
-    match = re.fullmatch(r"([\d.eE+-]+)([unm]?)", text)
-    if not match:
-        raise ValueError(f"size {text!r} is not in um")
-    return float(match[1]) * scale.get(match[2], 1e6)
 
 
 # Netlists
-
-def read_subckt(path, name):
-    lines, inside, ports, elements = [], False, None, []
-    for raw in path.read_text().splitlines():
-        raw = raw.split(";")[0].strip()
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        elif raw and not raw.startswith("*"):
-            lines.append(raw)
-    for line in lines:
-        words = line.split()
-        if words[0].lower() == ".subckt" and words[1] == name:
-            inside, ports = True, words[2:]
-        elif inside and words[0].lower() == ".ends":
-            return ports, elements
-        elif inside:
-            if words[0][0].lower() != "x":
-                raise ValueError(f"{path}: {words[0]} is no device the layout draws")
-            nodes = [word for word in words[1:] if "=" not in word]
-            params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
-            elements.append((words[0].lower(), nodes[:-1], nodes[-1], params))
-    raise ValueError(f"{path} has no .subckt {name}")
-
 
 @dataclass
 class Device:
@@ -770,16 +722,6 @@ def draw_core(core_path, switch_path):
     return canvas
 
 
-def write_png(gds, png, box):
-    import klayout.lay as lay
-    view = lay.LayoutView()
-    view.load_layout(str(gds), 0)
-    view.max_hier()
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "false")
-    view.zoom_box(box.enlarged(2.0, 2.0))
-    view.save_image(str(png), 1200, round(1200 * (box.height() + 4) / (box.width() + 4)))
 
 
 def main():
