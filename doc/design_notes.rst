@@ -712,3 +712,18 @@ But the pulse that a clock edge caught does turn B on for about a clock after th
 current is that turn-on and turn-off. The script now counts a path that conducts during its request or within
 the deselect window after it. On the waveforms of the CI run on 87b9fdf it reads 0.178, 0.265, 0.169 and
 0.178 mA at tt, slow_cold, slow_hot and fast_hot, against 0.3 mA.
+
+KLU and shorter runs against CI time
+------------------------------------
+
+The macro bench at a 100 ps step limit gave the figures of the 50 ps CI run on 87b9fdf at tt and fast_hot within
+0.3 mV of sg13_hv stress, 2.3 mV of sg13_lv stress and 0.01 ns of every checkpoint, with a third fewer time
+points. The wake-up bench at 100 ps and 250 ns gave its settling within 0.03 ns at tt and slow_cold, and the
+power bench at 100 ps its active power to five digits at tt (each `signoff sim` on b80b41d with the change).
+KLU in place of ngspice's default solver gave the same waveforms to ten digits on shortened macro and SFDR runs at
+tt, whose operating points converged by source stepping and by the transient fallback, and took 9 and 17% less
+time. With all three, the CI run on 4cf3c76 (branch ci_time) took 1976 s for the spec check against 2349 s, but
+failed: the transient operating point stopped with "timestep too small" on five SFDR samples, the macro bench at
+slow_cold and the tracking bench at tt, and the model bench's operating point hit a singular matrix at three
+corners. KLU is the change common to every failed run, so it is not kept, and the step limits wait for a CI run
+without it.
