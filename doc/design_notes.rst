@@ -725,5 +725,6 @@ tt, whose operating points converged by source stepping and by the transient fal
 time. With all three, the CI run on 4cf3c76 (branch ci_time) took 1976 s for the spec check against 2349 s, but
 failed: the transient operating point stopped with "timestep too small" on five SFDR samples, the macro bench at
 slow_cold and the tracking bench at tt, and the model bench's operating point hit a singular matrix at three
-corners. KLU is the change common to every failed run, so it is not kept, and the step limits wait for a CI run
-without it.
+corners. Every failure is in an operating point, before any step limit acts, and of the three changes only KLU
+reaches the SFDR, tracking and model benches, so KLU is the likely cause. It was not isolated by a run without
+it. None of the three is kept, and the step limits wait for a CI run without KLU.
