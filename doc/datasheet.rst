@@ -208,7 +208,10 @@ Switching and wake-up timing
 ----------------------------
 
 The sequencer counts rising edges of clk. The table gives the edges after an event at which each step happens,
-as the RTL sets them.
+as the RTL sets them. The pd rows, here and in the zero mode's table, count edges from the release of the
+sequencer's reset, which the power gate holds after pd falls, so from the pd pin each step comes one or two edges
+later. pd is asynchronous. Where the release of the sequencer's reset just misses a clock edge, every step after
+pd, ready among them, comes one clock later.
 
 .. list-table::
    :header-rows: 1
@@ -303,8 +306,10 @@ half the overdrive of its on value, and the bias lines as settled within 5% of t
      - 20.4
      - 31.8
 
-The sources turn on 40 to 50 ns after pd falls, after both bias lines have settled at every corner, and the sinks
-follow one clock later.
+The sources turn on 40 to 50 ns after the release of the sequencer's reset, later than both bias lines settle at
+every corner, and the sinks follow one clock later. The wake-up figures of the characteristics table and the curves
+below are for pd released 0.1 ns after a clock edge. A release whose reset just misses an edge takes one clock (10
+ns) longer.
 
 .. image:: datasheet_timing.png
    :alt: The macro bench at tt, controls, gate drive of both paths and the differential output
@@ -380,17 +385,18 @@ change of the requested state, and a change of sel during zero is no such change
      - as for a change of sel
    * - pd falls with zero high
      - zero enable on, then ready
-     - 4th and 9th
+     - 3rd and 8th
    * - pd rises
      - zero enable off, ready low
      - at once, without the clock
 
-The zero mode's figures come from the CI run on 87b9fdf. The zero block's bench holds abemux_zero with 1 pF,
-100 fF of wiring and both off paths' output switches on each output, with 8 mismatch samples at each corner, and
-the zero_settle bench runs the whole macro with the sequencer acting, one run a corner. zero_settle counts from
-the pin that asks for zero (pd for the wake-up from outputs at 0 V) to the rise of ready, and each request comes
-just after a clock edge, where it waits longest. The node's level and resistances are the model's fit to the
-zero block at each corner (`make model` on e01261c).
+The zero mode's figures come from the CI run on 87b9fdf. The zero block's bench holds abemux_zero with 1 pF, 100 fF
+of wiring and both off paths' output switches on each output, with 8 mismatch samples at each corner, and the
+zero_settle bench runs the whole macro with the sequencer acting, one run a corner. zero_settle counts from the pin
+that asks for zero (pd for the wake-up from outputs at 0 V) to the rise of ready. Its zero requests come just after
+a clock edge, where they wait longest, and its pd falls 0.1 ns after an edge. A wake-up straight into zero whose
+reset release just misses a clock edge waits one clock more, and then fails the 100 ns at slow_cold. The node's
+level and resistances are the model's fit to the zero block at each corner (`make model` on e01261c).
 
 .. list-table::
    :header-rows: 1
@@ -486,8 +492,10 @@ Integration
 Reference. ibias takes 20 uA sourced from a PMOS mirror on a 3.3 V supply. Under power-down the macro opens the
 reference input, so the pin rises toward the mirror's supply, and the mirror must stand that.
 
-Power-down and select. pd and sel are vdd-level inputs. pd acts at once and needs no clock. Keep clk running
-from the release of pd until ready rises, and during any change of sel. Hold sel for at least three clocks.
+Power-down and select. pd and sel are vdd-level inputs. pd acts at once and needs no clock. Keep pd high until both
+vdd and avdd are up. ready does not see avdd, so with pd released earlier it can rise while the paths cannot
+conduct. Keep clk running from the release of pd until ready rises, and during any change of sel. Hold sel for at
+least three clocks.
 
 Sampling. Sample only while ready is high. Between the old path's turn-off and the new path's settling the
 outputs float on the converter's capacitors and hold the last level of the old input. Our benches load each

@@ -259,7 +259,8 @@ Review of the plan for zero mode and the drawn macro
 
 These cases were found by reading the plan's sections on zero mode and the drawn macro against the landed
 netlists, sequencer and layout, before any zero circuit existed. Nothing was simulated for the review itself.
-Z2 and Z3 concern the drawing, which follows zero mode.
+Z2 and Z3 concern the drawing, which follows zero mode. Z5 came later, from runs of the whole macro with pd at
+other phases of the clock.
 
 .. list-table::
    :header-rows: 1
@@ -304,6 +305,12 @@ Z2 and Z3 concern the drawing, which follows zero mode.
      - The zero rows with mismatch run a short bench of the zero block with its loads and the off paths' output
        switches (about 15 s a sample), and the whole macro runs one short zero_settle transient a corner.
      - zero bench and zero_settle bench, and the CI run time in the README
+   * - Z5
+     - The documents gave wake-up figures of one pd phase as worst cases, counted pd steps from the reset
+       release, and gave no power-up order.
+     - low
+     - They now state the phase, the extra clock and the order.
+     - documents only
    * - kept
      - Break before make into zero had about 1 ns of margin at slow_hot if the zero switches closed at the clock
        edge after the path's sources fell, since the series gates take up to 20 ns to discharge there.

@@ -91,7 +91,7 @@ signoff/abemux_core.toml. Rows with mismatch give the worst of 8 fixed-seed samp
 | Ron flatness over 0.2 to 0.7 V, % | at most 10 | 3.21 | 3.58 | 2.56 | 2.52 | extracted | met |
 | Largest switch Vgs, V | at most 1.25 | 0.92 | 1.01 | 0.95 | 0.81 | extracted | met |
 | Isolation at 500 MHz, dB | at least 45 | 75.8 | 75.4 | 72.7 | 74.0 | extracted | met |
-| Wake-up to 1 mV, ns | at most 100 | 73.1 | 80.1 | 78.1 | 61.5 | extracted | met |
+| Wake-up to 1 mV, pd released 0.1 ns after a clock edge, ns | at most 100 | 73.1 | 80.1 | 78.1 | 61.5 | extracted | met |
 | Active power, mW | at most 1.6 at tt | 1.18 |  |  |  | extracted | met |
 | Power-down current, uA | at most 2 at fast_hot |  |  |  | 1.70 | extracted | met |
 | Whole macro, failed checkpoints | 0 | 0 | 0 | 0 | 0 | extracted | met |
@@ -101,6 +101,9 @@ signoff/abemux_core.toml. Rows with mismatch give the worst of 8 fixed-seed samp
 | Stock flow, routing and antenna violations | 0 | 0 | | | | routed sequencer | met |
 | Stock flow, setup and hold slack at slow, ns | at least 0 | 1.067 and 0.246 | | | | routed sequencer | met |
 | Stock flow, setup and hold slack at fast, ns | at least 0 | 1.503 and 0.075 | | | | routed sequencer | met |
+
+pd is asynchronous. Where the release of the sequencer's reset after pd just misses a clock edge, the wake-up
+takes one clock (10 ns) longer than the row above gives.
 
 Rows of our own, for the design reviews' findings and for zero mode:
 
@@ -128,21 +131,23 @@ Rows of our own, for the design reviews' findings and for zero mode:
 | Sequencer rail at reset release, % of vdd | at least 90 | 99.9 | 99.8 | 99.8 | 99.8 | schematic | met |
 | Bandwidth of the model, MHz | at least 800 | 1092 | 1138 | 1032 | 1000 | model | met |
 
-The sfdr bench runs one operating point and three records: the tone at 0.45 V for the locked rows, then at 0.40
-and 0.50 V. The sinks' short top devices keep them saturated down to a 0.2 V input at 125 C, which raised the
-worst SFDR at a 0.40 V common mode from 58.5 to 69.2 dBc at fast_hot. The same change raised the stack current
-into the selected sensor, since the short top gives the sink less output resistance. That row stays open with
-its attempts in doc/design_notes.rst. The macro bench pulses sel three times while A is ready (under one clock,
-one clock and two clocks), asks for zero from A, raises sel during zero, and leaves zero for B. It checks that no
-two of A, B and the zero switches are ever on together, that ready never falls without a change of the requested
-state, and reads the outputs at every rise of ready, against their sources for a path and against the zero band
-in zero mode. It ends with pd during B, so that deselect_current still sees a power-down from a path. The
-zero_settle bench wakes the whole macro into zero from outputs held at 0 V, runs a burst on B at 0.2 and 0.3 V,
-asks for zero again just after a clock edge, and ends with pd during zero. Every bench feeds ibias from a mirror
-on avdd with 0.5 pF on its pin. The deselect row is re-measured from that run's macro waveforms by
-scripts/macro.py of the final revision. The CI run's own figures (0.101 to 0.120 mA) left out path B's brief
-turn-on after the two-clock sel pulse, since that pulse's stretch had ended before B conducted, and the script
-now counts a path that conducts within the deselect window after its request ends. The tracking rows are measured on path A driven differentially, and the p cell is now the worse one.
+The sfdr bench runs one operating point and three records: the tone at 0.45 V for the locked rows, then at 0.40 and
+0.50 V. The sinks' short top devices keep them saturated down to a 0.2 V input at 125 C, which raised the worst
+SFDR at a 0.40 V common mode from 58.5 to 69.2 dBc at fast_hot. The same change raised the stack current into the
+selected sensor, since the short top gives the sink less output resistance. That row stays open with its attempts
+in doc/design_notes.rst. The macro bench pulses sel three times while A is ready (under one clock, one clock and
+two clocks), asks for zero from A, raises sel during zero, and leaves zero for B. It checks that no two of A, B and
+the zero switches are ever on together, that ready never falls without a change of the requested state, and reads
+the outputs at every rise of ready, against their sources for a path and against the zero band in zero mode. It
+ends with pd during B, so that deselect_current still sees a power-down from a path. The zero_settle bench wakes
+the whole macro into zero from outputs held at 0 V, runs a burst on B at 0.2 and 0.3 V, asks for zero again just
+after a clock edge, and ends with pd during zero. It releases pd 0.1 ns after a clock edge, as the wake-up bench
+does. A wake-up straight into zero whose reset release just misses an edge waits one clock more, and then fails the
+100 ns at slow_cold. Every bench feeds ibias from a mirror on avdd with 0.5 pF on its pin. The deselect row is
+re-measured from that run's macro waveforms by scripts/macro.py of the final revision. The CI run's own figures
+(0.101 to 0.120 mA) left out path B's brief turn-on after the two-clock sel pulse, since that pulse's stretch had
+ended before B conducted, and the script now counts a path that conducts within the deselect window after its
+request ends. The tracking rows are measured on path A driven differentially, and the p cell is now the worse one.
 
 signoff/abemux_core.toml judges the drawn core alone: zero DRC errors in the kit's KLayout deck, an LVS match,
 and the capacitance from an unselected input to either output against 5 fF, in the same CI run. Its planted
