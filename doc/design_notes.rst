@@ -728,3 +728,13 @@ slow_cold and the tracking bench at tt, and the model bench's operating point hi
 corners. Every failure is in an operating point, before any step limit acts, and of the three changes only KLU
 reaches the SFDR, tracking and model benches, so KLU is the likely cause. It was not isolated by a run without
 it. None of the three is kept, and the step limits wait for a CI run without KLU.
+
+Kit PCell library in parallel drawings
+--------------------------------------
+
+The CI run on c6db924 failed the replica fault of signoff/abemux.toml, because its redraw of the core stopped in
+the import of the kit's PCell library with a missing /tmp/via_stack_code_pre.py. The library writes each
+preprocessed module under a fixed name in the temporary folder and deletes it after the import, so two drawings
+that start together can delete each other's file. Of six drawings of the core started at once on c6db924, one
+failed so. layout/drawing.py now gives the import a temporary folder of its own, and four and then six drawings
+started at once all passed. The four matched the CI run's GDS in KLayout's layout diff.

@@ -3,6 +3,7 @@
 import os
 import re
 import sys
+import tempfile
 from pathlib import Path
 
 import klayout.db as db
@@ -11,7 +12,13 @@ KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
 KLAYOUT_PYTHON = KIT / "libs.tech/klayout/python"
 sys.path += [str(KLAYOUT_PYTHON), str(KLAYOUT_PYTHON / "pycell4klayout-api/source/python")]
 sys.modules["pya"] = db
-import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+
+# The kit's PCell library writes its preprocessed modules under fixed names in the temporary folder and deletes
+# them once imported, so two drawings at once can delete each other's. Each import gets a folder of its own.
+with tempfile.TemporaryDirectory(prefix="abemux_pycells_") as folder:
+    tempfile.tempdir = folder
+    import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+tempfile.tempdir = None
 
 STANDARD_CELLS = KIT / "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
 
