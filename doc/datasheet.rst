@@ -207,11 +207,11 @@ on ecc2a00, after `make model` on e01261c) had no failed point.
 Switching and wake-up timing
 ----------------------------
 
-The sequencer counts rising edges of clk. The table gives the edges after an event at which each step happens,
-as the RTL sets them. The pd rows, here and in the zero mode's table, count edges from the release of the
-sequencer's reset, which the power gate holds after pd falls, so from the pd pin each step comes one or two edges
-later. pd is asynchronous. Where the release of the sequencer's reset just misses a clock edge, every step after
-pd, ready among them, comes one clock later.
+The sequencer counts rising edges of clk. The table gives the edges after an event at which each step happens, as
+the RTL sets them. The pd rows, here and in the zero mode's table, count edges from the release of the sequencer's
+reset, which the power gate holds after pd falls, so from the pd pin each step comes one or two edges later. pd is
+asynchronous. Where the release of the sequencer's reset just misses a clock edge, every step after pd, ready among
+them, comes one clock (10 ns) later.
 
 .. list-table::
    :header-rows: 1
@@ -308,8 +308,7 @@ half the overdrive of its on value, and the bias lines as settled within 5% of t
 
 The sources turn on 40 to 50 ns after the release of the sequencer's reset, later than both bias lines settle at
 every corner, and the sinks follow one clock later. The wake-up figures of the characteristics table and the curves
-below are for pd released 0.1 ns after a clock edge. A release whose reset just misses an edge takes one clock (10
-ns) longer.
+below are for pd released 0.1 ns after a clock edge.
 
 .. image:: datasheet_timing.png
    :alt: The macro bench at tt, controls, gate drive of both paths and the differential output
